@@ -1,0 +1,49 @@
+SIGNOFF ?= signoff
+CONFIG := signoff/arrcyc.toml
+CORNER ?= tt
+BENCHES := $(shell sed -n 's/^name = "\(.*\)"/\1/p' $(CONFIG))
+export TMPDIR ?= /tmp
+
+.PHONY: all rtl test seq_tb seq_reset seq_flow bench table clean
+
+all: rtl
+	@$(SIGNOFF) sim $(CONFIG) convert --corner tt | tee build/convert_tt.log | grep -E '^convert|Not a sign-off'
+	@python3 -m arrcyc.demo build/signoff/arrcyc.sim.convert/spec/convert/tt 0.7
+
+rtl: build/rtl/arrcyc_seq.vvp
+
+build/rtl/arrcyc_seq.vvp: rtl/arrcyc_seq.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $<
+
+build/rtl/seq_tb.vvp: rtl/arrcyc_seq.sv tb/seq_tb.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+build/rtl/seq_reset.vvp: rtl/arrcyc_seq.sv tb/seq_reset.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+seq_tb: build/rtl/seq_tb.vvp
+	@vvp -n $< | grep -v '\$$finish'
+
+seq_reset: build/rtl/seq_reset.vvp
+	@vvp -n $< | grep -v '\$$finish'
+
+test: rtl
+	@python3 tests/run.py
+
+bench: rtl
+	@if [ -z "$(B)" ]; then echo "make bench B=NAME, NAME one of: $(BENCHES)"; exit 2; fi
+	@if ! echo " $(BENCHES) " | grep -q " $(B) "; then \
+	  echo "no bench named '$(B)' in $(CONFIG); the benches are: $(BENCHES)"; exit 2; fi
+	$(SIGNOFF) sim $(CONFIG) $(B) --corner $(CORNER)
+
+table:
+	python3 -m arrcyc.table build/signoff/arrcyc/report.json > doc/results.md
+
+clean:
+	rm -rf build
+
+seq_flow: rtl
+	@bash flow/run.sh

@@ -1,0 +1,17 @@
+export DESIGN_NAME = arrcyc_seq
+export PLATFORM = sky130hd
+
+export VERILOG_FILES = $(PROJECT_ROOT)/rtl/arrcyc_seq.sv
+export SDC_FILE = $(PROJECT_ROOT)/flow/constraint.sdc
+
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY = 0.5
+export SYNTH_ARGS = -noabc
+
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.3
+export SETUP_SLACK_MARGIN = 0.3
+export EQUIVALENCE_CHECK = 0
+export SYNTH_HDL_FRONTEND = slang

@@ -1,0 +1,14 @@
+arrcyc wake: first conversion after a sleep against the third, 0.7 V, whole converter on transistors
+.include $ROOT/tb/arrcyc.spice
+.include $ROOT/tb/sources.spice
+.include $ROOT/cells/arrcyc_analog.spice
+.include $ROOT/cells/x2.spice
+.include $ROOT/cells/sh.spice
+
+* the operating point is the sleep state; enable is seen at 300 ns and conversion 1 starts at 1.3 us
+.param enable = 250n
+.param stop = 30.6u
+vinp vsp 0 1.25
+vinn vsn 0 0.55
+.include $ROOT/tb/converter.spice
+.end

@@ -1,0 +1,64 @@
+import os
+import tempfile
+import unittest
+
+from arrcyc import table
+
+GAIN = {"name": "residue_gain", "min": 1.998, "max": 2.002}
+POWER = {"name": "power", "max": 1.0, "unit": "mW"}
+MARGIN = {"name": "stability", "min": 60.0, "unit": "deg"}
+
+
+def item(value, where="tt"):
+    return {"row": "x", "where": where, "value": value, "netlist": "schematic"}
+
+
+class TableTest(unittest.TestCase):
+    def test_two_sided_worst_either_order(self):
+        low, high = item(1.9985, "ss_cold"), item(2.0030, "ff_hot")
+        self.assertEqual(table.worst(GAIN, [low, high])["where"], "ff_hot")
+        self.assertEqual(table.worst(GAIN, [high, low])["where"], "ff_hot")
+
+    def test_one_sided_worst_either_order(self):
+        self.assertEqual(table.worst(POWER, [item(0.8), item(0.95)])["value"], 0.95)
+        self.assertEqual(table.worst(POWER, [item(0.95), item(0.8)])["value"], 0.95)
+        self.assertEqual(table.worst(MARGIN, [item(72.0), item(61.0)])["value"], 61.0)
+        self.assertEqual(table.worst(MARGIN, [item(61.0), item(72.0)])["value"], 61.0)
+
+    def test_margin_known_answer(self):
+        self.assertAlmostEqual(table.margin(GAIN, 2.001), 0.001)
+        self.assertAlmostEqual(table.margin(GAIN, 1.997), -0.001)
+        self.assertAlmostEqual(table.margin(POWER, 0.87), 0.13)
+
+    def test_status_in_table(self):
+        values = [dict(item(1.2), row="power")]
+        lines = table.table([POWER], values, {})
+        self.assertIn("missed, pending", lines[-1])
+        self.assertIn("at most 1 mW", lines[-1])
+        values = [dict(item(0.5), row="power")]
+        self.assertIn("| met |", table.table([POWER], values, {})[-1])
+
+    def test_missing_bench_is_not_built(self):
+        self.assertIn("not built", table.table([POWER], [], {})[-1])
+
+    def test_garbled_values_fail(self):
+        path = os.path.join(tempfile.mkdtemp(), "values.csv")
+        with open(path, "w") as handle:
+            handle.write("row,where,value,unit,netlist\npower,tt,fast,mW,schematic\n")
+        with self.assertRaises(table.TableError):
+            table.read_values(path)
+
+    def test_missing_values_fail(self):
+        with self.assertRaises(table.TableError):
+            table.read_values(os.path.join(tempfile.mkdtemp(), "absent.csv"))
+
+    def test_wrong_columns_fail(self):
+        path = os.path.join(tempfile.mkdtemp(), "values.csv")
+        with open(path, "w") as handle:
+            handle.write("name,figure\npower,1\n")
+        with self.assertRaises(table.TableError):
+            table.read_values(path)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,112 @@
+# Switching scheme
+
+The converter's switched-capacitor loop is two fully differential blocks, the x2 block and the
+sample-and-hold (S&H), each around one `ota_fc`. The sequencer decodes its one-hot phase requests into
+the switch lines below, one request a line. The phase generator blanks every line for the non-overlap
+gap after each rising clock edge and then opens the requested ones. Summing-side lines (nMOS switches at
+vicm, one polarity) open at least 1 ns before signal-side lines (transmission gates, both polarities,
+the complement named with a trailing `_b`).
+
+## Phases
+
+| request | phase | x2 block | S&H |
+|---|---|---|---|
+| `ph_rst` | reset | every capacitor reset, output shorted, CMFB precharge | same |
+| `ph_trk` | T0 | Cr and the dummy Cd1 track vin; node reset | reset |
+| `ph_xi` | T1 | dry run of Cr to Cx on Cd1 and Cf; Cex take Ue1 | dummy Csd samples the x2 output |
+| `ph_hi` | T2 | node reset; Cr, Cex hold | dry run of hold on Csd; Cey take Ue1 |
+| `ph_in` | T3 | Cr to Cx in feedback, Cex add their charge | Cs samples the x2 output |
+| `ph_xp` | P1 | dry run of P2 on Cdx, Cd1, Cd2 and Cf; Cex take Ue1; Cz takes Ue1; Cx samples +X | holds X, Cey add their charge |
+| `ph_db` | P2 | Cx bottom from +X to -X, Cr steps by -d VR, charge into Cz | holds X; Csd samples the x2 output |
+| `ph_hp` | P3 | node and Cx reset; Cz and Cex float | dry run of hold on Csd; Cey take Ue1 |
+| `ph_rt` | P4 | Cx in feedback, Cz returns its charge, Cex add theirs | Cs samples the x2 output |
+
+## Capacitors (each side)
+
+| capacitor | units of 0.25 pF | role |
+|---|---|---|
+| Cr | 3 | input and reference |
+| Cx | 3 | sampling and, in T3 and P4, feedback |
+| Cz | 3 | P2 feedback, charge store |
+| Cex | 6 | x2 error capacitor, plate a on the own node, plate b on the other node in T1 and P1 |
+| Cf | 3 | dummy feedback in T1 and P1 |
+| Cdx | 6 | dummy for the -2X step of Cx in P1 |
+| Cd1, Cd2 | 3 each | dummies for the reference step of Cr in P1 (Cd1 also holds vin for T1) |
+| Cs | 3 | S&H sampling and flip-around |
+| Cey | 3 | S&H error capacitor |
+| Csd | 3 | S&H dummy |
+
+## Lines
+
+Phases are written T0 to T3 and P1 to P4 as above, R for `ph_rst`; `corr`, `rp` (d = +1) and `rn`
+(d = -1) come from the sequencer. Side p is given; side n is its mirror, with vinp, shp, vrefp and gp
+swapped for vinn, shn, vrefn and gn.
+
+| line | kind | closed in | switch (side p) |
+|---|---|---|---|
+| `x_rst` | summing | R T0 T2 P3 | gp to vicm |
+| `x_cxg` | summing | T3 P2 P4 | Cx top to gp |
+| `x_cxi` | summing | R T0 T1 T2 P1 P3 | Cx top to vicm |
+| `x_crg` | summing | T3 P2 | Cr top to gp |
+| `x_cri` | summing | R T0 T1 T2 P1 P3 P4 | Cr top to vicm |
+| `x_czg` | summing | P1·corr P2 P4 | Cz top to gp |
+| `x_czi` | summing | R T0 T1 T2 T3 P1·!corr | Cz top to vicm |
+| `x_cea` | summing | (T1 T3 P1 P4)·corr | Cex plate a to gp |
+| `x_ceai` | summing | R T0 !corr | Cex plate a to vicm |
+| `x_cex` | summing | (T1 P1)·corr | Cex plate b to gn |
+| `x_cebi` | summing | not `x_cex` | Cex plate b to vicm |
+| `x_dfg` | summing | T1 P1 | Cf and Cd1 tops to gp |
+| `x_dfi` | summing | not `x_dfg` | Cf and Cd1 tops to vicm |
+| `x_dxg` | summing | P1 | Cdx and Cd2 tops to gp |
+| `x_dxi` | summing | not `x_dxg` | Cdx and Cd2 tops to vicm |
+| `x_cx_s` | signal | P1 | Cx bottom to shp; Cdx bottom to shn |
+| `x_cx_n` | signal | P2 | Cx bottom to shn |
+| `x_cx_o` | signal | T3 P4 | Cx bottom to op |
+| `x_cx_c` | signal | R T0 T1 T2 P3 | Cx bottom to vcm |
+| `x_in` | signal | T0 | Cr and Cd1 bottoms to vinp |
+| `x_cr_c` | signal | R T3 P3 P4 (P1 P2)·!rp·!rn | Cr bottom to vcm |
+| `x_cr_h` | signal | P1·rn P2·rp | Cr bottom to vrefp |
+| `x_cr_l` | signal | P1·rp P2·rn | Cr bottom to vrefn |
+| `x_cz_o` | signal | P2 | Cz bottom to op |
+| `x_cz_c` | signal | R T0 T1 T2 T3 P1 P4 | Cz bottom to vcm |
+| `x_df_o` | signal | T1 P1 | Cf bottom to op |
+| `x_df_c` | signal | not `x_df_o` | Cf bottom to vcm |
+| `x_dx_c` | signal | not P1 | Cdx bottom to vcm |
+| `x_dr_h` | signal | P1·rp | Cd1, Cd2 bottoms to vrefp |
+| `x_dr_l` | signal | P1·rn | Cd1, Cd2 bottoms to vrefn |
+| `x_d1_c` | signal | not (T0 or P1·(rp or rn)) | Cd1 bottom to vcm |
+| `x_d2_c` | signal | not P1·(rp or rn) | Cd2 bottom to vcm |
+| `x_osh` | signal | R T0 T2 P3 | op to on |
+| `s_rst` | summing | R T0 T1 T3 P4 | S&H node to vicm |
+| `s_csg` | summing | P1 P2 | Cs top to node |
+| `s_csi` | summing | not `s_csg` | Cs top to vicm |
+| `s_dsg` | summing | T2 P3 | Csd top to node |
+| `s_dsi` | summing | not `s_dsg` | Csd top to vicm |
+| `s_cea` | summing | (T2 P3 P1 P2)·corr | Cey plate a to node |
+| `s_ceai` | summing | R T0 !corr | Cey plate a to vicm |
+| `s_cex` | summing | (T2 P3)·corr | Cey plate b to the other node |
+| `s_cebi` | summing | not `s_cex` | Cey plate b to vicm |
+| `s_cs_x` | signal | T3 P4 | Cs bottom to the x2 output |
+| `s_cs_o` | signal | P1 P2 | Cs bottom to the S&H output |
+| `s_cs_c` | signal | R T0 T1 T2 P3 | Cs bottom to vcm |
+| `s_ds_x` | signal | T1 P2 | Csd bottom to the x2 output |
+| `s_ds_o` | signal | T2 P3 | Csd bottom to the S&H output |
+| `s_ds_c` | signal | R T0 T3 P1 P4 | Csd bottom to vcm |
+| `s_osh` | signal | R T0 T1 T3 P4 | S&H outputs shorted |
+| `pre` | signal | R | CMFB precharge in both OTAs |
+
+The phase generator adds `stb` (comparator strobe, high from the falling clock edge to the next rising
+edge in T3 and P4, requested on `stb`) and `cma`, `cmb` (CMFB refresh, clock high and clock low with a
+gap at each edge, both polarities). With pd high every line is low and the clock is gated at the first
+gate.
+
+## Charge addition
+
+The x2 half circuit in P4 holds Cx (reset in P3) in feedback, Cz with its charge from P2 and Cex with
+the charge 2·Ue1·Cex taken in shunt in P1. Charge conservation on the summing node gives
+
+    Cx·o4 + (o4/A)·(Cx + Cz + Cex + Cp) = Cz·(o2 - g2) + 2·Cex·o1/A
+
+so with o1 close to o4 the error term is (Cx + Cz + Cp - Cex)/A, which Cex = 2Cx cancels down to Cp/A.
+In P2, Cz carries Cz·Ue1 from P1 and corrects Cx's share of the transfer error; Cr's share, Ue·Cr,
+is left. T3 is P4 with Cr in place of Cz. The S&H hold leaves Ue·(Cs + Cey + Cp) - 2·Cey·Ue1, so Cey = Cs.
