@@ -1,4 +1,4 @@
-.subckt arrcyc_analog vdda vssa vinp vinn vrefp vrefn vcm ibias clk pd x_rst_r x_cxg_r x_cxi_r
+.subckt arrcyc_analog vdda vssa vinp vinn vrefp vrefn vcm ibias clk rck pd x_rst_r x_cxg_r x_cxi_r
 + x_crg_r x_cri_r x_czg_r x_czi_r x_cea_r x_ceai_r x_cex_r x_cebi_r x_dfg_r x_dfi_r x_dxg_r x_dxi_r
 + x_cx_s_r x_cx_n_r x_cx_o_r x_cx_c_r x_in_r x_cr_c_r x_cr_h_r x_cr_l_r x_cz_o_r x_cz_c_r x_df_o_r
 + x_df_c_r x_dx_c_r x_dr_h_r x_dr_l_r x_d1_c_r x_d2_c_r x_osh_r s_rst_r s_csg_r s_csi_r s_dsg_r
@@ -19,7 +19,7 @@ xphases vdda vssa clk pd x_rst_r x_cxg_r x_cxi_r x_crg_r x_cri_r x_czg_r x_czi_r
 + x_in_b x_cr_c x_cr_c_b x_cr_h x_cr_h_b x_cr_l x_cr_l_b x_cz_o x_cz_o_b x_cz_c x_cz_c_b x_df_o
 + x_df_o_b x_df_c x_df_c_b x_dx_c x_dx_c_b x_dr_h x_dr_h_b x_dr_l x_dr_l_b x_d1_c x_d1_c_b x_d2_c
 + x_d2_c_b x_osh x_osh_b s_cs_x s_cs_x_b s_cs_o s_cs_o_b s_cs_c s_cs_c_b s_ds_x s_ds_x_b s_ds_o
-+ s_ds_o_b s_ds_c s_ds_c_b s_osh s_osh_b pre pre_b stb cma cma_b cmb cmb_b phasegen
++ s_ds_o_b s_ds_c s_ds_c_b s_osh s_osh_b pre pre_b stb cma cma_b cmb cmb_b rck phasegen
 
 * loop
 xx2 vdda vssa vinp vinn shp shn xop xon vrefp vrefn vcm vicm ib_x2 pd x_rst x_cxg x_cxi x_crg x_cri

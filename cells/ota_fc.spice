@@ -6,42 +6,68 @@ xmref ib ib vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps
 * bias branches
 xmbn1 vbn ib vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=10.58 ps=21.16 $ 10 uA, the bottom gates are large
 xmbn2 vbn vbn vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16 $ two fingers of the bottom sources
-xmcn1 vcn ib vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmcn2 vcn vcn rcn vssa sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ density of the n cascodes
-xrcn rcn vssa vssa sky130_fd_pr__res_high_po w=0.35 l=69 $ fold nodes at about 0.25 V
-xrcp vdda rcp vssa sky130_fd_pr__res_high_po w=0.35 l=49 $ top sources at about 0.2 V
-xmcp2 vcp vcp rcp vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ density of the p cascodes
-xmcp3 vcp vbn vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmtp1 vtp vtp vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ own gate for the tail keeps ib fast
-xmtp2 vtp vbn vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmtp2 vtp vbn vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA
+
+* booster references, fold nodes and top sources set by kit resistors
+xmrn refn ib vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA
+xrrn refn vssa vssa sky130_fd_pr__res_high_po w=0.35 l=118 $ fold nodes at about 0.3 V
+xrrp vdda refp vssa sky130_fd_pr__res_high_po w=0.35 l=98 $ top sources at about 0.25 V
+xmrp refp vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ 2 uA
 
 * sleep
 xmoffib ib pd_b vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmoffcp vcp pd_b vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmofftp vtp pd_b vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmoffbn vbn pd vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmoffcn vcn pd vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoffgnp gnp pd vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoffgnn gnn pd vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoffgpp gpp pd_b vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoffgpn gpn pd_b vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tail and input pair, pair in its own well
-xmtail tail vtp vdda vdda sky130_fd_pr__pfet_01v8 w=240 l=1 nf=24 ad=34.8 as=37.7 pd=126.96 ps=137.54 $ 120 uA
-xmin1 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=16 ad=23.2 as=26.1 pd=84.64 ps=95.22 $ weak inversion for gm near 1 mS
-xmin2 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=16 ad=23.2 as=26.1 pd=84.64 ps=95.22
+xmtail tail vtp vdda vdda sky130_fd_pr__pfet_01v8 w=290 l=1 nf=29 ad=43.5 as=43.5 pd=158.7 ps=158.7 $ 145 uA
+xmin1 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=200 l=0.5 nf=20 ad=29 as=31.9 pd=105.8 ps=116.38 $ moderate inversion, gm near 1 mS
+xmin2 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=200 l=0.5 nf=20 ad=29 as=31.9 pd=105.8 ps=116.38
 
 * bottom sources, part on the cmfb control
-xmbotp foldp vbn vssa vssa sky130_fd_pr__nfet_01v8 w=64 l=2 nf=16 ad=9.28 as=10.44 pd=36.64 ps=41.22
-xmbotcp foldp vctl vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=2 nf=5 ad=3.48 as=3.48 pd=13.74 ps=13.74
-xmbotn foldn vbn vssa vssa sky130_fd_pr__nfet_01v8 w=64 l=2 nf=16 ad=9.28 as=10.44 pd=36.64 ps=41.22
-xmbotcn foldn vctl vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=2 nf=5 ad=3.48 as=3.48 pd=13.74 ps=13.74
+xmbotp foldp vbn vssa vssa sky130_fd_pr__nfet_01v8 w=40 l=2 nf=10 ad=5.8 as=6.96 pd=22.9 ps=27.48
+xmbotcp foldp vctl vssa vssa sky130_fd_pr__nfet_01v8 w=40 l=2 nf=10 ad=5.8 as=6.96 pd=22.9 ps=27.48
+xmbotn foldn vbn vssa vssa sky130_fd_pr__nfet_01v8 w=40 l=2 nf=10 ad=5.8 as=6.96 pd=22.9 ps=27.48
+xmbotcn foldn vctl vssa vssa sky130_fd_pr__nfet_01v8 w=40 l=2 nf=10 ad=5.8 as=6.96 pd=22.9 ps=27.48
 
-* cascodes
-xmcasnp outp vcn foldp vssa sky130_fd_pr__nfet_01v8 w=50 l=1 nf=10 ad=7.25 as=8.7 pd=27.9 ps=33.48
-xmcasnn outn vcn foldn vssa sky130_fd_pr__nfet_01v8 w=50 l=1 nf=10 ad=7.25 as=8.7 pd=27.9 ps=33.48
-xmcaspp outp vcp topp vdda sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=10 ad=14.5 as=17.4 pd=52.9 ps=63.48
-xmcaspn outn vcp topn vdda sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=10 ad=14.5 as=17.4 pd=52.9 ps=63.48
+* cascodes, gates driven by the boosters, p cascodes in their own wells for headroom
+xmcasnp outp gnp foldp vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=22.32 ps=27.9
+xmcasnn outn gnn foldn vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=22.32 ps=27.9
+xmcaspp outp gpp topp topp sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=16 ad=14.5 as=16.312 pd=54.64 ps=61.47
+xmcaspn outn gpn topn topn sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=16 ad=14.5 as=16.312 pd=54.64 ps=61.47
 
 * top sources
-xmtopp topp ib vdda vdda sky130_fd_pr__pfet_01v8 w=100 l=1 nf=10 ad=14.5 as=17.4 pd=52.9 ps=63.48 $ 50 uA
-xmtopn topn ib vdda vdda sky130_fd_pr__pfet_01v8 w=100 l=1 nf=10 ad=14.5 as=17.4 pd=52.9 ps=63.48
+xmtopp topp ib vdda vdda sky130_fd_pr__pfet_01v8 w=60 l=1 nf=6 ad=8.7 as=11.6 pd=31.74 ps=42.32 $ 30 uA
+xmtopn topn ib vdda vdda sky130_fd_pr__pfet_01v8 w=60 l=1 nf=6 ad=8.7 as=11.6 pd=31.74 ps=42.32 $ 30 uA
+
+* n cascode boosters, pmos pair from the fold node to the reference
+xmbntp bntp vtp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA
+xmbnrp bndp refn bntp vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmbnfp gnp foldp bntp vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmbndp bndp bndp vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbnmp gnp bndp vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbntn bntn vtp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA
+xmbnrn bndn refn bntn vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmbnfn gnn foldn bntn vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmbndn bndn bndn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbnmn gnn bndn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* p cascode boosters, nmos pair from the top node to the reference
+xmbptp bptp vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ 2 uA
+xmbprp bpdp refp bptp vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbpfp gpp topp bptp vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbpdp bpdp bpdp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmbpmp gpp bpdp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmbptn bptn vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ 2 uA
+xmbprn bpdn refp bptn vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbpfn gpn topn bptn vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbpdn bpdn bpdn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmbpmn gpn bpdn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 cw_outp outp vssa 10f $ wire load estimate
 cw_outn outn vssa 10f $ wire load estimate

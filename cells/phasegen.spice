@@ -35,7 +35,7 @@ xp y a vdda vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 + x_cx_c_b x_in x_in_b x_cr_c x_cr_c_b x_cr_h x_cr_h_b x_cr_l x_cr_l_b x_cz_o x_cz_o_b x_cz_c
 + x_cz_c_b x_df_o x_df_o_b x_df_c x_df_c_b x_dx_c x_dx_c_b x_dr_h x_dr_h_b x_dr_l x_dr_l_b x_d1_c
 + x_d1_c_b x_d2_c x_d2_c_b x_osh x_osh_b s_cs_x s_cs_x_b s_cs_o s_cs_o_b s_cs_c s_cs_c_b s_ds_x
-+ s_ds_x_b s_ds_o s_ds_o_b s_ds_c s_ds_c_b s_osh s_osh_b pre pre_b stb cma cma_b cmb cmb_b
++ s_ds_x_b s_ds_o s_ds_o_b s_ds_c s_ds_c_b s_osh s_osh_b pre pre_b stb cma cma_b cmb cmb_b rck
 
 * clock gated by pd, c1 high while clk is low
 xg1 c1 clk vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -44,18 +44,28 @@ xg3 g1 pd vdda vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 xg4 c1 clk g1 vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xck vdda vssa c1 ck phasegen_inv
 
-* early delay for signal-side lines
-xr1 c1 r1 vssa sky130_fd_pr__res_high_po w=0.35 l=19.6
-xc1 r1 vssa sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-* long l limits the crowbar current of the slow rc edge
-xe1 e1b r1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xe2 e1b r1 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* request clock of the sequencer, the clock delayed past both blanks so that requests change inside the gap
+* it is taken ahead of the pd gate because the sequencer must see en while the converter sleeps
+xk1 vdda vssa clk k1 phasegen_inv
+xrk k1 rk vssa sky130_fd_pr__res_high_po w=0.35 l=80 $ long resistor, small capacitor: it toggles in sleep
+xck2 rk vssa sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6 $ rc about 2.5 times the early delay
+xk2 rck rk vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xk3 rck rk vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+cw_rck rck vssa 10f $ wire load estimate
+
+* early delay for signal-side lines, about 1.6 ns at tt from r1 c1
+xr1 c1 r1 vssa sky130_fd_pr__res_high_po w=0.35 l=14.5
+xc1 r1 vssa sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ early delay above 1 ns with low resistors and capacitors at ff_hot
+* long l limits the crowbar current of the slow rc edge, a regular-vt pmos keeps the trip point near mid-rail
+xe1 e1b r1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xe2 e1b r1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xe3 c1e e1b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xe4 c1e e1b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * gap delay, c1d_b rises one gap after c1 falls and is held low by pd
-xr2 e1b r2 vssa sky130_fd_pr__res_high_po w=0.35 l=49
-xc2 r2 vssa sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+* the gap is set by r2 c2 rather than gate delays, so it moves little with process and supply
+xr2 ck r2 vssa sky130_fd_pr__res_high_po w=0.35 l=73
+xc2 r2 vssa sky130_fd_pr__cap_mim_m3_1 w=12.4 l=12.4 $ 0.32 pF for a gap of about 10 ns, the window in which requests may change
 xd1 u r2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xd2 u r2 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xd3 c1d_b u vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -29,8 +29,8 @@ xcsd_n2 csdn_t csdn_b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcsd_n3 csdn_t csdn_b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
 * summing-side switches, side p
-xmrst_p gp s_rst vicm vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmcsg_p csp_t s_csg gp vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrst_p gp s_rst vicm vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small for injection at vicm, about 5 kohm at ss_cold
+xmcsg_p csp_t s_csg gp vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um keeps about 2 kohm in the feedback path at ss_cold
 xmcsi_p csp_t s_csi vicm vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmdsg_p csdp_t s_dsg gp vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmdsi_p csdp_t s_dsi vicm vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -40,7 +40,7 @@ xmcex_p ceyp_b s_cex gn vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 xmcebi_p ceyp_b s_cebi vicm vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * signal-side transmission gates, side p
-xmcsx_pn csp_b s_cs_x xop vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcsx_pn csp_b s_cs_x xop vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low vt at l = 0.35, with the pmos 3.7 kohm worst over 0.4 to 1.4 V at ss_cold
 xmcsx_pp csp_b s_cs_x_b xop vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmcso_pn csp_b s_cs_o op vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmcso_pp csp_b s_cs_o_b op vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -10,5 +10,7 @@ xcore vdda vssa vinp vinn shp shn gp gn op on vrefp vrefn vcm vicm x_rst x_cxg x
 + x_cx_o x_cx_o_b x_cx_c x_cx_c_b x_in x_in_b x_cr_c x_cr_c_b x_cr_h x_cr_h_b x_cr_l x_cr_l_b x_cz_o
 + x_cz_o_b x_cz_c x_cz_c_b x_df_o x_df_o_b x_df_c x_df_c_b x_dx_c x_dx_c_b x_dr_h x_dr_h_b x_dr_l
 + x_dr_l_b x_d1_c x_d1_c_b x_d2_c x_d2_c_b x_osh x_osh_b x2_core
-xota vdda vssa gn gp op on vcm ib pd pre pre_b cma cma_b cmb cmb_b ota_fc
+* refresh on the clock-low phase swapped to clock high: the refresh capacitors then leave the
+* outputs at mid-phase, not just before the summing side opens and the output is sampled
+xota vdda vssa gn gp op on vcm ib pd pre pre_b cmb cmb_b cma cma_b ota_fc
 .ends

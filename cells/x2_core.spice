@@ -84,8 +84,8 @@ xcdx_n5 dxn_t cdxn_b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcdx_n6 dxn_t cdxn_b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
 * summing-side switches, side p
-xmrst_p gp x_rst vicm vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmcxg_p cxp_t x_cxg gp vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrst_p gp x_rst vicm vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small for injection at vicm, about 5 kohm at ss_cold
+xmcxg_p cxp_t x_cxg gp vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um keeps about 2 kohm in the feedback path at ss_cold
 xmcxi_p cxp_t x_cxi vicm vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmcrg_p crp_t x_crg gp vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmcri_p crp_t x_cri vicm vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -101,7 +101,7 @@ xmdxg_p dxp_t x_dxg gp vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 xmdxi_p dxp_t x_dxi vicm vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * signal-side transmission gates, side p
-xmcxs_pn cxp_b x_cx_s shp vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcxs_pn cxp_b x_cx_s shp vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low vt at l = 0.35, with the pmos 3.7 kohm worst over 0.4 to 1.4 V at ss_cold
 xmcxs_pp cxp_b x_cx_s_b shp vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmdxs_pn cdxp_b x_cx_s shn vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmdxs_pp cdxp_b x_cx_s_b shn vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -8,10 +8,11 @@ set_clock_uncertainty 0.2 [get_clocks clk]
 set_input_delay [expr $period * 0.5] -clock clk [get_ports {dh dl}]
 set_input_delay [expr $period * 0.2] -clock clk [get_ports {en tmode}]
 
-# requests must change after the phase generator's blanks rise and before they fall
+# the clock is the phase generator's request clock, which rises after both blanks;
+# requests must settle before the 10 ns gap ends, about 6 ns after this clock
 set request_ports [get_ports {pd *_r}]
 set_output_delay [expr $period - 6.0] -clock clk $request_ports
-set_output_delay -min -0.5 -clock clk $request_ports
+set_output_delay -min 0.0 -clock clk $request_ports
 set_output_delay [expr $period * 0.2] -clock clk [get_ports {code[*] done tdo}]
 
 set_load 0.01 [all_outputs]

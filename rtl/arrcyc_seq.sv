@@ -123,7 +123,7 @@ module arrcyc_seq (
   assign x_cxg_r  = ph_in | ph_db | ph_rt;
   assign x_cxi_r  = ph_rst | ph_trk | ph_xi | ph_hi | ph_xp | ph_hp;
   assign x_crg_r  = ph_in | ph_db;
-  assign x_cri_r  = ph_rst | ph_trk | ph_xi | ph_hi | ph_xp | ph_hp | ph_rt;
+  assign x_cri_r  = ph_rst | ph_trk | ph_xp | ph_hp | ph_rt;
   assign x_czg_r  = (ph_xp & corr) | ph_db | ph_rt;
   assign x_czi_r  = ph_rst | ph_trk | ph_xi | ph_hi | ph_in | (ph_xp & !corr);
   assign x_cea_r  = (ph_xi | ph_in | ph_xp | ph_rt) & corr;

@@ -1,8 +1,9 @@
 .subckt arrcyc vdda vssa vddd vssd vinp vinn vrefp vrefn vcm ibias clk en tmode code9 code8 code7
 + code6 code5 code4 code3 code2 code1 code0 done tdo
 
-* sequencer rtl in co-simulation; delay stands for clock to output of its registers and decoder
-aclk_in [clk en tmode dh dl] [clk_d en_d tmode_d dh_d dl_d] logic_in
+* sequencer rtl in co-simulation, clocked by the phase generator's request clock
+* delay stands for clock to output of its registers and decoder
+aclk_in [rck en tmode dh dl] [clk_d en_d tmode_d dh_d dl_d] logic_in
 .model logic_in adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=50p fall_delay=50p
 aseq [clk_d en_d tmode_d dh_d dl_d] [~pd_d ~x_rst_r_d ~x_cxg_r_d ~x_cxi_r_d ~x_crg_r_d ~x_cri_r_d
 + ~x_czg_r_d ~x_czi_r_d ~x_cea_r_d ~x_ceai_r_d ~x_cex_r_d ~x_cebi_r_d ~x_dfg_r_d ~x_dfi_r_d
@@ -12,7 +13,7 @@ aseq [clk_d en_d tmode_d dh_d dl_d] [~pd_d ~x_rst_r_d ~x_cxg_r_d ~x_cxi_r_d ~x_c
 + ~s_dsi_r_d ~s_cea_r_d ~s_ceai_r_d ~s_cex_r_d ~s_cebi_r_d ~s_cs_x_r_d ~s_cs_o_r_d ~s_cs_c_r_d
 + ~s_ds_x_r_d ~s_ds_o_r_d ~s_ds_c_r_d ~s_osh_r_d ~pre_r_d ~stb_r_d c9_d c8_d c7_d c6_d c5_d c4_d
 + c3_d c2_d c1_d c0_d done_d tdo_d] sequencer
-.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/arrcyc_seq.vvp"] delay=2n
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/arrcyc_seq.vvp"] delay=1n
 
 * logic levels; requests leave inverted and are restored by kit inverters
 aout [pd_d x_rst_r_d x_cxg_r_d x_cxi_r_d x_crg_r_d x_cri_r_d x_czg_r_d x_czi_r_d x_cea_r_d
@@ -82,12 +83,13 @@ xi_s_osh_r s_osh_r_n vssd vssd vddd vddd s_osh_r sky130_fd_sc_hd__inv_1
 xi_pre_r pre_r_n vssd vssd vddd vddd pre_r sky130_fd_sc_hd__inv_1
 xi_stb_r stb_r_n vssd vssd vddd vddd stb_r sky130_fd_sc_hd__inv_1
 
-* decision inputs of the sequencer
+* clock and decision inputs of the sequencer
+xload_rck rck vssd vssd vddd vddd rck_load sky130_fd_sc_hd__inv_1
 xload_dh dh vssd vssd vddd vddd dh_load sky130_fd_sc_hd__inv_1
 xload_dl dl vssd vssd vddd vddd dl_load sky130_fd_sc_hd__inv_1
 
 * converter
-xanalog vdda vssa vinp vinn vrefp vrefn vcm ibias clk pd x_rst_r x_cxg_r x_cxi_r x_crg_r x_cri_r
+xanalog vdda vssa vinp vinn vrefp vrefn vcm ibias clk rck pd x_rst_r x_cxg_r x_cxi_r x_crg_r x_cri_r
 + x_czg_r x_czi_r x_cea_r x_ceai_r x_cex_r x_cebi_r x_dfg_r x_dfi_r x_dxg_r x_dxi_r x_cx_s_r
 + x_cx_n_r x_cx_o_r x_cx_c_r x_in_r x_cr_c_r x_cr_h_r x_cr_l_r x_cz_o_r x_cz_c_r x_df_o_r x_df_c_r
 + x_dx_c_r x_dr_h_r x_dr_l_r x_d1_c_r x_d2_c_r x_osh_r s_rst_r s_csg_r s_csi_r s_dsg_r s_dsi_r

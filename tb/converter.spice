@@ -30,7 +30,8 @@ xloadtdo tdo 0 0 vddd vddd loadtdo sky130_fd_sc_hd__inv_1
 
 .save v(vsp) v(vsn) v(xdut.x_in_r) v(xdut.stb_r) v(xdut.dh) v(xdut.dl) v(done)
 + v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(vdda) i(vdda)
-.tran 0.5n {stop}
+.option klu
+.tran 2n {stop}
 
 .control
 set wr_singlescale

@@ -68,17 +68,20 @@ let scm = (v(sop)+v(son))/2
 let klast = 0
 foreach node ibx ibs vicm xcm scm
   meas tran vfin avg $node from=23.6u to=24u
+  let kn = 0
   let k = 1
   while k < 20
     let tk = tw + k*tc - 3n
     meas tran vk find $node at=$&tk
     if abs(vk - vfin) > 5m
+      let kn = k
       if k > klast
         let klast = k
       end
     end
     let k = k + 1
   end
+  echo "node $node last $&kn fin $&vfin"
 end
 let settle = ((klast + 1)*tc - 3n)*1e9
 echo "settle_ns = $&settle"

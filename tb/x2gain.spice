@@ -4,7 +4,6 @@ x2gain: loop gain of one bit cycle with correction on and off
 .include cells/sh.spice
 .include cells/bias.spice
 
-.param tph = 200n
 .param vx0 = 0.09
 
 * supplies and references
@@ -27,11 +26,12 @@ rip vinp_s vinp 1k
 rin vinn_s vinn 1k
 
 * phase windows: lines low for 5 ns after each clock edge, summing side opening 2 ns before signal side
-vea ea 0 pulse(0 1 5n 1n 1n 191n 200n)
-vla la 0 pulse(0 1 5n 1n 1n 193n 200n)
+* every window starts open, so that the operating point is the reset state with each plate charged
+vea ea 0 pulse(1 0 197n 1n 1n 7n 200n)
+vla la 0 pulse(1 0 199n 1n 1n 5n 200n)
 
 * slots of one conversion: four resets, t0 to t3, four bit cycles p1 to p4
-vr r 0 pulse(0 1 2n 1n 1n 799n 4.8u)
+vr r 0 pulse(1 0 802n 1n 1n 3999n 4.8u)
 vt0 t0 0 pulse(0 1 802n 1n 1n 199n 4.8u)
 vt1 t1 0 pulse(0 1 1002n 1n 1n 199n 4.8u)
 vt2 t2 0 pulse(0 1 1202n 1n 1n 199n 4.8u)
@@ -46,8 +46,10 @@ bp2 p2 0 v = v(bit)*v(c2)
 bp3 p3 0 v = v(bit)*v(c3)
 bp4 p4 0 v = v(bit)*v(c4)
 
-* correction off in the third conversion; d = +1, -1, +1 in the fourth cycle of each, else d = 0
+* correction off in the third conversion
 vcorr corr 0 pwl(0 1 9.602u 1 9.603u 0)
+
+* d = +1, -1, +1 in the fourth cycle of each conversion, else d = 0
 vrpl rp 0 pwl(0 0 4002n 0 4003n 1 4402n 1 4403n 0 13602n 0 13603n 1 14002n 1 14003n 0)
 vrnl rn 0 pwl(0 0 8802n 0 8803n 1 9202n 1 9203n 0)
 
@@ -60,7 +62,7 @@ bx_cxi x_cxi_d 0 v = {vdd}*v(ea)*(v(r)+v(t0)+v(t1)+v(t2)+v(p1)+v(p3))
 rx_cxi x_cxi_d x_cxi 1k
 bx_crg x_crg_d 0 v = {vdd}*v(ea)*(v(t3)+v(p2))
 rx_crg x_crg_d x_crg 1k
-bx_cri x_cri_d 0 v = {vdd}*v(ea)*(v(r)+v(t0)+v(t1)+v(t2)+v(p1)+v(p3)+v(p4))
+bx_cri x_cri_d 0 v = {vdd}*v(ea)*(v(r)+v(t0)+v(p1)+v(p3)+v(p4))
 rx_cri x_cri_d x_cri 1k
 bx_czg x_czg_d 0 v = {vdd}*v(ea)*(v(p1)*v(corr)+v(p2)+v(p4))
 rx_czg x_czg_d x_czg 1k
@@ -228,7 +230,7 @@ cw_xop xop vssa 30f $ wire load estimate
 cw_xon xon vssa 30f $ wire load estimate
 cw_shp shp vssa 30f $ wire load estimate
 cw_shn shn vssa 30f $ wire load estimate
-ccmp_p xop vssa 20f
+ccmp_p xop vssa 20f $ two comparator inputs, estimate
 ccmp_n xon vssa 20f
 
 .options reltol=1e-5 vntol=1e-7 abstol=1e-13 method=gear
@@ -236,7 +238,8 @@ ccmp_n xon vssa 20f
 .control
 set num_threads=1
 save v(vinp) v(vinn) v(shp) v(shn) v(xop) v(xon) v(xx2.gp) v(xx2.gn) v(vicm) v(xx2.xcore.czp_t) v(xx2.xcore.czp_b)
-+ v(xx2.xcore.czn_t) v(xx2.xcore.czn_b) v(xx2.xcore.cexp_a) v(xx2.xcore.cexn_a)
++ v(xx2.xcore.czn_t) v(xx2.xcore.czn_b) v(xx2.xcore.cexp_a) v(xx2.xcore.cexn_a) v(xsh.xcore.ceyp_a)
++ v(xsh.xcore.ceyn_a)
 tran 2n 14.4u
 let vx = v(shp)-v(shn)
 let vo = v(xop)-v(xon)
@@ -244,11 +247,11 @@ let vi = v(vinp)-v(vinn)
 let cmx = (v(xx2.gp)+v(xx2.gn))/2-v(vicm)
 let vcz = v(xx2.xcore.czp_t)-v(xx2.xcore.czp_b)-v(xx2.xcore.czn_t)+v(xx2.xcore.czn_b)
 let vce = v(xx2.xcore.cexp_a)-v(xx2.xcore.cexn_a)
+let vcy = v(xsh.xcore.ceyp_a)-v(xsh.xcore.ceyn_a)
 let tph = 200n
 
 * residues held by the s&h, the mean of the ends of p1 and p2, where the x2 samples them
 let x = vector(12)
-let sh_step = 0
 let j = 0
 while j < 3
   let k = 0
@@ -256,12 +259,9 @@ while j < 3
     let slot = 24*j+8+4*k
     let ta = (slot+1)*tph-3n
     let tb = (slot+2)*tph-3n
-    meas tran ma find vx at=$&ta
-    meas tran mb find vx at=$&tb
+    meas tran ma find vx at=$&ta > /dev/null
+    meas tran mb find vx at=$&tb > /dev/null
     let x[4*j+k] = (ma+mb)/2
-    if j = 0 & k < 3 & abs(mb-ma) > sh_step
-      let sh_step = abs(mb-ma)
-    end
     let k = k+1
   end
   let j = j+1
@@ -294,19 +294,19 @@ let sy = x[9]+x[10]+x[11]
 let sxx = x[8]*x[8]+x[9]*x[9]+x[10]*x[10]
 let sxy = x[8]*x[9]+x[9]*x[10]+x[10]*x[11]
 let gu = (3*sxy-sx*sy)/(3*sxx-sx*sx)
-meas tran ia find vi at=1000n
-meas tran ib find vi at=5800n
+meas tran ia find vi at=1000n > /dev/null
+meas tran ib find vi at=5800n > /dev/null
 let g3 = (x[0]-x[4])/(ia-ib)
 
-* summing-node common mode in t3 and p4, correction on
+* summing-node common mode in t3 and p4, correction on, from the closing of the lines to the opening
 let cmmax = 0
 let cmt3 = 0
 let j = 0
 while j < 2
-  let ta = (24*j+7)*tph
-  let tb = ta+tph
-  meas tran mhi max cmx from=$&ta to=$&tb
-  meas tran mlo min cmx from=$&ta to=$&tb
+  let ta = (24*j+7)*tph+6n
+  let tb = ta+tph-9.5n
+  meas tran mhi max cmx from=$&ta to=$&tb > /dev/null
+  meas tran mlo min cmx from=$&ta to=$&tb > /dev/null
   if abs(mhi) > cmt3
     let cmt3 = abs(mhi)
   end
@@ -315,10 +315,10 @@ while j < 2
   end
   let k = 0
   while k < 4
-    let ta = (24*j+11+4*k)*tph
-    let tb = ta+tph
-    meas tran mhi max cmx from=$&ta to=$&tb
-    meas tran mlo min cmx from=$&ta to=$&tb
+    let ta = (24*j+11+4*k)*tph+6n
+    let tb = ta+tph-9.5n
+    meas tran mhi max cmx from=$&ta to=$&tb > /dev/null
+    meas tran mlo min cmx from=$&ta to=$&tb > /dev/null
     if abs(mhi) > cmmax
       let cmmax = abs(mhi)
     end
@@ -338,10 +338,10 @@ while k < 3
   let t3s = t0s+tph-3n
   let t2s = t3s-20n
   let t1s = t3s-40n
-  meas tran v0 find vo at=$&t0s
-  meas tran v1 find vo at=$&t1s
-  meas tran v2 find vo at=$&t2s
-  meas tran v3 find vo at=$&t3s
+  meas tran v0 find vo at=$&t0s > /dev/null
+  meas tran v1 find vo at=$&t1s > /dev/null
+  meas tran v2 find vo at=$&t2s > /dev/null
+  meas tran v3 find vo at=$&t3s > /dev/null
   let ratio = (v3-v2)/(v2-v1)
   let rest = abs(v3-v2)
   if ratio > 0 & ratio < 0.9
@@ -353,16 +353,31 @@ while k < 3
   let k = k+1
 end
 
-* droop over p3 of cz and of cex plate a, referred to the x2 output, and of the s&h hold
-let droop = sh_step
+* droop of the floating nodes, referred to the outputs: cz and cex plate a over p3, cey plate a
+* over p4, and the s&h hold over the last 40 ns of p2 scaled to a phase
+let droop = 0
 let k = 0
 while k < 3
+  let ta = (10+4*k)*tph-43n
+  let tb = (10+4*k)*tph-3n
+  meas tran sa find vx at=$&ta > /dev/null
+  meas tran sb find vx at=$&tb > /dev/null
+  if 5*abs(sb-sa) > droop
+    let droop = 5*abs(sb-sa)
+  end
+  let ta = (11+4*k)*tph+10n
+  let tb = (12+4*k)*tph-3n
+  meas tran ya find vcy at=$&ta > /dev/null
+  meas tran yb find vcy at=$&tb > /dev/null
+  if abs(yb-ya) > droop
+    let droop = abs(yb-ya)
+  end
   let ta = (10+4*k)*tph+10n
   let tb = (11+4*k)*tph-3n
-  meas tran za find vcz at=$&ta
-  meas tran zb find vcz at=$&tb
-  meas tran ca find vce at=$&ta
-  meas tran cb find vce at=$&tb
+  meas tran za find vcz at=$&ta > /dev/null
+  meas tran zb find vcz at=$&tb > /dev/null
+  meas tran ca find vce at=$&ta > /dev/null
+  meas tran cb find vce at=$&tb > /dev/null
   if abs(zb-za) > droop
     let droop = abs(zb-za)
   end

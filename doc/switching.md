@@ -3,9 +3,15 @@
 The converter's switched-capacitor loop is two fully differential blocks, the x2 block and the
 sample-and-hold (S&H), each around one `ota_fc`. The sequencer decodes its one-hot phase requests into
 the switch lines below, one request a line. The phase generator blanks every line for the non-overlap
-gap after each rising clock edge and then opens the requested ones. Summing-side lines (nMOS switches at
-vicm, one polarity) open at least 1 ns before signal-side lines (transmission gates, both polarities,
-the complement named with a trailing `_b`).
+gap after each rising clock edge, about 10 ns set by a kit resistor and capacitor, and then opens the
+requested ones. Summing-side lines (nMOS switches at vicm, one polarity) open at least 1 ns before
+signal-side lines (transmission gates, both polarities, the complement named with a trailing `_b`).
+
+A request must change inside the gap, after the signal-side blank has risen, or a new signal-side line
+can close while the old one is still closed. The sequencer is therefore clocked by the phase
+generator's request clock `rck`, the clock delayed past both blanks (about 3 ns at tt). `rck` is taken
+ahead of the pd gate, so the sequencer sees `en` in sleep. The sequencer's flow holds its requests to
+6 ns after `rck`.
 
 ## Phases
 
@@ -48,7 +54,7 @@ swapped for vinn, shn, vrefn and gn.
 | `x_cxg` | summing | T3 P2 P4 | Cx top to gp |
 | `x_cxi` | summing | R T0 T1 T2 P1 P3 | Cx top to vicm |
 | `x_crg` | summing | T3 P2 | Cr top to gp |
-| `x_cri` | summing | R T0 T1 T2 P1 P3 P4 | Cr top to vicm |
+| `x_cri` | summing | R T0 P1 P3 P4 | Cr top to vicm |
 | `x_czg` | summing | P1·corr P2 P4 | Cz top to gp |
 | `x_czi` | summing | R T0 T1 T2 T3 P1·!corr | Cz top to vicm |
 | `x_cea` | summing | (T1 T3 P1 P4)·corr | Cex plate a to gp |
