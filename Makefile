@@ -7,8 +7,9 @@ export TMPDIR ?= /tmp
 .PHONY: all rtl test seq_tb seq_reset seq_flow bench table clean
 
 all: rtl
-	@$(SIGNOFF) sim $(CONFIG) convert --corner tt | tee build/convert_tt.log | grep -E '^convert|Not a sign-off'
-	@python3 -m arrcyc.demo build/signoff/arrcyc.sim.convert/spec/convert/tt 0.7
+	@$(SIGNOFF) sim $(CONFIG) convert --corner tt > build/convert_tt.log || { cat build/convert_tt.log; exit 1; }
+	@SIGNOFF_DIR=build/signoff/arrcyc.sim.convert/spec/convert/tt python3 -m arrcyc.codes convert | grep '+0.7000 V'
+
 
 rtl: build/rtl/arrcyc_seq.vvp
 
@@ -40,7 +41,7 @@ bench: rtl
 	$(SIGNOFF) sim $(CONFIG) $(B) --corner $(CORNER)
 
 table:
-	python3 -m arrcyc.table build/signoff/arrcyc/report.json > doc/results.md
+	python3 -m arrcyc.table build/signoff/arrcyc/spec/values.csv README.md
 
 clean:
 	rm -rf build

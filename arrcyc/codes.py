@@ -14,6 +14,10 @@ class RecordError(Exception):
 
 
 def read_table(path):
+    return read_columns(path, COLUMNS)
+
+
+def read_columns(path, required):
     try:
         with open(path) as handle:
             lines = [line.split() for line in handle if line.strip()]
@@ -22,7 +26,7 @@ def read_table(path):
     if not lines:
         raise RecordError(f"{path} is empty")
     header = lines[0]
-    missing = [name for name in COLUMNS if name not in header]
+    missing = [name for name in required if name not in header]
     if missing:
         raise RecordError(f"{path} lacks the columns {' '.join(missing)}")
     table = {name: [] for name in header}

@@ -1,4 +1,4 @@
-.subckt ota_fc_amp vdda vssa inp inn outp outn ib pd pd_b vctl vbn
+.subckt ota_fc_amp vdda vssa inp inn outp outn ib pd pd_b vctl vctlref
 
 * reference diode
 xmref ib ib vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ the bias block sinks the reference current from ib
@@ -69,25 +69,36 @@ xmbpfn gpn topn bptn vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.5
 xmbpdn bpdn bpdn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmbpmn gpn bpdn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* replica of one fold node at a fifth of a side, control gate tied to its output
+xmrtail rtail vtp vdda vdda sky130_fd_pr__pfet_01v8 w=29 l=1 nf=2 ad=4.205 as=8.41 pd=15.08 ps=30.16 $ 14.5 uA, a tenth of the tail
+xmrinp rfold inp rtail rtail sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=10.58 ps=21.16 $ equal halves on both inputs keep the summing nodes balanced
+xmrinn rfold inn rtail rtail sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=10.58 ps=21.16
+xmrbot rfold vbn vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16 $ two fingers of each bottom half
+xmrbotc rfold vctlref vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16
+xmrcasn vctlref gnp rfold vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16
+xmrcasp vctlref gpn rtop rtop sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=10.58 ps=21.16
+xmrtop rtop ib vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16 $ 6 uA, slews vctlref at wake
+xmoffref vctlref pd vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 cw_outp outp vssa 10f $ wire load estimate
 cw_outn outn vssa 10f $ wire load estimate
 .ends
 
-.subckt ota_fc_cmfb vdda vssa outp outn vcm vbn vctl pd pre pre_b cma cma_b cmb cmb_b
+.subckt ota_fc_cmfb vdda vssa outp outn vcm vctlref vctl pd pre pre_b cma cma_b cmb cmb_b
 
 * sense
 xcsensep vctl outp sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF, about half the control gate load
 xcsensen vctl outn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
-* refresh, charged to vcm minus vbn on cma, shared with the sense capacitors on cmb
+* refresh, charged to vcm minus vctlref on cma, shared with the sense capacitors on cmb
 xcrefp rtopp rbotp sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, a fifth of the error removed each clock
 xcrefn rtopn rbotn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xmrcpn rbotp cma vcm vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmrcpp rbotp cma_b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmrcnn rbotn cma vcm vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmrcnp rbotn cma_b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmrbp rtopp cma vbn vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmrbn rtopn cma vbn vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrbp rtopp cma vctlref vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrbn rtopn cma vctlref vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmropn rbotp cmb outp vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmropp rbotp cmb_b outp vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmronn rbotn cmb outn vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -95,12 +106,12 @@ xmronp rbotn cmb_b outn vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0
 xmrtp rtopp cmb vctl vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmrtn rtopn cmb vctl vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* precharge, outputs held at vcm and the control node at vbn
+* precharge, outputs held at vcm and the control node at the replica's level
 xmpron outp pre vcm vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmprop outp pre_b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmprnn outn pre vcm vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmprnp outn pre_b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmprc vctl pre vbn vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmprc vctl pre vctlref vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmprcd vctl pre_b vctl vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half-size dummy takes back the injection of mprc
 
 * sleep
@@ -115,6 +126,6 @@ cw_vctl vctl vssa 5f $ wire load estimate
 xmpdp pd_b pd vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpdn pd_b pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-xamp vdda vssa inp inn outp outn ib pd pd_b vctl vbn ota_fc_amp
-xcmfb vdda vssa outp outn vcm vbn vctl pd pre pre_b cma cma_b cmb cmb_b ota_fc_cmfb
+xamp vdda vssa inp inn outp outn ib pd pd_b vctl vctlref ota_fc_amp
+xcmfb vdda vssa outp outn vcm vctlref vctl pd pre pre_b cma cma_b cmb cmb_b ota_fc_cmfb
 .ends

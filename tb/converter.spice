@@ -30,7 +30,13 @@ xloadtdo tdo 0 0 vddd vddd loadtdo sky130_fd_sc_hd__inv_1
 
 .save v(vsp) v(vsn) v(xdut.x_in_r) v(xdut.stb_r) v(xdut.dh) v(xdut.dl) v(done)
 + v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(vdda) i(vdda)
-.option klu
++ v(xdut.xanalog.xop) v(xdut.xanalog.xon) v(xdut.xanalog.shp) v(xdut.xanalog.shn)
++ v(xdut.xanalog.xx2.gp) v(xdut.xanalog.xx2.gn) v(xdut.xanalog.xsh.gp) v(xdut.xanalog.xsh.gn)
++ v(xdut.xanalog.vicm) v(xdut.xanalog.x_cxg) v(xdut.xanalog.x_cx_o) v(xdut.xanalog.x_cz_o)
++ v(xdut.xanalog.s_csg) v(xdut.xanalog.stb) v(clk)
+* gear with trtol 7 matches a reltol 1e-4 run within 0.05 LSB at half its cost; trapezoidal at the
+* trtol of 1 that ngspice sets for xspice devices gave 0.5 % excess input-transfer gain
+.option klu method=gear xtrtol=7
 .tran 2n {stop}
 
 .control
@@ -54,4 +60,16 @@ let c2 = v(c2)
 let c1 = v(c1)
 let c0 = v(c0)
 wrdata record.dat vin x_in_r stb_r dh dl done c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
+let x2_out = v(xdut.xanalog.xop) - v(xdut.xanalog.xon)
+let sh_out = v(xdut.xanalog.shp) - v(xdut.xanalog.shn)
+let x2_node_cm = (v(xdut.xanalog.xx2.gp) + v(xdut.xanalog.xx2.gn)) / 2
+let x2_node_diff = v(xdut.xanalog.xx2.gp) - v(xdut.xanalog.xx2.gn)
+let sh_node_cm = (v(xdut.xanalog.xsh.gp) + v(xdut.xanalog.xsh.gn)) / 2
+let vicm = v(xdut.xanalog.vicm)
+let x_cxg = v(xdut.xanalog.x_cxg)
+let x_cx_o = v(xdut.xanalog.x_cx_o)
+let x_cz_o = v(xdut.xanalog.x_cz_o)
+let s_csg = v(xdut.xanalog.s_csg)
+let stb = v(xdut.xanalog.stb)
+wrdata wave.dat x2_out sh_out x2_node_cm x2_node_diff sh_node_cm vicm x_cxg x_cx_o x_cz_o s_csg stb
 .endc

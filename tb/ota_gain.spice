@@ -1,4 +1,6 @@
 * ota_gain: open-loop dc gain of both ota_fc instances over the output swing
+* the bench drives the amplifier inside ota_fc, so it names the cell file itself
+.include $ROOT/cells/ota_fc.spice
 
 * the switched-capacitor cmfb has no dc path, so each amplifier is taken without it and its control
 * node is driven by a bench servo that holds the output common mode at vcm
@@ -35,7 +37,7 @@ cson son 0 1p
 
 .control
 set num_threads=1
-dc vid -2m 2m 2u
+dc vid -2m 2m 4u
 let gain_db_min = 1000
 foreach c x s
   let vod = v({$c}op) - v({$c}on)

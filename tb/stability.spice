@@ -1,4 +1,6 @@
 * stability: differential and common-mode loop gain of each feedback configuration
+* the bench breaks the loops inside ota_fc, so it names the cell file itself
+.include $ROOT/cells/ota_fc.spice
 
 * the differential loop is broken at the ota inputs and the cmfb loop at its control node, each by a
 * 1 GH inductor with the test signal through 1 F, the control node kept at its operating point by a

@@ -43,3 +43,78 @@ SIGNOFF PASS is signed off.
 | `make bench B=NAME CORNER=tt` | runs one bench at one corner through `signoff sim` |
 | `make seq_flow` | the kit's stock OpenROAD flow for the sequencer, with its slack, DRC, antenna and power figures |
 | `bash .ci/run` | what CI runs: build, `make test`, `signoff run` on each configuration, the pending list |
+
+`make bench` with a name that is not a bench of `signoff/arrcyc.toml` stops and lists the benches.
+`signoff/pending` lists every row and part of the specification that is not met yet, with its reason.
+
+## Pins
+
+| pin | direction | level |
+|---|---|---|
+| vdda, vssa | supply | 1.7 to 1.9 V, analog blocks and the phase generator |
+| vddd, vssd | supply | the sequencer's cells |
+| vinp, vinn | in | differential up to +-0.8 V around 0.9 V, each through 1 kOhm |
+| vrefp, vrefn, vcm | in | 1.1, 0.7 and 0.9 V; VR = 2 (vrefp - vrefn) = 0.8 V; 1 LSB = 2 VR / 1024 = 1.5625 mV |
+| ibias | in | 10 uA sunk by the IP |
+| clk | in | 5 MHz |
+| en | in | high to convert; low is sleep and sequencer reset, sampled on the sequencer's clock |
+| tmode | in | test mode; for now it only selects correction off when high at the rise of en |
+| code[9:0], done | out | offset binary, valid from the one-clock `done` strobe until the next |
+| tdo | out | test-mode serial decisions; not built yet, held low |
+
+A conversion takes 50 clocks (10 us), and conversions follow each other while en is high. The first
+starts 5 clocks (1 us) after en is first seen high. An input beyond +-0.8 V gives code 0 or 1023.
+When en falls during a conversion, the conversion ends without `done`, and the next rise of en wakes the
+converter as from any sleep.
+
+## Design
+
+| block | file | content |
+|---|---|---|
+| `ota_fc` | `cells/ota_fc.spice` | folded cascode, low-Vt pMOS input pair at vicm, four boosted cascodes, switched-capacitor CMFB with a precharge in `ph_rst` |
+| `bias` | `cells/bias.spice` | mirrors of the bench current into both OTAs (S&H at 5/8), buffered vicm, kit-resistor ladder from vrefp to vrefn for the 1.0 and 0.8 V thresholds; all off in sleep |
+| `x2_core` | `cells/x2_core.spice` | per side Cr, Cx, Cz (0.75 pF each), Cex = 2Cx, the dummies Cf, Cdx, Cd1, Cd2; rvt nMOS switches at the summing nodes, low-Vt transmission gates at the signal side |
+| `sh_core` | `cells/sh_core.spice` | flip-around Cs = 0.75 pF a side, Cey = Cs, dummy Csd |
+| `x2`, `sh` | `cells/x2.spice`, `cells/sh.spice` | each core with its `ota_fc` |
+| `cmp_sa` | `cells/cmp_sa.spice` | StrongARM with a signal pair and an equal threshold pair at the residue common mode, NOR latch; two instances at +VR/4 and -VR/4 |
+| `phasegen` | `cells/phasegen.spice` | clock gated by pd at its first gate, RC-timed non-overlap gap and early/late blanks, one NAND and inverter per line, comparator strobe, CMFB phases, the sequencer's request clock |
+| `arrcyc_analog` | `cells/arrcyc_analog.spice` | the analog level that the whole-converter benches include |
+| `arrcyc_seq` | `rtl/arrcyc_seq.sv` | timeline, decode of the switch requests, decision capture, RSD sum and code, sleep and wake |
+
+Every capacitor is built of 0.25 pF `cap_mim_m3_1` units. The switching scheme, the phase table, every
+switch line and the charge-addition equations are in `doc/switching.md`. The sequencer runs on the
+request clock `rck` from the phase generator, the clock delayed past both blanks, so that its requests
+always change inside the non-overlap gap. In the transistor benches it runs as RTL in ngspice through
+`d_cosim` with Icarus (`tb/arrcyc.spice`), and its outputs pass through kit `sky130_fd_sc_hd__inv_1`
+cells into the phase generator.
+
+The code is D = sum of d_k 2^(10-k) over the eleven decisions (d0 in T3, d1 to d10 in the P4 of each
+bit cycle), code = clamp(floor((D + 2048) / 4), 0, 1023).
+
+## Benches
+
+Each bench is a plain ngspice deck in `tb/` or a command, listed in `signoff/arrcyc.toml`. The
+whole-converter benches share `tb/converter.spice`: input through 1 kOhm a side, references through
+100 Ohm with 10 nF, the clock through 50 Ohm with 1 ns edges, outputs loaded by kit inverters, and an
+operating point in the sleep state before en rises. Their codes are read from the recorded `done`,
+code and decision waveforms by `arrcyc/codes.py`, which also rebuilds each code from the decisions and
+fails on any difference.
+
+| bench | what it measures |
+|---|---|
+| `x2gain` | loop gain of one bit cycle on `x2`, `sh` and `bias`, corrected and uncorrected, T3 transfer gain, summing-node common mode in P4 and T3, P1 settling, hold droop |
+| `offset` | input-referred offset from the decisions at zero input, D/4 in LSB |
+| `wake` | first conversion after a sleep minus the third, at 0.7 V |
+| `power` | vdda power over one conversion |
+| `sleep` | vdda current with en low and the clock running |
+| `sweep` | five DC inputs across +-0.75 V |
+| `convert` | three DC inputs, every corner |
+| `stability` | least differential and CMFB phase margins over P1, P2, P4 and the S&H hold, each with its load |
+| `startup` | time from en until biases, vicm and both output common modes settle, from the sleep state |
+| `ota_gain` | least DC gain of either OTA over +-0.4 V a side |
+| `switch` | transmission-gate and summing-switch on-resistance over 0.4 to 1.4 V |
+| `cmp_th` | threshold of the +VR/4 comparator, with mismatch samples |
+| `phasegen_tb` | non-overlap gap, early-before-late margin, strobe timing, request clock, operating and sleep current |
+| `noise` | input-referred noise estimate from `.noise` of each sampling configuration |
+| `seq_tb`, `seq_reset` | the sequencer's self-checking bench around a behavioural loop, and its Icarus reset test |
+| `seq_flow` | the kit's stock OpenROAD flow for the sequencer (`flow/`), slack at slow and fast Liberty with a 5 % derate |
