@@ -4,7 +4,7 @@ CORNER ?= tt
 BENCHES := $(shell sed -n 's/^name = "\(.*\)"/\1/p' $(CONFIG))
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl test seq_tb seq_reset seq_flow bench table clean
+.PHONY: all rtl test seq_tb seq_reset seq_flow bench table plot clean
 
 all: rtl
 	@$(SIGNOFF) sim $(CONFIG) convert --corner tt > build/convert_tt.log || { cat build/convert_tt.log; exit 1; }
@@ -48,3 +48,7 @@ clean:
 
 seq_flow: rtl
 	@bash flow/run.sh
+
+plot:
+	python3 -m arrcyc.plot build/signoff/arrcyc/spec/convert/tt/wave.dat \
+	  "one conversion at 0.7 V, whole converter on transistors (schematic), tt, from signoff run" doc/conversion_tt.png

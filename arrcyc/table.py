@@ -15,10 +15,12 @@ class TableError(Exception):
     pass
 
 
-def read_rows(limits_path):
-    with open(limits_path, "rb") as handle:
-        limits = tomllib.load(handle)
-    return limits.get("spec", [])
+def read_rows(*paths):
+    rows = []
+    for path in paths:
+        with open(path, "rb") as handle:
+            rows += tomllib.load(handle).get("spec", [])
+    return rows
 
 
 def read_values(path):
@@ -77,7 +79,12 @@ def table(rows, values, pending):
             continue
         item = worst(row, mine)
         met = margin(row, item["value"]) >= 0
-        status = "met" if met else ("missed, stretch" if row.get("stretch") else "missed, pending")
+        if "min" not in row and "max" not in row:
+            status = "reported"
+        elif met:
+            status = "met"
+        else:
+            status = "missed, stretch" if row.get("stretch") else "missed, pending"
         source = SOURCES.get(item["netlist"], item["netlist"] or "schematic")
         lines.append(f"| {name} | {limit_text(row)} | {number(item['value'])} | {item['where']} | {source} | {status} |")
     return lines
@@ -109,10 +116,11 @@ def main(argv):
     except TableError as error:
         print(f"table: {error}", file=sys.stderr)
         return 1
-    rows = read_rows("signoff/arrcyc.limits.toml")
+    rows = read_rows("signoff/arrcyc.limits.toml", "signoff/arrcyc.toml")
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-    run = (f"Run: `signoff run signoff/arrcyc.toml` on commit {commit or 'unknown'}, {date.today().isoformat()}. "
-           "Transistor rows are schematic figures (estimated wire loads, no layout yet); seq rows are logic.")
+    run = (f"Run: `signoff run signoff/arrcyc.toml` of commit {commit or 'unknown'}, {date.today().isoformat()}. "
+           "Transistor rows are schematic figures (estimated wire loads, no layout yet); seq rows are logic. "
+           "Rows after the stretch rows are the project's own.")
     text = render(rows, values, read_pending("signoff/pending"), run)
     if len(argv) == 2:
         print(text)

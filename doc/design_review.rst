@@ -21,35 +21,35 @@ exist yet.
      - high
      - In P4 and T3 the node holds only Cx, Cz (Cr in T3), Cex and parasitics; Cr leaves the node in
        P3 and P4; Cex = 2Cx.
-     - ``x2gain`` prints the corrected and uncorrected gain. RESULT_R1
+     - ``x2gain`` prints the corrected and uncorrected gain. Corrected 1.9995 to 2.0011, uncorrected 1.9987 to 1.9996, over tt, ss_cold and ff_hot at -20 and 85 C; the row is met (schematic; sign-off run of commit 0ab4d80 in a clean clone). With the present OTA (74 to 85 dB) the uncorrected gain also meets 0.1 %; the correction matters for the stretch row and the offset.
    * - R2
      - Noise budget counted one sampling event; 0.60 to 0.77 mV input-referred at 0.5 pF.
      - high
      - Unit capacitor 0.75 pF; every event budgeted from ``.noise`` of its own configuration.
-     - Noise bench and model: not yet built.
+     - ``noise`` bench (an estimate from ``.noise``): 577 uV at tt, 422 uV at ss_cold, 744 uV at ff_hot against 0.71 mV (schematic; sign-off run of commit 0ab4d80 in a clean clone); missed at ff_hot. The model is not yet built.
    * - R3
      - The dummy half cycle reused the bit-cycle requests, so X0 missed its correction.
      - high
      - Own requests and rows T0 to T3 (``ph_trk``, ``ph_xi``, ``ph_hi``, ``ph_in``), decoded into their
        own switch lines.
      - ``x2gain`` prints the T3 input-transfer gain; ``convert`` and ``sweep`` reach 0.7 and 0.75 V.
-       RESULT_R3
+       T3 transfer gain 0.99988 to 1.00042; ``convert`` within 1 LSB at every corner, ``sweep`` within 1 LSB at tt from -0.74 to +0.745 V (schematic; sign-off run of commit 0ab4d80 in a clean clone).
    * - R4
      - Error capacitors returned to vcm moved the summing-node common mode by 0.16 to 0.22 V.
      - high
      - Every summing-side plate resets and returns to vicm.
-     - ``x2gain`` prints the summing-node common-mode excursion in P4 and T3. RESULT_R4
+     - ``x2gain`` prints the summing-node common-mode excursion in P4 and T3. Largest excursion 20.3 mV in P4 and 21.1 mV in T3, at ss_cold (schematic; sign-off run of commit 0ab4d80 in a clean clone).
    * - R5
      - Regular-Vt transmission gates did not conduct near 0.9 V at ss_cold.
      - high
      - Summing nodes at vicm with regular-Vt nMOS switches; signal-side gates of low-Vt devices with
        L of at least 0.35 um.
-     - ``switch`` bench over 0.4 to 1.4 V at ss_cold. RESULT_R5
+     - ``switch`` bench over 0.4 to 1.4 V at ss_cold. Largest Ron 3.74 kOhm at ss_cold (limit 10 kOhm), 5.08 kOhm for the vicm switch (schematic; sign-off run of commit 0ab4d80 in a clean clone).
    * - R6
      - Cr and parasitic shares left uncorrected, 0.3 % low at 60 dB.
      - high
      - OTA gain of at least 70 dB over the full swing at ss_cold.
-     - ``ota_gain`` bench over +-0.4 V a side at ss_cold; ``x2gain``. RESULT_R6
+     - ``ota_gain`` bench over +-0.4 V a side at ss_cold; ``x2gain``. Least gain over the swing 80.0 dB at ss_cold, 73.5 dB at ff_hot (the S&H OTA) (schematic; sign-off run of commit 0ab4d80 in a clean clone).
    * - R7
      - Gain estimate cannot reach 0.02 % in a few conversions; reversed streams could pass.
      - medium
@@ -60,30 +60,30 @@ exist yet.
      - high
      - Two equal input pairs at the residue common mode; threshold pair from a kit-resistor ladder at
        1.0 and 0.8 V.
-     - ``cmp_th`` bench at ss_cold and ff_hot with mismatch samples. RESULT_R8
+     - ``cmp_th`` bench at ss_cold and ff_hot with mismatch samples. Worst threshold error 11.9 mV over 8 mismatch samples at each of tt, ss_cold and ff_hot (budget 100 mV) (schematic; sign-off run of commit 0ab4d80 in a clean clone).
    * - R9
      - The switched-capacitor CMFB could not settle within the wake time after a long sleep.
      - high
      - In ``ph_rst`` the outputs are held at vcm and each CMFB sense capacitor is precharged; refresh
        every clock.
-     - ``startup`` and ``wake`` start from the sleep operating point. RESULT_R9
+     - ``startup`` and ``wake`` start from the sleep operating point. ``startup`` 797 ns at every corner (limit 1000 ns); ``wake`` first minus third conversion -0.25 to 0 LSB (schematic; sign-off run of commit 0ab4d80 in a clean clone).
    * - R10
      - P1 settles slowest (beta about 0.09).
      - high
      - gm sized on P1.
-     - ``x2gain`` prints the P1 settling error. RESULT_R10
+     - ``x2gain`` prints the P1 settling error. P1 is left 0.12 to 0.44 % short at its end, above the 0.1 % budget; the loop gain is still met, worst 2.0011 at ss_cold and 85 C (over-corrected) (schematic; sign-off run of commit 0ab4d80 in a clean clone). Open.
    * - R11
      - Sleep current with the clock running, 3 to 6 uA.
      - high
      - The clock is gated by pd at the phase generator's first gate.
-     - ``sleep`` bench with the clock running at ff_hot. RESULT_R11
+     - ``sleep`` bench with the clock running at ff_hot. 0.71 uA at ff_hot with the clock running (limit 2 uA); the phase generator alone 0.46 uA (schematic; sign-off run of commit 0ab4d80 in a clean clone).
    * - R12
      - Noise with correction capacitors puts 59 dB out of reach.
      - medium
      - As R2; the stretch row stays printed.
-     - Noise bench and model: not yet built.
+     - The same bench: the 0.39 mV of the stretch row is out of reach at 0.25 pF units (estimate). The model is not yet built.
    * - R13
      - CI time did not add up (260 core-minutes).
      - medium
      - Sweep of five conversions; CPU table per bench; planted circuit faults aimed at block benches.
-     - CPU table in the README. RESULT_R13
+     - CPU table in the README. ``bash .ci/run`` on a clean clone took 38 minutes on 8 cores (197 CPU-minutes), against an aim of 30; the README gives each bench's run times. The sweep is five conversions.

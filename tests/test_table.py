@@ -38,26 +38,29 @@ class TableTest(unittest.TestCase):
         values = [dict(item(0.5), row="power")]
         self.assertIn("| met |", table.table([POWER], values, {})[-1])
 
+    def test_row_without_limit_is_reported(self):
+        row = {"name": "seq_power", "unit": "uW", "stretch": True}
+        self.assertIn("| reported |", table.table([row], [dict(item(16.4), row="seq_power")], {})[-1])
+
     def test_missing_bench_is_not_built(self):
         self.assertIn("not built", table.table([POWER], [], {})[-1])
 
-    def test_garbled_values_fail(self):
+    def assert_rejected(self, text):
         path = os.path.join(tempfile.mkdtemp(), "values.csv")
         with open(path, "w") as handle:
-            handle.write("row,where,value,unit,netlist\npower,tt,fast,mW,schematic\n")
+            handle.write(text)
         with self.assertRaises(table.TableError):
             table.read_values(path)
+
+    def test_garbled_values_fail(self):
+        self.assert_rejected("row,where,value,unit,netlist\npower,tt,fast,mW,schematic\n")
 
     def test_missing_values_fail(self):
         with self.assertRaises(table.TableError):
             table.read_values(os.path.join(tempfile.mkdtemp(), "absent.csv"))
 
     def test_wrong_columns_fail(self):
-        path = os.path.join(tempfile.mkdtemp(), "values.csv")
-        with open(path, "w") as handle:
-            handle.write("name,figure\npower,1\n")
-        with self.assertRaises(table.TableError):
-            table.read_values(path)
+        self.assert_rejected("name,figure\npower,1\n")
 
 
 if __name__ == "__main__":

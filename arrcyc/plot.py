@@ -10,7 +10,7 @@ from arrcyc.codes import read_columns
 
 def main(argv):
     if len(argv) != 4:
-        print("usage: plot_conversion.py WAVE_DAT TITLE OUT_PNG", file=sys.stderr)
+        print("usage: python3 -m arrcyc.plot WAVE_DAT TITLE OUT_PNG", file=sys.stderr)
         return 2
     wave = read_columns(argv[1], ["time", "x2_out", "sh_out", "x2_node_cm", "x2_node_diff", "vicm",
                                   "x_cx_o", "x_cz_o", "s_csg", "stb"])

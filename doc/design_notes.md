@@ -1,7 +1,8 @@
 # Design notes
 
 Each entry is a failure met while building the converter, with its cause and its fix. Open items
-are at the end of each section.
+are at the end of each section. The figures in the entries come from block benches run on the
+schematic while the block was built, at the corner named; the sign-off figures are in the README.
 
 ## ota_fc and bias
 
@@ -53,9 +54,16 @@ are at the end of each section.
   the parasitic on each summing node was about 0.7 Cx, above the 0.1 Cx that Cex = 2Cx leaves
   uncorrected, and the loop gain missed 0.1 % at ff_hot. Fix: the second OTA (smaller input pair,
   82 dB or more over the swing).
-- Open: at ss and 85 C, P1 is left 0.2 to 0.4 % short at its end (beta near 0.075, following an S&H
+- Open: at ss and 85 C, P1 is left 0.1 to 0.4 % short at its end (beta near 0.075, following an S&H
   output that is itself still settling), so Cex and Cz take slightly too much and the loop gain is
-  over-corrected by about 0.05 %.
+  over-corrected by about 0.05 % (2.0011 in the sign-off run of commit 0ab4d80).
+- Open: the whole-converter offset with mismatch reaches 4.75 LSB at ff_hot (limit 4). In P2, Cz
+  corrects only Cx's share of the transfer error; Cr's share, Ue times Cr, is left, and Ue holds the
+  OTA's input offset, so about (Cr + Cp)/Cx of the offset reaches each residue. The planned fix is a
+  P2 error capacitor of Cr + Cp, taking Ue1 in shunt in P1 and returning it in P2, with its own lines.
+- Open: `x2gain.droop_lsb` rose from below 0.1 to 0.5 to 1.1 LSB with the replica OTA. The figure
+  includes five times the S&H output's motion over the last 40 ns of P2, which is settling rather
+  than leakage; the floating nodes themselves were not separated out yet.
 
 ## cmp_sa and phasegen
 
@@ -100,3 +108,5 @@ are at the end of each section.
   the reference source carries `ac 1`.
 - Open: the estimate misses the 0.71 mV budget at ff_hot with 0.25 pF units; units of about 0.28 pF
   would meet it if gm is scaled with them.
+- Open: at ss_cold one configuration's operating point converges only through ngspice's transient
+  fallback (the sign-off run notes it), which also makes that run the longest of the sign-off.
