@@ -73,6 +73,8 @@ The run was `bash .ci/run` on a clean clone, whose sign-off verdict was SIGNOFF 
 failed stands in `signoff/pending`. Both planted faults were caught: `uncrossed_cx_p2` (the P2 switch
 of Cx on one side wired to the same side's S&H output) fails `residue_gain`, and
 `swapped_reference_step` (the sign of Cr's reference step swapped in the sequencer) fails `seq_bench`.
+A second clean-clone run on commit dc47931, which changed only documents, the run-time script and
+tests, gave identical figures and the same verdict in 38 minutes.
 
 ## Use
 

@@ -34,7 +34,8 @@ schematic while the block was built, at the corner named; the sign-off figures a
   node at a fifth of a side (its tail share, input fingers on both inputs, fingers of each bottom
   half, both cascodes on the booster outputs, its top source) with its control gate tied to its own
   output; the precharge holds the control node at the replica's level and the refresh charges
-  against it. Start-up is then 797 ns at every corner. The replica costs about 10 uA an OTA, which
+  against it. Start-up is then 797 ns at every corner; its waveforms were read at ss_cold and tt,
+  not yet at ff_hot. The replica costs about 10 uA an OTA, which
   puts the x2 OTA at 267 uA at ff_hot and the S&H OTA at 160 uA at tt, above the plan's 260 and
   150 uA; the binding power row (1.0 mW at tt) keeps its margin.
 - Cause: a replica at a tenth of a side charged the control node's 2 pF of sense and refresh
@@ -109,4 +110,5 @@ schematic while the block was built, at the corner named; the sign-off figures a
 - Open: the estimate misses the 0.71 mV budget at ff_hot with 0.25 pF units; units of about 0.28 pF
   would meet it if gm is scaled with them.
 - Open: at ss_cold one configuration's operating point converges only through ngspice's transient
-  fallback (the sign-off run notes it), which also makes that run the longest of the sign-off.
+  fallback (the sign-off run notes it, and only the ss_cold log shows it), which also makes that run
+  the longest of the sign-off.
