@@ -18,41 +18,58 @@ vpd pd 0 0
 vpdb pd_b 0 {vdd}
 xbias vdda vssa vrefp vrefn ibias pd ibx ibs vicm vth_hi vth_lo bias
 
-* differential input around the bias block's vicm
-vid vd 0 0
-einp inp 0 value={v(vicm)+v(vd)/2}
-einn inn 0 value={v(vicm)-v(vd)/2}
+* each output held at its target by a loop closed below 1 nHz, open at the 10 Hz measurement
+vtx targetx 0 0
+blx lx 0 v = 0.1*(v(targetx)-(v(xop)-v(xon)))
+rlx lx fx 1g
+clx fx 0 1
+vacx dx fx dc 0 ac 1
+einpx inpx 0 value={v(vicm)+v(dx)/2}
+einnx innx 0 value={v(vicm)-v(dx)/2}
+vts targets 0 0
+bls ls 0 v = 0.1*(v(targets)-(v(sop)-v(son)))
+rls ls fs 1g
+cls fs 0 1
+vacs ds fs dc 0 ac 1
+einps inps 0 value={v(vicm)+v(ds)/2}
+einns inns 0 value={v(vicm)-v(ds)/2}
 
 * x2 ota at ib_x2
 ecmx ctlx 0 value={0.2+0.8*(1+tanh(500*((v(xop)+v(xon))/2-v(vcm))))/2}
-xx2 vdda vssa inp inn xop xon ibx pd pd_b ctlx vbnx ota_fc_amp
+xx2 vdda vssa inpx innx xop xon ibx pd pd_b ctlx vbnx ota_fc_amp
 cxop xop 0 1p
 cxon xon 0 1p
 
 * sample-and-hold ota at ib_sh
 ecms ctls 0 value={0.2+0.8*(1+tanh(500*((v(sop)+v(son))/2-v(vcm))))/2}
-xsh vdda vssa inp inn sop son ibs pd pd_b ctls vbns ota_fc_amp
+xsh vdda vssa inps inns sop son ibs pd pd_b ctls vbns ota_fc_amp
 csop sop 0 1p
 cson son 0 1p
 
 .control
 set num_threads=1
-dc vid -2m 2m 4u
 let gain_db_min = 1000
-foreach c x s
-  let vod = v({$c}op) - v({$c}on)
-  let gain = deriv(vod)
-  let gain_db = db(abs(gain))
-  let outside = abs(vod) gt 0.8
-  let masked = gain_db + 1000*outside
-  let amin = vecmin(masked)
-  meas dc vid0 when vod=0 cross=1
-  meas dc gain0 find gain_db at=$&vid0
-  echo "$c ota: $&amin dB over the swing, $&gain0 dB at zero output"
-  if amin < gain_db_min
-    let gain_db_min = amin
-    let gain_db_zero = gain0
+let gain_db_zero = 0
+let swing_min = 1
+foreach level -0.8 -0.4 0 0.4 0.8
+  alter vtx dc = $level
+  alter vts dc = $level
+  op
+  let reached_x = v(xop) - v(xon)
+  let reached_s = v(sop) - v(son)
+  echo "outputs at $level V target: x ota $&reached_x V, s ota $&reached_s V"
+  ac lin 1 10 10
+  foreach c x s
+    let gain_db = db(mag(v({$c}op) - v({$c}on)))
+    echo "$c ota at $level V: $&gain_db dB"
+    if gain_db < gain_db_min
+      let gain_db_min = gain_db
+    end
+    if $level = 0 & gain_db_zero = 0
+      let gain_db_zero = gain_db
+    end
   end
+  destroy all
 end
 echo "gain_db_min = $&gain_db_min"
 echo "gain_db_zero = $&gain_db_zero"
