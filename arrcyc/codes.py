@@ -7,6 +7,9 @@ LSB = 2 * VR / 1024
 DECISIONS = 11
 BITS = [f"c{i}" for i in range(9, -1, -1)]
 COLUMNS = ["time", "vin", "x_in_r", "stb_r", "dh", "dl", "done"] + BITS
+RESIDUE_COLUMNS = ["time", "vin", "x_in_r", "stb_r", "dh", "dl", "clk", "sh_out"]
+CLOCK = 200e-9
+OFFSET_CYCLES = 3
 
 
 class RecordError(Exception):
@@ -124,12 +127,47 @@ def conversions(table, vdd):
     return results
 
 
+def early_offset(table, vdd, cycles=OFFSET_CYCLES):
+    time = table["time"]
+    half = vdd / 2
+    ends_of_tracking = crossings(time, table["x_in_r"], half, rising=False)
+    if not ends_of_tracking:
+        raise RecordError("no conversion started")
+    start = ends_of_tracking[0]
+    strobe_ends = [moment for moment in crossings(time, table["stb_r"], half, rising=False) if moment > start]
+    if len(strobe_ends) < cycles + 1:
+        raise RecordError(f"{len(strobe_ends)} decisions after the start, {cycles + 1} needed")
+    rises = crossings(time, table["clk"], half, rising=True)
+
+    # decisions d0 (t3) to d(n-1), and the residues x0 to xn as the s&h holds them
+    decisions = []
+    residues = []
+    for index in range(cycles + 1):
+        moment = strobe_ends[index]
+        if index < cycles:
+            before = moment - 0.2e-9
+            decisions.append(decision(value_at(time, table["dh"], before) > half,
+                                      value_at(time, table["dl"], before) > half))
+        edges = [rise for rise in rises if rise < moment]
+        if not edges:
+            raise RecordError(f"no clock edge before the decision at {moment:.4g} s")
+        late = edges[-1] + 2 * CLOCK - 3e-9
+        if late > time[-1]:
+            raise RecordError(f"the record ends before the s&h has held residue {index}")
+        early = edges[-1] + CLOCK - 3e-9
+        residues.append((value_at(time, table["sh_out"], early) + value_at(time, table["sh_out"], late)) / 2)
+
+    # x0 = sum of d_k vr 2^-(k+1) + xn 2^-n; the later cycles would add the last cycle's offset
+    # c = xn - 2 x(n-1) + d(n-1) vr once more, weighted 2^-n
+    estimate = sum(value * VR / 2 ** (k + 1) for k, value in enumerate(decisions))
+    estimate += residues[cycles] / 2 ** cycles
+    tail = (residues[cycles] - 2 * residues[cycles - 1] + decisions[cycles - 1] * VR) / 2 ** cycles
+    vin = value_at(time, table["vin"], start)
+    return {"offset_lsb": (estimate + tail - vin) / LSB, "tail_lsb": tail / LSB}
+
+
 def max_code_error(results):
     return max(abs(item["code"] - ideal_code(item["vin"])) for item in results)
-
-
-def fine_error(item):
-    return item["sum"] / 4 - item["vin"] / LSB
 
 
 def report(mode, results, expected):
@@ -139,27 +177,28 @@ def report(mode, results, expected):
         for item in results:
             print(f"code {item['code']} at {item['vin']:+.4f} V, ideal {ideal_code(item['vin'])}")
         return {"max_err_lsb": max_code_error(results)}
-    if mode == "offset":
-        return {"offset_lsb": sum(fine_error(item) for item in results) / len(results)}
     if mode == "wake":
         first, third = results[0], results[2]
         return {"err_lsb": (first["sum"] - third["sum"]) / 4}
     raise RecordError(f"unknown mode {mode}")
 
 
-EXPECTED = {"convert": 3, "sweep": 5, "offset": 1, "wake": 3}
+EXPECTED = {"convert": 3, "sweep": 5, "wake": 3}
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in EXPECTED:
-        print(f"usage: codes.py {{{'|'.join(EXPECTED)}}}", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in list(EXPECTED) + ["offset"]:
+        print(f"usage: codes.py {{{'|'.join(list(EXPECTED) + ['offset'])}}}", file=sys.stderr)
         return 2
     mode = argv[1]
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ.get("SIGNOFF_VDDD", os.environ.get("SIGNOFF_VDD", "1.8")))
     try:
-        table = read_table(os.path.join(folder, "record.dat"))
-        figures = report(mode, conversions(table, vdd), EXPECTED[mode])
+        if mode == "offset":
+            figures = early_offset(read_columns(os.path.join(folder, "record.dat"), RESIDUE_COLUMNS), vdd)
+        else:
+            figures = report(mode, conversions(read_table(os.path.join(folder, "record.dat")), vdd),
+                             EXPECTED[mode])
     except RecordError as error:
         print(f"codes: {error}", file=sys.stderr)
         return 1

@@ -13,18 +13,31 @@ proc corner_slack {lib} {
   set_timing_derate -late 1.05
   set setup [sta::worst_slack_cmd max]
   set hold [sta::worst_slack_cmd min]
-  return [list [expr {$setup * 1e9}] [expr {$hold * 1e9}]]
+  return [list [expr {$setup * 1e9}] [expr {$hold * 1e9}] [request_delay]]
+}
+
+# latest change of a switch request after the request clock
+proc request_delay {} {
+  set latest 0.0
+  foreach path_end [find_timing_paths -to [get_ports {pd *_r}] -path_delay max \
+                      -group_path_count 1000 -endpoint_path_count 1] {
+    set arrival [$path_end data_arrival_time]
+    if {$arrival > $latest} { set latest $arrival }
+  }
+  return [expr {$latest * 1e9}]
 }
 
 set corner $::env(FLOW_CORNER)
 if {$corner eq "slow"} {
-  lassign [corner_slack $libs/sky130_fd_sc_hd__ss_n40C_1v60.lib] setup hold
+  lassign [corner_slack $libs/sky130_fd_sc_hd__ss_n40C_1v60.lib] setup hold delay
   puts [format "setup_slack_slow_ns = %.4f" $setup]
   puts [format "hold_slack_slow_ns = %.4f" $hold]
+  puts [format "request_delay_slow_ns = %.4f" $delay]
 } elseif {$corner eq "fast"} {
-  lassign [corner_slack $libs/sky130_fd_sc_hd__ff_n40C_1v95.lib] setup hold
+  lassign [corner_slack $libs/sky130_fd_sc_hd__ff_n40C_1v95.lib] setup hold delay
   puts [format "setup_slack_fast_ns = %.4f" $setup]
   puts [format "hold_slack_fast_ns = %.4f" $hold]
+  puts [format "request_delay_fast_ns = %.4f" $delay]
 } else {
   read_liberty $libs/sky130_fd_sc_hd__tt_025C_1v80.lib
   read_db $results/6_final.odb

@@ -59,7 +59,9 @@ let c3 = v(c3)
 let c2 = v(c2)
 let c1 = v(c1)
 let c0 = v(c0)
-wrdata record.dat vin x_in_r stb_r dh dl done c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
+let clk = v(clk)
+let sh_out = v(xdut.xanalog.shp) - v(xdut.xanalog.shn)
+wrdata record.dat vin x_in_r stb_r dh dl done c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 clk sh_out
 let x2_out = v(xdut.xanalog.xop) - v(xdut.xanalog.xon)
 let sh_out = v(xdut.xanalog.shp) - v(xdut.xanalog.shn)
 let x2_node_cm = (v(xdut.xanalog.xx2.gp) + v(xdut.xanalog.xx2.gn)) / 2

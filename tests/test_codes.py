@@ -37,11 +37,27 @@ class CodesTest(unittest.TestCase):
         self.assertEqual(codes.max_code_error(self.convert([one, three])), 3)
         self.assertEqual(codes.max_code_error(self.convert([three, one])), 3)
 
-    def test_fine_offset(self):
-        result = self.convert([recording.ideal(0.0)])
-        self.assertLess(abs(codes.fine_error(result[0])), 0.13)
-        result = self.convert([recording.shifted(0.0, 2)])
-        self.assertAlmostEqual(codes.fine_error(result[0]), 2.0, delta=0.13)
+    def test_early_offset_known(self):
+        table = recording.residue_table(0.0, 1e-3, 2e-3)
+        figures = codes.early_offset(table, recording.VDD)
+        self.assertAlmostEqual(figures["offset_lsb"], 3e-3 / codes.LSB, delta=0.01)
+        self.assertAlmostEqual(figures["tail_lsb"], 2e-3 / 8 / codes.LSB, delta=0.01)
+
+    def test_early_offset_with_decisions_and_sign(self):
+        table = recording.residue_table(0.25, -1.5e-3, 0.8e-3)
+        figures = codes.early_offset(table, recording.VDD)
+        self.assertAlmostEqual(figures["offset_lsb"], -0.7e-3 / codes.LSB, delta=0.01)
+
+    def test_early_offset_short_record_fails(self):
+        table = recording.residue_table(0.0, 0.0, 0.0, cycles=2)
+        with self.assertRaises(codes.RecordError):
+            codes.early_offset(table, recording.VDD)
+
+    def test_early_offset_without_residue_column_fails(self):
+        with open(self.path, "w") as handle:
+            handle.write("time vin x_in_r stb_r dh dl clk\n0 0 0 0 0 0 0\n1 0 0 0 0 0 0\n")
+        with self.assertRaises(codes.RecordError):
+            codes.read_columns(self.path, codes.RESIDUE_COLUMNS)
 
     def test_swapped_comparators_fail(self):
         vin, decisions, _ = recording.ideal(0.3)
