@@ -2,7 +2,9 @@
 + code6 code5 code4 code3 code2 code1 code0 done tdo
 
 * sequencer rtl in co-simulation, clocked by the phase generator's request clock
-* delay stands for clock to output of its registers and decoder
+* the delay is the routed sequencer's latest request change after its clock at the slow liberty
+* corner (seq_flow request_delay_slow_ns), applied at every corner so that requests come as late
+* as the logic can make them
 aclk_in [rck en tmode dh dl] [clk_d en_d tmode_d dh_d dl_d] logic_in
 .model logic_in adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=50p fall_delay=50p
 aseq [clk_d en_d tmode_d dh_d dl_d] [~pd_d ~x_rst_r_d ~x_cxg_r_d ~x_cxi_r_d ~x_crg_r_d ~x_cri_r_d
@@ -13,7 +15,7 @@ aseq [clk_d en_d tmode_d dh_d dl_d] [~pd_d ~x_rst_r_d ~x_cxg_r_d ~x_cxi_r_d ~x_c
 + ~s_dsi_r_d ~s_cea_r_d ~s_ceai_r_d ~s_cex_r_d ~s_cebi_r_d ~s_cs_x_r_d ~s_cs_o_r_d ~s_cs_c_r_d
 + ~s_ds_x_r_d ~s_ds_o_r_d ~s_ds_c_r_d ~s_osh_r_d ~pre_r_d ~stb_r_d c9_d c8_d c7_d c6_d c5_d c4_d
 + c3_d c2_d c1_d c0_d done_d tdo_d] sequencer
-.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/arrcyc_seq.vvp"] delay=1n
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/arrcyc_seq.vvp"] delay=5.4n
 
 * logic levels; requests leave inverted and are restored by kit inverters
 aout [pd_d x_rst_r_d x_cxg_r_d x_cxi_r_d x_crg_r_d x_cri_r_d x_czg_r_d x_czi_r_d x_cea_r_d
