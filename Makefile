@@ -4,7 +4,7 @@ CORNER ?= tt
 BENCHES := $(shell sed -n 's/^name = "\(.*\)"/\1/p' $(CONFIG))
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl test seq_tb seq_reset seq_flow bench table plot clean
+.PHONY: all rtl test seq_tb seq_reset seq_flow bench crossings table plot clean
 
 all: rtl
 	@$(SIGNOFF) sim $(CONFIG) convert --corner tt > build/convert_tt.log || { cat build/convert_tt.log; exit 1; }
@@ -39,6 +39,9 @@ bench: rtl
 	@if ! echo " $(BENCHES) " | grep -q " $(B) "; then \
 	  echo "no bench named '$(B)' in $(CONFIG); the benches are: $(BENCHES)"; exit 2; fi
 	$(SIGNOFF) sim $(CONFIG) $(B) --corner $(CORNER)
+
+crossings: rtl
+	bash crossings/run.sh
 
 table:
 	python3 -m arrcyc.table build/signoff/arrcyc/spec/values.csv README.md
