@@ -127,13 +127,13 @@ def conversions(table, vdd):
     return results
 
 
-def early_offset(table, vdd, cycles=OFFSET_CYCLES):
+def residue_estimate(table, vdd, conversion=0, cycles=OFFSET_CYCLES):
     time = table["time"]
     half = vdd / 2
     ends_of_tracking = crossings(time, table["x_in_r"], half, rising=False)
-    if not ends_of_tracking:
-        raise RecordError("no conversion started")
-    start = ends_of_tracking[0]
+    if len(ends_of_tracking) <= conversion:
+        raise RecordError(f"{len(ends_of_tracking)} conversions started, conversion {conversion + 1} needed")
+    start = ends_of_tracking[conversion]
     strobe_ends = [moment for moment in crossings(time, table["stb_r"], half, rising=False) if moment > start]
     if len(strobe_ends) < cycles + 1:
         raise RecordError(f"{len(strobe_ends)} decisions after the start, {cycles + 1} needed")
@@ -162,8 +162,18 @@ def early_offset(table, vdd, cycles=OFFSET_CYCLES):
     estimate = sum(value * VR / 2 ** (k + 1) for k, value in enumerate(decisions))
     estimate += residues[cycles] / 2 ** cycles
     tail = (residues[cycles] - 2 * residues[cycles - 1] + decisions[cycles - 1] * VR) / 2 ** cycles
-    vin = value_at(time, table["vin"], start)
-    return {"offset_lsb": (estimate + tail - vin) / LSB, "tail_lsb": tail / LSB}
+    return {"estimate": estimate + tail, "tail": tail, "vin": value_at(time, table["vin"], start)}
+
+
+def early_offset(table, vdd):
+    first = residue_estimate(table, vdd)
+    return {"offset_lsb": (first["estimate"] - first["vin"]) / LSB, "tail_lsb": first["tail"] / LSB}
+
+
+def early_wake(table, vdd):
+    first = residue_estimate(table, vdd, 0)
+    third = residue_estimate(table, vdd, 2)
+    return {"err_lsb": (first["estimate"] - third["estimate"]) / LSB}
 
 
 def max_code_error(results):
@@ -177,25 +187,25 @@ def report(mode, results, expected):
         for item in results:
             print(f"code {item['code']} at {item['vin']:+.4f} V, ideal {ideal_code(item['vin'])}")
         return {"max_err_lsb": max_code_error(results)}
-    if mode == "wake":
-        first, third = results[0], results[2]
-        return {"err_lsb": (first["sum"] - third["sum"]) / 4}
     raise RecordError(f"unknown mode {mode}")
 
 
-EXPECTED = {"convert": 3, "sweep": 5, "wake": 3}
+EXPECTED = {"convert": 3, "sweep": 5}
+RESIDUE_MODES = {"offset": early_offset, "wake": early_wake}
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in list(EXPECTED) + ["offset"]:
-        print(f"usage: codes.py {{{'|'.join(list(EXPECTED) + ['offset'])}}}", file=sys.stderr)
+    modes = list(EXPECTED) + list(RESIDUE_MODES)
+    if len(argv) != 2 or argv[1] not in modes:
+        print(f"usage: codes.py {{{'|'.join(modes)}}}", file=sys.stderr)
         return 2
     mode = argv[1]
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ.get("SIGNOFF_VDDD", os.environ.get("SIGNOFF_VDD", "1.8")))
     try:
-        if mode == "offset":
-            figures = early_offset(read_columns(os.path.join(folder, "record.dat"), RESIDUE_COLUMNS), vdd)
+        if mode in RESIDUE_MODES:
+            table = read_columns(os.path.join(folder, "record.dat"), RESIDUE_COLUMNS)
+            figures = RESIDUE_MODES[mode](table, vdd)
         else:
             figures = report(mode, conversions(read_table(os.path.join(folder, "record.dat")), vdd),
                              EXPECTED[mode])

@@ -78,39 +78,45 @@ def decisions_for_sum(total):
 
 
 def residue_table(vin, input_offset, cycle_offset, cycles=4, vr=codes.VR):
-    residue = vin + input_offset
-    held = []
-    decisions = []
-    for _ in range(cycles + 2):
-        decision = 1 if residue > vr / 4 else -1 if residue < -vr / 4 else 0
-        held.append(residue)
-        decisions.append(decision)
-        residue = 2 * residue - decision * vr + cycle_offset
+    return residue_conversions([(vin, input_offset, cycle_offset)], cycles, vr)
+
+
+def residue_conversions(conversions, cycles=4, vr=codes.VR):
     table = {name: [] for name in codes.RESIDUE_COLUMNS}
-    levels = {"x_in_r": 0.0, "stb_r": 0.0, "dh": 0.0, "dl": 0.0, "sh_out": 0.0}
+    levels = {"vin": 0.0, "x_in_r": 0.0, "stb_r": 0.0, "dh": 0.0, "dl": 0.0, "sh_out": 0.0}
 
     def put(moment, clock_level):
         table["time"].append(moment)
-        table["vin"].append(vin)
         table["clk"].append(clock_level)
         for name, value in levels.items():
             table[name].append(value)
 
     first = 1.1e-6
-    for clock in range(4 + 4 * (cycles + 1)):
-        rise = first + clock * CLOCK
-        put(rise, 0.0)
-        put(rise + 1e-9, VDD)
-        cycle, slot = divmod(clock - 4, 4)
-        levels["x_in_r"] = VDD if clock == 0 else 0.0
-        levels["stb_r"] = VDD if clock == 3 or (clock >= 4 and slot == 3) else 0.0
-        levels["sh_out"] = held[cycle] if clock >= 4 and slot in (0, 1) else 0.0
-        put(rise + 5e-9, VDD)
-        if levels["stb_r"]:
-            value = decisions[0 if clock == 3 else cycle + 1]
-            levels["dh"] = VDD if value == 1 else 0.0
-            levels["dl"] = VDD if value >= 0 else 0.0
-        put(rise + CLOCK / 2, VDD)
-        put(rise + CLOCK / 2 + 1e-9, 0.0)
-    put(first + (4 + 4 * (cycles + 1)) * CLOCK, 0.0)
+    clocks = 4 + 4 * (cycles + 1)
+    for number, (vin, input_offset, cycle_offset) in enumerate(conversions):
+        residue = vin + input_offset
+        held = []
+        decisions = []
+        for _ in range(cycles + 2):
+            decision = 1 if residue > vr / 4 else -1 if residue < -vr / 4 else 0
+            held.append(residue)
+            decisions.append(decision)
+            residue = 2 * residue - decision * vr + cycle_offset
+        levels["vin"] = vin
+        for clock in range(clocks):
+            rise = first + (number * clocks + clock) * CLOCK
+            put(rise, 0.0)
+            put(rise + 1e-9, VDD)
+            cycle, slot = divmod(clock - 4, 4)
+            levels["x_in_r"] = VDD if clock == 0 else 0.0
+            levels["stb_r"] = VDD if clock == 3 or (clock >= 4 and slot == 3) else 0.0
+            levels["sh_out"] = held[cycle] if clock >= 4 and slot in (0, 1) else 0.0
+            put(rise + 5e-9, VDD)
+            if levels["stb_r"]:
+                value = decisions[0 if clock == 3 else cycle + 1]
+                levels["dh"] = VDD if value == 1 else 0.0
+                levels["dl"] = VDD if value >= 0 else 0.0
+            put(rise + CLOCK / 2, VDD)
+            put(rise + CLOCK / 2 + 1e-9, 0.0)
+    put(first + len(conversions) * clocks * CLOCK, 0.0)
     return table

@@ -67,9 +67,17 @@ class CodesTest(unittest.TestCase):
             self.convert([(vin, swapped, code)])
 
     def test_wake_difference(self):
-        figures = codes.report("wake", self.convert([recording.shifted(0.7, 2), recording.ideal(0.7),
-                                                     recording.ideal(0.7)]), 3)
-        self.assertAlmostEqual(figures["err_lsb"], 2.0, delta=0.3)
+        table = recording.residue_conversions([(0.35, 3e-3, 0.5e-3), (0.35, 0.0, 0.0), (0.35, 0.0, 0.5e-3)])
+        figures = codes.early_wake(table, recording.VDD)
+        self.assertAlmostEqual(figures["err_lsb"], 3e-3 / codes.LSB, delta=0.01)
+        table = recording.residue_conversions([(0.35, 0.0, 0.0), (0.35, 0.0, 0.0), (0.35, -1e-3, 1.5e-3)])
+        figures = codes.early_wake(table, recording.VDD)
+        self.assertAlmostEqual(figures["err_lsb"], -0.5e-3 / codes.LSB, delta=0.01)
+
+    def test_wake_needs_third_conversion(self):
+        table = recording.residue_conversions([(0.35, 0.0, 0.0), (0.35, 0.0, 0.0)])
+        with self.assertRaises(codes.RecordError):
+            codes.early_wake(table, recording.VDD)
 
     def test_too_few_conversions_fail(self):
         with self.assertRaises(codes.RecordError):
