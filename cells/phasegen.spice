@@ -26,16 +26,17 @@ xp y a vdda vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 .ends
 
 .subckt phasegen vdda vssa clk pd x_rst_r x_cxg_r x_cxi_r x_crg_r x_cri_r x_czg_r x_czi_r x_cea_r
-+ x_ceai_r x_cex_r x_cebi_r x_dfg_r x_dfi_r x_dxg_r x_dxi_r x_cx_s_r x_cx_n_r x_cx_o_r x_cx_c_r
-+ x_in_r x_cr_c_r x_cr_h_r x_cr_l_r x_cz_o_r x_cz_c_r x_df_o_r x_df_c_r x_dx_c_r x_dr_h_r x_dr_l_r
-+ x_d1_c_r x_d2_c_r x_osh_r s_rst_r s_csg_r s_csi_r s_dsg_r s_dsi_r s_cea_r s_ceai_r s_cex_r
-+ s_cebi_r s_cs_x_r s_cs_o_r s_cs_c_r s_ds_x_r s_ds_o_r s_ds_c_r s_osh_r pre_r stb_r x_rst x_cxg
-+ x_cxi x_crg x_cri x_czg x_czi x_cea x_ceai x_cex x_cebi x_dfg x_dfi x_dxg x_dxi s_rst s_csg s_csi
-+ s_dsg s_dsi s_cea s_ceai s_cex s_cebi x_cx_s x_cx_s_b x_cx_n x_cx_n_b x_cx_o x_cx_o_b x_cx_c
-+ x_cx_c_b x_in x_in_b x_cr_c x_cr_c_b x_cr_h x_cr_h_b x_cr_l x_cr_l_b x_cz_o x_cz_o_b x_cz_c
-+ x_cz_c_b x_df_o x_df_o_b x_df_c x_df_c_b x_dx_c x_dx_c_b x_dr_h x_dr_h_b x_dr_l x_dr_l_b x_d1_c
-+ x_d1_c_b x_d2_c x_d2_c_b x_osh x_osh_b s_cs_x s_cs_x_b s_cs_o s_cs_o_b s_cs_c s_cs_c_b s_ds_x
-+ s_ds_x_b s_ds_o s_ds_o_b s_ds_c s_ds_c_b s_osh s_osh_b pre pre_b stb cma cma_b cmb cmb_b rck
++ x_ceai_r x_cex_r x_cebi_r x_cera_r x_cerai_r x_cerx_r x_cerbi_r x_dfg_r x_dfi_r x_dxg_r x_dxi_r
++ x_cx_s_r x_cx_n_r x_cx_o_r x_cx_c_r x_in_r x_cr_c_r x_cr_h_r x_cr_l_r x_cz_o_r x_cz_c_r x_df_o_r
++ x_df_c_r x_dx_c_r x_dr_h_r x_dr_l_r x_d1_c_r x_d2_c_r x_osh_r s_rst_r s_csg_r s_csi_r s_dsg_r
++ s_dsi_r s_cea_r s_ceai_r s_cex_r s_cebi_r s_cs_x_r s_cs_o_r s_cs_c_r s_ds_x_r s_ds_o_r s_ds_c_r
++ s_osh_r pre_r stb_r x_rst x_cxg x_cxi x_crg x_cri x_czg x_czi x_cea x_ceai x_cex x_cebi x_cera
++ x_cerai x_cerx x_cerbi x_dfg x_dfi x_dxg x_dxi s_rst s_csg s_csi s_dsg s_dsi s_cea s_ceai s_cex
++ s_cebi x_cx_s x_cx_s_b x_cx_n x_cx_n_b x_cx_o x_cx_o_b x_cx_c x_cx_c_b x_in x_in_b x_cr_c x_cr_c_b
++ x_cr_h x_cr_h_b x_cr_l x_cr_l_b x_cz_o x_cz_o_b x_cz_c x_cz_c_b x_df_o x_df_o_b x_df_c x_df_c_b
++ x_dx_c x_dx_c_b x_dr_h x_dr_h_b x_dr_l x_dr_l_b x_d1_c x_d1_c_b x_d2_c x_d2_c_b x_osh x_osh_b
++ s_cs_x s_cs_x_b s_cs_o s_cs_o_b s_cs_c s_cs_c_b s_ds_x s_ds_x_b s_ds_o s_ds_o_b s_ds_c s_ds_c_b
++ s_osh s_osh_b pre pre_b stb cma cma_b cmb cmb_b rck
 
 * clock gated by pd, c1 high while clk is low
 xg1 c1 clk vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -78,9 +79,9 @@ xf1 en_f_b c1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 
 xf2 en_f_b c1d_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xf3 f1 c1d_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xf4 en_f_b c1 f1 vdda sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-* drives 24 nand inputs
-xf5 en_f en_f_b vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xf6 en_f en_f_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* drives 28 nand inputs
+xf5 en_f en_f_b vssa vssa sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xf6 en_f en_f_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18
 cw_en_f en_f vssa 20f $ wire load estimate
 
 * signal-side enable, low from the early delay to the end of the gap
@@ -105,6 +106,10 @@ xx_cea vdda vssa x_cea_r en_f x_cea phasegen_sum
 xx_ceai vdda vssa x_ceai_r en_f x_ceai phasegen_sum
 xx_cex vdda vssa x_cex_r en_f x_cex phasegen_sum
 xx_cebi vdda vssa x_cebi_r en_f x_cebi phasegen_sum
+xx_cera vdda vssa x_cera_r en_f x_cera phasegen_sum
+xx_cerai vdda vssa x_cerai_r en_f x_cerai phasegen_sum
+xx_cerx vdda vssa x_cerx_r en_f x_cerx phasegen_sum
+xx_cerbi vdda vssa x_cerbi_r en_f x_cerbi phasegen_sum
 xx_dfg vdda vssa x_dfg_r en_f x_dfg phasegen_sum
 xx_dfi vdda vssa x_dfi_r en_f x_dfi phasegen_sum
 xx_dxg vdda vssa x_dxg_r en_f x_dxg phasegen_sum

@@ -1,8 +1,8 @@
 .subckt x2_core vdda vssa vinp vinn shp shn gp gn op on vrefp vrefn vcm vicm x_rst x_cxg x_cxi x_crg
-+ x_cri x_czg x_czi x_cea x_ceai x_cex x_cebi x_dfg x_dfi x_dxg x_dxi x_cx_s x_cx_s_b x_cx_n
-+ x_cx_n_b x_cx_o x_cx_o_b x_cx_c x_cx_c_b x_in x_in_b x_cr_c x_cr_c_b x_cr_h x_cr_h_b x_cr_l
-+ x_cr_l_b x_cz_o x_cz_o_b x_cz_c x_cz_c_b x_df_o x_df_o_b x_df_c x_df_c_b x_dx_c x_dx_c_b x_dr_h
-+ x_dr_h_b x_dr_l x_dr_l_b x_d1_c x_d1_c_b x_d2_c x_d2_c_b x_osh x_osh_b
++ x_cri x_czg x_czi x_cea x_ceai x_cex x_cebi x_cera x_cerai x_cerx x_cerbi x_dfg x_dfi x_dxg x_dxi
++ x_cx_s x_cx_s_b x_cx_n x_cx_n_b x_cx_o x_cx_o_b x_cx_c x_cx_c_b x_in x_in_b x_cr_c x_cr_c_b x_cr_h
++ x_cr_h_b x_cr_l x_cr_l_b x_cz_o x_cz_o_b x_cz_c x_cz_c_b x_df_o x_df_o_b x_df_c x_df_c_b x_dx_c
++ x_dx_c_b x_dr_h x_dr_h_b x_dr_l x_dr_l_b x_d1_c x_d1_c_b x_d2_c x_d2_c_b x_osh x_osh_b
 
 * capacitor units of 0.25 pF, top plate (c0) on the summing side
 * w = l = 11.03 gives 0.25 pF with the kit's 0.15 um edge growth
@@ -44,6 +44,16 @@ xcex_n3 cexn_a cexn_b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcex_n4 cexn_a cexn_b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcex_n5 cexn_a cexn_b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcex_n6 cexn_a cexn_b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+
+* p2 error capacitor of cr and the summing-node parasitic, plate a is the top plate
+xcer_p1 cerp_a cerp_b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcer_p2 cerp_a cerp_b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcer_p3 cerp_a cerp_b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcer_p4 cerp_a cerp_b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcer_n1 cern_a cern_b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcer_n2 cern_a cern_b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcer_n3 cern_a cern_b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcer_n4 cern_a cern_b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
 * dummy feedback
 xcf_p1 dfp_t cfp_b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
@@ -95,6 +105,10 @@ xmcea_p cexp_a x_cea gp vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 xmceai_p cexp_a x_ceai vicm vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmcex_p cexp_b x_cex gn vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmcebi_p cexp_b x_cebi vicm vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmcera_p cerp_a x_cera gp vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmcerai_p cerp_a x_cerai vicm vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmcerx_p cerp_b x_cerx gn vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmcerbi_p cerp_b x_cerbi vicm vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmdfg_p dfp_t x_dfg gp vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmdfi_p dfp_t x_dfi vicm vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmdxg_p dxp_t x_dxg gp vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -156,6 +170,10 @@ xmcea_n cexn_a x_cea gn vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 xmceai_n cexn_a x_ceai vicm vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmcex_n cexn_b x_cex gp vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmcebi_n cexn_b x_cebi vicm vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmcera_n cern_a x_cera gn vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmcerai_n cern_a x_cerai vicm vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmcerx_n cern_b x_cerx gp vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmcerbi_n cern_b x_cerbi vicm vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmdfg_n dfn_t x_dfg gn vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmdfi_n dfn_t x_dfi vicm vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmdxg_n dxn_t x_dxg gn vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -210,8 +228,8 @@ xmosh_n op x_osh on vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 
 xmosh_p op x_osh_b on vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * wire loads
-cw_gp gp vssa 20f $ wire load estimate, summing node across the array
-cw_gn gn vssa 20f $ wire load estimate
+cw_gp gp vssa 23f $ wire load estimate, summing node across the array of 34 units a side
+cw_gn gn vssa 23f $ wire load estimate
 cw_op op vssa 40f $ wire load estimate, output to cx, cz, cf rows
 cw_on on vssa 40f $ wire load estimate
 .ends

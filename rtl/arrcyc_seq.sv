@@ -8,7 +8,8 @@ module arrcyc_seq (
     input  logic       dl,
     output logic       pd,
     output logic       x_rst_r, x_cxg_r, x_cxi_r, x_crg_r, x_cri_r, x_czg_r, x_czi_r,
-    output logic       x_cea_r, x_ceai_r, x_cex_r, x_cebi_r, x_dfg_r, x_dfi_r, x_dxg_r, x_dxi_r,
+    output logic       x_cea_r, x_ceai_r, x_cex_r, x_cebi_r, x_cera_r, x_cerai_r, x_cerx_r, x_cerbi_r,
+    output logic       x_dfg_r, x_dfi_r, x_dxg_r, x_dxi_r,
     output logic       x_cx_s_r, x_cx_n_r, x_cx_o_r, x_cx_c_r, x_in_r, x_cr_c_r, x_cr_h_r, x_cr_l_r,
     output logic       x_cz_o_r, x_cz_c_r, x_df_o_r, x_df_c_r, x_dx_c_r, x_dr_h_r, x_dr_l_r,
     output logic       x_d1_c_r, x_d2_c_r, x_osh_r,
@@ -119,39 +120,43 @@ module arrcyc_seq (
   assign tdo = 1'b0;
 
   // x2 switch requests
-  assign x_rst_r  = ph_rst | ph_trk | ph_hi | ph_hp;
-  assign x_cxg_r  = ph_in | ph_db | ph_rt;
-  assign x_cxi_r  = ph_rst | ph_trk | ph_xi | ph_hi | ph_xp | ph_hp;
-  assign x_crg_r  = ph_in | ph_db;
-  assign x_cri_r  = ph_rst | ph_trk | ph_xp | ph_hp | ph_rt;
-  assign x_czg_r  = (ph_xp & corr) | ph_db | ph_rt;
-  assign x_czi_r  = ph_rst | ph_trk | ph_xi | ph_hi | ph_in | (ph_xp & !corr);
-  assign x_cea_r  = (ph_xi | ph_in | ph_xp | ph_rt) & corr;
-  assign x_ceai_r = ph_rst | ph_trk | !corr;
-  assign x_cex_r  = (ph_xi | ph_xp) & corr;
-  assign x_cebi_r = !x_cex_r;
-  assign x_dfg_r  = ph_xi | ph_xp;
-  assign x_dfi_r  = !x_dfg_r;
-  assign x_dxg_r  = ph_xp;
-  assign x_dxi_r  = !ph_xp;
-  assign x_cx_s_r = ph_xp;
-  assign x_cx_n_r = ph_db;
-  assign x_cx_o_r = ph_in | ph_rt;
-  assign x_cx_c_r = ph_rst | ph_trk | ph_xi | ph_hi | ph_hp;
-  assign x_in_r   = ph_trk;
-  assign x_cr_c_r = ph_rst | ph_in | ph_hp | ph_rt | ((ph_xp | ph_db) & !rp & !rn);
-  assign x_cr_h_r = (ph_xp & rn) | (ph_db & rp);
-  assign x_cr_l_r = (ph_xp & rp) | (ph_db & rn);
-  assign x_cz_o_r = ph_db;
-  assign x_cz_c_r = ph_rst | ph_trk | ph_xi | ph_hi | ph_in | ph_xp | ph_rt;
-  assign x_df_o_r = ph_xi | ph_xp;
-  assign x_df_c_r = !x_df_o_r;
-  assign x_dx_c_r = !ph_xp;
-  assign x_dr_h_r = ph_xp & rp;
-  assign x_dr_l_r = ph_xp & rn;
-  assign x_d1_c_r = !(ph_trk | (ph_xp & (rp | rn)));
-  assign x_d2_c_r = !(ph_xp & (rp | rn));
-  assign x_osh_r  = ph_rst | ph_trk | ph_hi | ph_hp;
+  assign x_rst_r   = ph_rst | ph_trk | ph_hi | ph_hp;
+  assign x_cxg_r   = ph_in | ph_db | ph_rt;
+  assign x_cxi_r   = ph_rst | ph_trk | ph_xi | ph_hi | ph_xp | ph_hp;
+  assign x_crg_r   = ph_in | ph_db;
+  assign x_cri_r   = ph_rst | ph_trk | ph_xp | ph_hp | ph_rt;
+  assign x_czg_r   = (ph_xp & corr) | ph_db | ph_rt;
+  assign x_czi_r   = ph_rst | ph_trk | ph_xi | ph_hi | ph_in | (ph_xp & !corr);
+  assign x_cea_r   = (ph_xi | ph_in | ph_xp | ph_rt) & corr;
+  assign x_ceai_r  = ph_rst | ph_trk | !corr;
+  assign x_cex_r   = (ph_xi | ph_xp) & corr;
+  assign x_cebi_r  = !x_cex_r;
+  assign x_cera_r  = (ph_xp | ph_db) & corr;
+  assign x_cerai_r = !x_cera_r;
+  assign x_cerx_r  = ph_xp & corr;
+  assign x_cerbi_r = !x_cerx_r;
+  assign x_dfg_r   = ph_xi | ph_xp;
+  assign x_dfi_r   = !x_dfg_r;
+  assign x_dxg_r   = ph_xp;
+  assign x_dxi_r   = !ph_xp;
+  assign x_cx_s_r  = ph_xp;
+  assign x_cx_n_r  = ph_db;
+  assign x_cx_o_r  = ph_in | ph_rt;
+  assign x_cx_c_r  = ph_rst | ph_trk | ph_xi | ph_hi | ph_hp;
+  assign x_in_r    = ph_trk;
+  assign x_cr_c_r  = ph_rst | ph_in | ph_hp | ph_rt | ((ph_xp | ph_db) & !rp & !rn);
+  assign x_cr_h_r  = (ph_xp & rn) | (ph_db & rp);
+  assign x_cr_l_r  = (ph_xp & rp) | (ph_db & rn);
+  assign x_cz_o_r  = ph_db;
+  assign x_cz_c_r  = ph_rst | ph_trk | ph_xi | ph_hi | ph_in | ph_xp | ph_rt;
+  assign x_df_o_r  = ph_xi | ph_xp;
+  assign x_df_c_r  = !x_df_o_r;
+  assign x_dx_c_r  = !ph_xp;
+  assign x_dr_h_r  = ph_xp & rp;
+  assign x_dr_l_r  = ph_xp & rn;
+  assign x_d1_c_r  = !(ph_trk | (ph_xp & (rp | rn)));
+  assign x_d2_c_r  = !(ph_xp & (rp | rn));
+  assign x_osh_r   = ph_rst | ph_trk | ph_hi | ph_hp;
 
   // s&h switch requests
   assign s_rst_r  = ph_rst | ph_trk | ph_xi | ph_in | ph_rt;

@@ -41,6 +41,14 @@ vx_cex x_cex_s 0 pwl(0.00n 0 701.85n 0 702.15n {vdd} 901.85n {vdd} 902.15n 0 130
 xbx_cex x_cex_s vssa vssa vddd vddd x_cex_r sky130_fd_sc_hd__buf_1
 vx_cebi x_cebi_s 0 pwl(0.00n {vdd} 701.85n {vdd} 702.15n 0 901.85n 0 902.15n {vdd} 1301.85n {vdd} 1302.15n 0 1501.85n 0 1502.15n {vdd} 2101.85n {vdd} 2102.15n 0 2301.85n 0 2302.15n {vdd} 3101.85n {vdd} 3102.15n 0)
 xbx_cebi x_cebi_s vssa vssa vddd vddd x_cebi_r sky130_fd_sc_hd__buf_1
+vx_cera x_cera_s 0 pwl(0.00n 0 1301.85n 0 1302.15n {vdd} 1701.85n {vdd} 1702.15n 0 2101.85n 0 2102.15n {vdd} 2501.85n {vdd} 2502.15n 0)
+xbx_cera x_cera_s vssa vssa vddd vddd x_cera_r sky130_fd_sc_hd__buf_1
+vx_cerai x_cerai_s 0 pwl(0.00n {vdd} 1301.85n {vdd} 1302.15n 0 1701.85n 0 1702.15n {vdd} 2101.85n {vdd} 2102.15n 0 2501.85n 0 2502.15n {vdd} 3101.85n {vdd} 3102.15n 0)
+xbx_cerai x_cerai_s vssa vssa vddd vddd x_cerai_r sky130_fd_sc_hd__buf_1
+vx_cerx x_cerx_s 0 pwl(0.00n 0 1301.85n 0 1302.15n {vdd} 1501.85n {vdd} 1502.15n 0 2101.85n 0 2102.15n {vdd} 2301.85n {vdd} 2302.15n 0)
+xbx_cerx x_cerx_s vssa vssa vddd vddd x_cerx_r sky130_fd_sc_hd__buf_1
+vx_cerbi x_cerbi_s 0 pwl(0.00n {vdd} 1301.85n {vdd} 1302.15n 0 1501.85n 0 1502.15n {vdd} 2101.85n {vdd} 2102.15n 0 2301.85n 0 2302.15n {vdd} 3101.85n {vdd} 3102.15n 0)
+xbx_cerbi x_cerbi_s vssa vssa vddd vddd x_cerbi_r sky130_fd_sc_hd__buf_1
 vx_dfg x_dfg_s 0 pwl(0.00n 0 701.85n 0 702.15n {vdd} 901.85n {vdd} 902.15n 0 1301.85n 0 1302.15n {vdd} 1501.85n {vdd} 1502.15n 0 2101.85n 0 2102.15n {vdd} 2301.85n {vdd} 2302.15n 0)
 xbx_dfg x_dfg_s vssa vssa vddd vddd x_dfg_r sky130_fd_sc_hd__buf_1
 vx_dfi x_dfi_s 0 pwl(0.00n {vdd} 701.85n {vdd} 702.15n 0 901.85n 0 902.15n {vdd} 1301.85n {vdd} 1302.15n 0 1501.85n 0 1502.15n {vdd} 2101.85n {vdd} 2102.15n 0 2301.85n 0 2302.15n {vdd} 3101.85n {vdd} 3102.15n 0)
@@ -123,16 +131,17 @@ vstb stb_s 0 pwl(0.00n 0 1101.85n 0 1102.15n {vdd} 1301.85n {vdd} 1302.15n 0 190
 xbstb stb_s vssa vssa vddd vddd stb_r sky130_fd_sc_hd__buf_1
 
 xdut vdda vssa clk pd x_rst_r x_cxg_r x_cxi_r x_crg_r x_cri_r x_czg_r x_czi_r x_cea_r x_ceai_r
-+ x_cex_r x_cebi_r x_dfg_r x_dfi_r x_dxg_r x_dxi_r x_cx_s_r x_cx_n_r x_cx_o_r x_cx_c_r x_in_r
-+ x_cr_c_r x_cr_h_r x_cr_l_r x_cz_o_r x_cz_c_r x_df_o_r x_df_c_r x_dx_c_r x_dr_h_r x_dr_l_r x_d1_c_r
-+ x_d2_c_r x_osh_r s_rst_r s_csg_r s_csi_r s_dsg_r s_dsi_r s_cea_r s_ceai_r s_cex_r s_cebi_r
-+ s_cs_x_r s_cs_o_r s_cs_c_r s_ds_x_r s_ds_o_r s_ds_c_r s_osh_r pre_r stb_r x_rst x_cxg x_cxi x_crg
-+ x_cri x_czg x_czi x_cea x_ceai x_cex x_cebi x_dfg x_dfi x_dxg x_dxi s_rst s_csg s_csi s_dsg s_dsi
-+ s_cea s_ceai s_cex s_cebi x_cx_s x_cx_s_b x_cx_n x_cx_n_b x_cx_o x_cx_o_b x_cx_c x_cx_c_b x_in
-+ x_in_b x_cr_c x_cr_c_b x_cr_h x_cr_h_b x_cr_l x_cr_l_b x_cz_o x_cz_o_b x_cz_c x_cz_c_b x_df_o
-+ x_df_o_b x_df_c x_df_c_b x_dx_c x_dx_c_b x_dr_h x_dr_h_b x_dr_l x_dr_l_b x_d1_c x_d1_c_b x_d2_c
-+ x_d2_c_b x_osh x_osh_b s_cs_x s_cs_x_b s_cs_o s_cs_o_b s_cs_c s_cs_c_b s_ds_x s_ds_x_b s_ds_o
-+ s_ds_o_b s_ds_c s_ds_c_b s_osh s_osh_b pre pre_b stb cma cma_b cmb cmb_b rck phasegen
++ x_cex_r x_cebi_r x_cera_r x_cerai_r x_cerx_r x_cerbi_r x_dfg_r x_dfi_r x_dxg_r x_dxi_r x_cx_s_r
++ x_cx_n_r x_cx_o_r x_cx_c_r x_in_r x_cr_c_r x_cr_h_r x_cr_l_r x_cz_o_r x_cz_c_r x_df_o_r x_df_c_r
++ x_dx_c_r x_dr_h_r x_dr_l_r x_d1_c_r x_d2_c_r x_osh_r s_rst_r s_csg_r s_csi_r s_dsg_r s_dsi_r
++ s_cea_r s_ceai_r s_cex_r s_cebi_r s_cs_x_r s_cs_o_r s_cs_c_r s_ds_x_r s_ds_o_r s_ds_c_r s_osh_r
++ pre_r stb_r x_rst x_cxg x_cxi x_crg x_cri x_czg x_czi x_cea x_ceai x_cex x_cebi x_cera x_cerai
++ x_cerx x_cerbi x_dfg x_dfi x_dxg x_dxi s_rst s_csg s_csi s_dsg s_dsi s_cea s_ceai s_cex s_cebi
++ x_cx_s x_cx_s_b x_cx_n x_cx_n_b x_cx_o x_cx_o_b x_cx_c x_cx_c_b x_in x_in_b x_cr_c x_cr_c_b x_cr_h
++ x_cr_h_b x_cr_l x_cr_l_b x_cz_o x_cz_o_b x_cz_c x_cz_c_b x_df_o x_df_o_b x_df_c x_df_c_b x_dx_c
++ x_dx_c_b x_dr_h x_dr_h_b x_dr_l x_dr_l_b x_d1_c x_d1_c_b x_d2_c x_d2_c_b x_osh x_osh_b s_cs_x
++ s_cs_x_b s_cs_o s_cs_o_b s_cs_c s_cs_c_b s_ds_x s_ds_x_b s_ds_o s_ds_o_b s_ds_c s_ds_c_b s_osh
++ s_osh_b pre pre_b stb cma cma_b cmb cmb_b rck phasegen
 
 * switch gate loads: eight summing nmos of 1.5 um
 xlx_rst vicm x_rst vicm vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 mult=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -146,6 +155,10 @@ xlx_cea vicm x_cea vicm vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 mult=8 ad=0.43
 xlx_ceai vicm x_ceai vicm vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 mult=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xlx_cex vicm x_cex vicm vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 mult=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xlx_cebi vicm x_cebi vicm vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 mult=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xlx_cera vicm x_cera vicm vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 mult=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xlx_cerai vicm x_cerai vicm vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 mult=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xlx_cerx vicm x_cerx vicm vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 mult=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xlx_cerbi vicm x_cerbi vicm vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 mult=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xlx_dfg vicm x_dfg vicm vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 mult=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xlx_dfi vicm x_dfi vicm vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 mult=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xlx_dxg vicm x_dxg vicm vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 mult=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -223,7 +236,7 @@ xlcmb_b vcm cmb_b vcm vnw sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 mult=8 ad=0.29 
 
 .control
 set num_threads=1
-save clk rck pd vdda i(vdd) xdut.en_s x_cx_s_r x_rst x_cxg x_cxi x_crg x_cri x_czg x_czi x_cea x_ceai x_cex x_cebi x_dfg x_dfi x_dxg x_dxi s_rst s_csg s_csi s_dsg s_dsi s_cea s_ceai s_cex s_cebi x_cx_s x_cx_s_b x_cx_n x_cx_n_b x_cx_o x_cx_o_b x_cx_c x_cx_c_b x_in x_in_b x_cr_c x_cr_c_b x_cr_h x_cr_h_b x_cr_l x_cr_l_b x_cz_o x_cz_o_b x_cz_c x_cz_c_b x_df_o x_df_o_b x_df_c x_df_c_b x_dx_c x_dx_c_b x_dr_h x_dr_h_b x_dr_l x_dr_l_b x_d1_c x_d1_c_b x_d2_c x_d2_c_b x_osh x_osh_b s_cs_x s_cs_x_b s_cs_o s_cs_o_b s_cs_c s_cs_c_b s_ds_x s_ds_x_b s_ds_o s_ds_o_b s_ds_c s_ds_c_b s_osh s_osh_b pre pre_b stb cma cma_b cmb cmb_b
+save clk rck pd vdda i(vdd) xdut.en_s x_cx_s_r x_rst x_cxg x_cxi x_crg x_cri x_czg x_czi x_cea x_ceai x_cex x_cebi x_cera x_cerai x_cerx x_cerbi x_dfg x_dfi x_dxg x_dxi s_rst s_csg s_csi s_dsg s_dsi s_cea s_ceai s_cex s_cebi x_cx_s x_cx_s_b x_cx_n x_cx_n_b x_cx_o x_cx_o_b x_cx_c x_cx_c_b x_in x_in_b x_cr_c x_cr_c_b x_cr_h x_cr_h_b x_cr_l x_cr_l_b x_cz_o x_cz_o_b x_cz_c x_cz_c_b x_df_o x_df_o_b x_df_c x_df_c_b x_dx_c x_dx_c_b x_dr_h x_dr_h_b x_dr_l x_dr_l_b x_d1_c x_d1_c_b x_d2_c x_d2_c_b x_osh x_osh_b s_cs_x s_cs_x_b s_cs_o s_cs_o_b s_cs_c s_cs_c_b s_ds_x s_ds_x_b s_ds_o s_ds_o_b s_ds_c s_ds_c_b s_osh s_osh_b pre pre_b stb cma cma_b cmb cmb_b
 tran 1n 4500.0n
 
 * switches that conduct, and summing and signal ones fully on
@@ -231,7 +244,7 @@ let vs = v(vdda)
 let n_on = 0*vs
 let n_sum = 0*vs
 let n_sig = 0*vs
-foreach line x_rst x_cxg x_cxi x_crg x_cri x_czg x_czi x_cea x_ceai x_cex x_cebi x_dfg x_dfi x_dxg x_dxi s_rst s_csg s_csi s_dsg s_dsi s_cea s_ceai s_cex s_cebi
+foreach line x_rst x_cxg x_cxi x_crg x_cri x_czg x_czi x_cea x_ceai x_cex x_cebi x_cera x_cerai x_cerx x_cerbi x_dfg x_dfi x_dxg x_dxi s_rst s_csg s_csi s_dsg s_dsi s_cea s_ceai s_cex s_cebi
   let n_on = n_on + (v($line) gt 0.3*vs)
   let n_sum = n_sum + (v($line) gt 0.3*vs)
 end

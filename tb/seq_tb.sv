@@ -13,7 +13,8 @@ module seq_tb;
   logic dh, dl;
   logic pd;
   logic x_rst_r, x_cxg_r, x_cxi_r, x_crg_r, x_cri_r, x_czg_r, x_czi_r;
-  logic x_cea_r, x_ceai_r, x_cex_r, x_cebi_r, x_dfg_r, x_dfi_r, x_dxg_r, x_dxi_r;
+  logic x_cea_r, x_ceai_r, x_cex_r, x_cebi_r, x_cera_r, x_cerai_r, x_cerx_r, x_cerbi_r;
+  logic x_dfg_r, x_dfi_r, x_dxg_r, x_dxi_r;
   logic x_cx_s_r, x_cx_n_r, x_cx_o_r, x_cx_c_r, x_in_r, x_cr_c_r, x_cr_h_r, x_cr_l_r;
   logic x_cz_o_r, x_cz_c_r, x_df_o_r, x_df_c_r, x_dx_c_r, x_dr_h_r, x_dr_l_r;
   logic x_d1_c_r, x_d2_c_r, x_osh_r;
@@ -63,6 +64,24 @@ module seq_tb;
   function automatic integer floor_div4(input integer value);
     return value >= 0 ? value / 4 : -((-value + 3) / 4);
   endfunction
+
+  // error capacitor plates: never on two nodes, cer and the plate b of cex never floating,
+  // cer plate a on the summing node only in p1 and p2
+  always @(posedge clk) begin
+    #2;
+    if ((x_cea_r && x_ceai_r) || (x_cex_r && x_cebi_r) || (x_cera_r && x_cerai_r) || (x_cerx_r && x_cerbi_r)) begin
+      failures++;
+      $display("fail: an error capacitor plate on two nodes");
+    end
+    if (!(x_cex_r || x_cebi_r) || !(x_cera_r || x_cerai_r) || !(x_cerx_r || x_cerbi_r)) begin
+      failures++;
+      $display("fail: an error capacitor plate floating");
+    end
+    if (x_cera_r && !(x_cx_s_r || x_cx_n_r)) begin
+      failures++;
+      $display("fail: cer plate a on the summing node outside p1 and p2");
+    end
+  end
 
   always @(posedge clk) begin
     #2;

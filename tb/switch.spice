@@ -18,8 +18,8 @@ vdo on op 1m
 vdg gp vicm 1m
 
 xdut vdda vssa vcm vcm vcm vcm gp vicm op on vrefp vrefn vcm vicm hi lo lo lo lo lo lo lo lo lo lo
-+ lo lo lo lo lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo
-+ hi lo hi lo hi hi lo x2_core
++ lo lo lo lo lo lo lo lo lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo
++ hi lo hi lo hi lo hi lo hi hi lo x2_core
 
 .control
 set num_threads=1

@@ -76,6 +76,14 @@ bx_cex x_cex_d 0 v = {vdd}*v(ea)*((v(t1)+v(p1))*v(corr))
 rx_cex x_cex_d x_cex 1k
 bx_cebi x_cebi_d 0 v = {vdd}*v(ea)*(1-(v(t1)+v(p1))*v(corr))
 rx_cebi x_cebi_d x_cebi 1k
+bx_cera x_cera_d 0 v = {vdd}*v(ea)*((v(p1)+v(p2))*v(corr))
+rx_cera x_cera_d x_cera 1k
+bx_cerai x_cerai_d 0 v = {vdd}*v(ea)*(1-(v(p1)+v(p2))*v(corr))
+rx_cerai x_cerai_d x_cerai 1k
+bx_cerx x_cerx_d 0 v = {vdd}*v(ea)*(v(p1)*v(corr))
+rx_cerx x_cerx_d x_cerx 1k
+bx_cerbi x_cerbi_d 0 v = {vdd}*v(ea)*(1-v(p1)*v(corr))
+rx_cerbi x_cerbi_d x_cerbi 1k
 bx_dfg x_dfg_d 0 v = {vdd}*v(ea)*(v(t1)+v(p1))
 rx_dfg x_dfg_d x_dfg 1k
 bx_dfi x_dfi_d 0 v = {vdd}*v(ea)*(1-v(t1)-v(p1))
@@ -219,10 +227,11 @@ rcmbb cmb_b_d cmb_b 1k
 
 * x2 and s&h, comparator inputs and wires as loads
 xx2 vdda vssa vinp vinn shp shn xop xon vrefp vrefn vcm vicm ibx pd x_rst x_cxg x_cxi x_crg x_cri
-+ x_czg x_czi x_cea x_ceai x_cex x_cebi x_dfg x_dfi x_dxg x_dxi x_cx_s x_cx_s_b x_cx_n x_cx_n_b
-+ x_cx_o x_cx_o_b x_cx_c x_cx_c_b x_in x_in_b x_cr_c x_cr_c_b x_cr_h x_cr_h_b x_cr_l x_cr_l_b x_cz_o
-+ x_cz_o_b x_cz_c x_cz_c_b x_df_o x_df_o_b x_df_c x_df_c_b x_dx_c x_dx_c_b x_dr_h x_dr_h_b x_dr_l
-+ x_dr_l_b x_d1_c x_d1_c_b x_d2_c x_d2_c_b x_osh x_osh_b pre pre_b cma cma_b cmb cmb_b x2
++ x_czg x_czi x_cea x_ceai x_cex x_cebi x_cera x_cerai x_cerx x_cerbi x_dfg x_dfi x_dxg x_dxi x_cx_s
++ x_cx_s_b x_cx_n x_cx_n_b x_cx_o x_cx_o_b x_cx_c x_cx_c_b x_in x_in_b x_cr_c x_cr_c_b x_cr_h
++ x_cr_h_b x_cr_l x_cr_l_b x_cz_o x_cz_o_b x_cz_c x_cz_c_b x_df_o x_df_o_b x_df_c x_df_c_b x_dx_c
++ x_dx_c_b x_dr_h x_dr_h_b x_dr_l x_dr_l_b x_d1_c x_d1_c_b x_d2_c x_d2_c_b x_osh x_osh_b pre pre_b
++ cma cma_b cmb cmb_b x2
 xsh vdda vssa xop xon shp shn vcm vicm ibs pd s_rst s_csg s_csi s_dsg s_dsi s_cea s_ceai s_cex
 + s_cebi s_cs_x s_cs_x_b s_cs_o s_cs_o_b s_cs_c s_cs_c_b s_ds_x s_ds_x_b s_ds_o s_ds_o_b s_ds_c
 + s_ds_c_b s_osh s_osh_b pre pre_b cma cma_b cmb cmb_b sh
