@@ -1,6 +1,5 @@
-x2gain: loop gain of one bit cycle with correction on and off
+x2gain: loop gain and offset of one bit cycle with correction on and off
 
-.include cells/x2.spice
 .include cells/sh.spice
 .include cells/bias.spice
 
@@ -19,7 +18,7 @@ rcm vcm_s vcm 50
 iibias vdda ibias 10u
 xbias vdda vssa vrefp vrefn ibias pd ibx ibs vicm vth_hi vth_lo bias
 
-* input, +vx0 for the first conversion, -vx0 for the second, +vx0 for the third
+* input, +vx0 for the first conversion, -vx0 for the second, +vx0 for the last three
 vip vinp_s 0 pwl(0 {0.9+vx0/2} 4.81u {0.9+vx0/2} 4.82u {0.9-vx0/2} 9.61u {0.9-vx0/2} 9.62u {0.9+vx0/2})
 vin vinn_s 0 pwl(0 {0.9-vx0/2} 4.81u {0.9-vx0/2} 4.82u {0.9+vx0/2} 9.61u {0.9+vx0/2} 9.62u {0.9-vx0/2})
 rip vinp_s vinp 1k
@@ -46,11 +45,12 @@ bp2 p2 0 v = v(bit)*v(c2)
 bp3 p3 0 v = v(bit)*v(c3)
 bp4 p4 0 v = v(bit)*v(c4)
 
-* correction off in the third conversion
-vcorr corr 0 pwl(0 1 9.602u 1 9.603u 0)
+* correction off in the third and fourth conversions
+vcorr corr 0 pwl(0 1 9.602u 1 9.603u 0 19.202u 0 19.203u 1)
 
-* d = +1, -1, +1 in the fourth cycle of each conversion, else d = 0
-vrpl rp 0 pwl(0 0 4002n 0 4003n 1 4402n 1 4403n 0 13602n 0 13603n 1 14002n 1 14003n 0)
+* d = +1, -1, +1, +1, +1 in the fourth cycle of each conversion, else d = 0
+vrpl rp 0 pwl(0 0 4002n 0 4003n 1 4402n 1 4403n 0 13602n 0 13603n 1 14002n 1 14003n 0 18402n 0 18403n 1
++ 18802n 1 18803n 0 23202n 0 23203n 1 23602n 1 23603n 0)
 vrnl rn 0 pwl(0 0 8802n 0 8803n 1 9202n 1 9203n 0)
 
 * switch lines through 1 kOhm
@@ -225,13 +225,32 @@ rcmb cmb_d cmb 1k
 vcmbb cmb_b_d 0 pulse({vdd} 0 105n 1n 1n 89n 200n)
 rcmbb cmb_b_d cmb_b 1k
 
+* offset forced into the x2 ota from the fourth conversion on
+vvos vos 0 pwl(0 0 14.402u 0 14.403u 5m)
+
+* x2 as in cells/x2.spice, with a source in series with one ota input
+.subckt x2_offset vdda vssa vinp vinn shp shn op on vrefp vrefn vcm vicm ib pd x_rst x_cxg x_cxi
++ x_crg x_cri x_czg x_czi x_cea x_ceai x_cex x_cebi x_cera x_cerai x_cerx x_cerbi x_dfg x_dfi x_dxg
++ x_dxi x_cx_s x_cx_s_b x_cx_n x_cx_n_b x_cx_o x_cx_o_b x_cx_c x_cx_c_b x_in x_in_b x_cr_c x_cr_c_b
++ x_cr_h x_cr_h_b x_cr_l x_cr_l_b x_cz_o x_cz_o_b x_cz_c x_cz_c_b x_df_o x_df_o_b x_df_c x_df_c_b
++ x_dx_c x_dx_c_b x_dr_h x_dr_h_b x_dr_l x_dr_l_b x_d1_c x_d1_c_b x_d2_c x_d2_c_b x_osh x_osh_b pre
++ pre_b cma cma_b cmb cmb_b vos
+xcore vdda vssa vinp vinn shp shn gp gn op on vrefp vrefn vcm vicm x_rst x_cxg x_cxi x_crg x_cri
++ x_czg x_czi x_cea x_ceai x_cex x_cebi x_cera x_cerai x_cerx x_cerbi x_dfg x_dfi x_dxg x_dxi x_cx_s
++ x_cx_s_b x_cx_n x_cx_n_b x_cx_o x_cx_o_b x_cx_c x_cx_c_b x_in x_in_b x_cr_c x_cr_c_b x_cr_h
++ x_cr_h_b x_cr_l x_cr_l_b x_cz_o x_cz_o_b x_cz_c x_cz_c_b x_df_o x_df_o_b x_df_c x_df_c_b x_dx_c
++ x_dx_c_b x_dr_h x_dr_h_b x_dr_l x_dr_l_b x_d1_c x_d1_c_b x_d2_c x_d2_c_b x_osh x_osh_b x2_core
+evos gn_ota gn vos 0 1
+xota vdda vssa gn_ota gp op on vcm ib pd pre pre_b cmb cmb_b cma cma_b ota_fc
+.ends
+
 * x2 and s&h, comparator inputs and wires as loads
 xx2 vdda vssa vinp vinn shp shn xop xon vrefp vrefn vcm vicm ibx pd x_rst x_cxg x_cxi x_crg x_cri
 + x_czg x_czi x_cea x_ceai x_cex x_cebi x_cera x_cerai x_cerx x_cerbi x_dfg x_dfi x_dxg x_dxi x_cx_s
 + x_cx_s_b x_cx_n x_cx_n_b x_cx_o x_cx_o_b x_cx_c x_cx_c_b x_in x_in_b x_cr_c x_cr_c_b x_cr_h
 + x_cr_h_b x_cr_l x_cr_l_b x_cz_o x_cz_o_b x_cz_c x_cz_c_b x_df_o x_df_o_b x_df_c x_df_c_b x_dx_c
 + x_dx_c_b x_dr_h x_dr_h_b x_dr_l x_dr_l_b x_d1_c x_d1_c_b x_d2_c x_d2_c_b x_osh x_osh_b pre pre_b
-+ cma cma_b cmb cmb_b x2
++ cma cma_b cmb cmb_b vos x2_offset
 xsh vdda vssa xop xon shp shn vcm vicm ibs pd s_rst s_csg s_csi s_dsg s_dsi s_cea s_ceai s_cex
 + s_cebi s_cs_x s_cs_x_b s_cs_o s_cs_o_b s_cs_c s_cs_c_b s_ds_x s_ds_x_b s_ds_o s_ds_o_b s_ds_c
 + s_ds_c_b s_osh s_osh_b pre pre_b cma cma_b cmb cmb_b sh
@@ -249,7 +268,7 @@ set num_threads=1
 save v(vinp) v(vinn) v(shp) v(shn) v(xop) v(xon) v(xx2.gp) v(xx2.gn) v(vicm) v(xx2.xcore.czp_t) v(xx2.xcore.czp_b)
 + v(xx2.xcore.czn_t) v(xx2.xcore.czn_b) v(xx2.xcore.cexp_a) v(xx2.xcore.cexn_a) v(xsh.xcore.ceyp_a)
 + v(xsh.xcore.ceyn_a)
-tran 2n 14.4u
+tran 2n 23.6u
 let vx = v(shp)-v(shn)
 let vo = v(xop)-v(xon)
 let vi = v(vinp)-v(vinn)
@@ -260,9 +279,9 @@ let vcy = v(xsh.xcore.ceyp_a)-v(xsh.xcore.ceyn_a)
 let tph = 200n
 
 * residues held by the s&h, the mean of the ends of p1 and p2, where the x2 samples them
-let x = vector(12)
+let x = vector(20)
 let j = 0
-while j < 3
+while j < 5
   let k = 0
   while k < 4
     let slot = 24*j+8+4*k
@@ -298,11 +317,26 @@ while j < 2
   let j = j+1
 end
 let g = (n*sxy-sx*sy)/(n*sxx-sx*sx)
+let c = (sy-g*sx)/n
 let sx = x[8]+x[9]+x[10]
 let sy = x[9]+x[10]+x[11]
 let sxx = x[8]*x[8]+x[9]*x[9]+x[10]*x[10]
 let sxy = x[8]*x[9]+x[9]*x[10]+x[10]*x[11]
 let gu = (3*sxy-sx*sy)/(3*sxx-sx*sx)
+let cu = (sy-gu*sx)/3
+
+* offset of the cycles with 5 mV forced, the fit's c with its g, less c without the forced offset;
+* x(k+1) = g x(k) + c acts as an offset of c/(g-1) on the input of the cycles
+let cof = 0
+let con = 0
+let k = 0
+while k < 3
+  let cof = cof+(x[13+k]-gu*x[12+k])/3
+  let con = con+(x[17+k]-g*x[16+k])/3
+  let k = k+1
+end
+let off_off = (cof-cu)/(gu-1)
+let off_on = (con-c)/(g-1)
 meas tran ia find vi at=1000n > /dev/null
 meas tran ib find vi at=5800n > /dev/null
 let g3 = (x[0]-x[4])/(ia-ib)
@@ -362,49 +396,74 @@ while k < 3
   let k = k+1
 end
 
-* droop of the floating nodes, referred to the outputs: cz and cex plate a over p3, cey plate a
-* over p4, and the s&h hold over the last 40 ns of p2 scaled to a phase
-let droop = 0
+* hold droop, referred to the outputs: settling is the s&h output's motion over the last 40 ns of
+* p2, scaled to a phase; leakage is that of the floating plates, cz over p3, cex plate a over p2 and
+* p3 (twice, cex = 2cx), cey plate a over p4; cer never floats
+let settle_droop = 0
+let leak_droop = 0
 let k = 0
 while k < 3
   let ta = (10+4*k)*tph-43n
   let tb = (10+4*k)*tph-3n
   meas tran sa find vx at=$&ta > /dev/null
   meas tran sb find vx at=$&tb > /dev/null
-  if 5*abs(sb-sa) > droop
-    let droop = 5*abs(sb-sa)
+  if 5*abs(sb-sa) > settle_droop
+    let settle_droop = 5*abs(sb-sa)
   end
   let ta = (11+4*k)*tph+10n
   let tb = (12+4*k)*tph-3n
   meas tran ya find vcy at=$&ta > /dev/null
   meas tran yb find vcy at=$&tb > /dev/null
-  if abs(yb-ya) > droop
-    let droop = abs(yb-ya)
+  if abs(yb-ya) > leak_droop
+    let leak_droop = abs(yb-ya)
   end
   let ta = (10+4*k)*tph+10n
   let tb = (11+4*k)*tph-3n
   meas tran za find vcz at=$&ta > /dev/null
   meas tran zb find vcz at=$&tb > /dev/null
+  if abs(zb-za) > leak_droop
+    let leak_droop = abs(zb-za)
+  end
+  let ta = (9+4*k)*tph+10n
   meas tran ca find vce at=$&ta > /dev/null
   meas tran cb find vce at=$&tb > /dev/null
-  if abs(zb-za) > droop
-    let droop = abs(zb-za)
-  end
-  if 2*abs(cb-ca) > droop
-    let droop = 2*abs(cb-ca)
+  if 2*abs(cb-ca) > leak_droop
+    let leak_droop = 2*abs(cb-ca)
   end
   let k = k+1
 end
 
 echo "gain = $&g"
 echo "gain_uncorr = $&gu"
+let gerr = g-2
+let guerr = gu-2
+let gden = abs(gerr)
+if gden < 1e-9
+  let gden = 1e-9
+end
+let gratio = abs(guerr)/gden
+echo "gain_error = $&gerr"
+echo "gain_uncorr_error = $&guerr"
+echo "gain_error_ratio = $&gratio"
 echo "t3_gain = $&g3"
+let off_on = off_on*1000
+let off_off = off_off*1000
+let oden = abs(off_on)
+if oden < 1e-9
+  let oden = 1e-9
+end
+let oratio = abs(off_off)/oden
+echo "offset_on_mv = $&off_on"
+echo "offset_off_mv = $&off_off"
+echo "offset_ratio = $&oratio"
 let cmmax = cmmax*1000
 let cmt3 = cmt3*1000
-let droop = droop/1.5625m
+let settle_droop = settle_droop/1.5625m
+let leak_droop = leak_droop/1.5625m
 echo "cm_p4_mv = $&cmmax"
 echo "cm_t3_mv = $&cmt3"
 echo "settle_p1 = $&settle"
-echo "droop_lsb = $&droop"
+echo "droop_settle_lsb = $&settle_droop"
+echo "droop_leak_lsb = $&leak_droop"
 .endc
 .end
