@@ -58,13 +58,30 @@ schematic while the block was built, at the corner named; the sign-off figures a
 - Open: at ss and 85 C, P1 is left 0.1 to 0.4 % short at its end (beta near 0.075, following an S&H
   output that is itself still settling), so Cex and Cz take slightly too much and the loop gain is
   over-corrected by about 0.05 % (2.0011 in the sign-off run of commit 0ab4d80).
-- Open: the whole-converter offset with mismatch reaches 4.75 LSB at ff_hot (limit 4). In P2, Cz
-  corrects only Cx's share of the transfer error; Cr's share, Ue times Cr, is left, and Ue holds the
-  OTA's input offset, so about (Cr + Cp)/Cx of the offset reaches each residue. The planned fix is a
-  P2 error capacitor of Cr + Cp, taking Ue1 in shunt in P1 and returning it in P2, with its own lines.
-- Open: `x2gain.droop_lsb` rose from below 0.1 to 0.5 to 1.1 LSB with the replica OTA. The figure
-  includes five times the S&H output's motion over the last 40 ns of P2, which is settling rather
-  than leakage; the floating nodes themselves were not separated out yet.
+- Cause: the whole-converter offset with mismatch reached 4.75 LSB at ff_hot (limit 4). In P2, Cz
+  corrects only Cx's share of the transfer error, and the reset in P3 leaves Cp's share to P4, so
+  about (Cr + Cp)/Cx of the OTA offset reached each residue. Fix: the P2 error capacitor Cer of
+  4 units a side, across both summing nodes in P1 and on its own node in P2. With 5 mV forced into
+  the x2 OTA, `x2gain` finds 0.45 mV of offset in the bit cycles with correction on against 22.1 mV
+  with it off at tt and -20 C (ratio 49), and a ratio of 18 or more at every corner and both
+  temperatures. The `offset` bench gives -1.31 to 1.06 LSB at tt over 8 samples (schematic, this
+  branch, before the sequencer's request delay of 5.4 ns).
+- Open: Cer over-corrects the loop gain where P1 has not settled. At the end of P1 the x2 output is
+  still about 0.4 % short of its final value and the summing node some 50 uV beyond its own (tt,
+  85 C, third bit cycle of `x2gain`, a 0.36 to 0.72 V step), and each error capacitor keeps that
+  excess: it weighs 2(Cex + Cer) + Cz + Cp, 24 units with Cer against 16 without, and Cer loads P1
+  with 8 more units a side. `x2gain` at ss_cold and 85 C gave 2.0044 with 4 units, 2.0029 with 2 and
+  2.0020 with 1, against 2.0011 before Cer (the sign-off run of commit 0ab4d80) and a limit of 2.002;
+  at 85 C and at ss_cold the corrected gain is now farther from 2 than the uncorrected. Any Cer that
+  cancels the offset costs the same weight, so the fix is a P1 that settles: more bandwidth of the
+  x2 OTA in P1, or an S&H output that is settled earlier in P1.
+- Open: `x2gain`'s CMFB refresh lines end 2 ns before its summing-side lines open, and the refresh
+  switches kick the S&H output by about 0.14 mV (tt, 85 C) just before Cx samples it; in the phase
+  generator both edges follow the rising clock edge within a gate delay. The bench's gain figure
+  carries that kick.
+- The hold droop of `x2gain` is printed in two parts: `droop_settle_lsb`, five times the S&H output's
+  motion over the last 40 ns of P2, is settling (0.5 to 1.1 LSB), and `droop_leak_lsb`, the floating
+  plates of Cz, Cex and Cey, is below 1e-4 LSB at every corner, at the simulator's voltage tolerance.
 
 ## cmp_sa and phasegen
 
@@ -109,6 +126,9 @@ schematic while the block was built, at the corner named; the sign-off figures a
   the reference source carries `ac 1`.
 - Open: the estimate misses the 0.71 mV budget at ff_hot with 0.25 pF units; units of about 0.28 pF
   would meet it if gm is scaled with them.
+- Open: the estimate does not hold Cer yet. Cer takes twice the x2 OTA's input noise in P1 and
+  returns it in P2, as Cex does in P4, so it adds to the amplifier noise sampled in the predictive
+  phases.
 - Open: at ss_cold one configuration's operating point converges only through ngspice's transient
   fallback (the sign-off run notes it, and only the ss_cold log shows it), which also makes that run
   the longest of the sign-off.

@@ -23,9 +23,9 @@ the README.
 | `ph_xi` | T1 | dry run of Cr to Cx on Cd1 and Cf; Cex take Ue1 | dummy Csd samples the x2 output |
 | `ph_hi` | T2 | node reset; Cr, Cex hold | dry run of hold on Csd; Cey take Ue1 |
 | `ph_in` | T3 | Cr to Cx in feedback, Cex add their charge | Cs samples the x2 output |
-| `ph_xp` | P1 | dry run of P2 on Cdx, Cd1, Cd2 and Cf; Cex take Ue1; Cz takes Ue1; Cx samples +X | holds X, Cey add their charge |
-| `ph_db` | P2 | Cx bottom from +X to -X, Cr steps by -d VR, charge into Cz | holds X; Csd samples the x2 output |
-| `ph_hp` | P3 | node and Cx reset; Cz and Cex float | dry run of hold on Csd; Cey take Ue1 |
+| `ph_xp` | P1 | dry run of P2 on Cdx, Cd1, Cd2 and Cf; Cex and Cer take Ue1; Cz takes Ue1; Cx samples +X | holds X, Cey add their charge |
+| `ph_db` | P2 | Cx bottom from +X to -X, Cr steps by -d VR, charge into Cz, Cer adds its charge | holds X; Csd samples the x2 output |
+| `ph_hp` | P3 | node and Cx reset; Cz and Cex float; Cer reset | dry run of hold on Csd; Cey take Ue1 |
 | `ph_rt` | P4 | Cx in feedback, Cz returns its charge, Cex add theirs | Cs samples the x2 output |
 
 ## Capacitors (each side)
@@ -36,6 +36,7 @@ the README.
 | Cx | 3 | sampling and, in T3 and P4, feedback |
 | Cz | 3 | P2 feedback, charge store |
 | Cex | 6 | x2 error capacitor, plate a on the own node, plate b on the other node in T1 and P1 |
+| Cer | 4 | P2 error capacitor for Cr and the summing-node parasitic Cp, plate a on the own node in P1 and P2, plate b on the other node in P1 |
 | Cf | 3 | dummy feedback in T1 and P1 |
 | Cdx | 6 | dummy for the -2X step of Cx in P1 |
 | Cd1, Cd2 | 3 each | dummies for the reference step of Cr in P1 (Cd1 also holds vin for T1) |
@@ -62,6 +63,10 @@ swapped for vinn, shn, vrefn and gn.
 | `x_ceai` | summing | R T0 !corr | Cex plate a to vicm |
 | `x_cex` | summing | (T1 P1)·corr | Cex plate b to gn |
 | `x_cebi` | summing | not `x_cex` | Cex plate b to vicm |
+| `x_cera` | summing | (P1 P2)·corr | Cer plate a to gp |
+| `x_cerai` | summing | not `x_cera` | Cer plate a to vicm |
+| `x_cerx` | summing | P1·corr | Cer plate b to gn |
+| `x_cerbi` | summing | not `x_cerx` | Cer plate b to vicm |
 | `x_dfg` | summing | T1 P1 | Cf and Cd1 tops to gp |
 | `x_dfi` | summing | not `x_dfg` | Cf and Cd1 tops to vicm |
 | `x_dxg` | summing | P1 | Cdx and Cd2 tops to gp |
@@ -102,6 +107,13 @@ swapped for vinn, shn, vrefn and gn.
 | `s_osh` | signal | R T0 T1 T3 P4 | S&H outputs shorted |
 | `pre` | signal | R | CMFB precharge in both OTAs |
 
+The decode of the requests is written in the sequencer. Two benches write the lines again: `x2gain`
+as behavioural sources through 1 kOhm and `phasegen_tb` as held request waveforms, and the noise bench
+holds them for each configuration. `x2gain` keeps its sources because the sequencer turns correction
+off only at a wake and times each conversion in whole clocks, so its five conversions would take about
+26 us with the phase generator on transistors, which alone runs at about 12 s a microsecond
+(`phasegen_tb`, ff_hot), against 3.6 minutes for the present 23.6 us.
+
 The phase generator adds `stb` (comparator strobe, high from the falling clock edge to the next rising
 edge in T3 and P4, requested on `stb`) and `cma`, `cmb` (CMFB refresh, clock high and clock low with a
 gap at each edge, both polarities). With pd high every line is low and the clock is gated at the first
@@ -109,11 +121,56 @@ gate.
 
 ## Charge addition
 
-The x2 half circuit in P4 holds Cx (reset in P3) in feedback, Cz with its charge from P2 and Cex with
-the charge 2·Ue1·Cex taken in shunt in P1. Charge conservation on the summing node gives
+The equations are written for side p and for the differential part, in which side n is the mirror of
+side p. u is the summing-node voltage against vicm, which holds the OTA input offset and the error of
+the finite gain (u = Vos - o/A for an output o); o is the x2 output and X the S&H output against vcm,
+r the voltage of Cr's bottom plate against vcm, Cp the parasitic of the summing node. A number after
+a symbol names the phase at whose end it is taken. Each equation is the charge on the plates that
+are on gp in the later phase, which stays what it was at the end of the earlier one.
 
-    Cx·o4 + (o4/A)·(Cx + Cz + Cex + Cp) = Cz·(o2 - g2) + 2·Cex·o1/A
+In P1 Cx samples X with its top at vicm, Cr sits at vicm, Cz has its top on gp and its bottom at vcm,
+and Cex and Cer are across gp and gn, so that each takes twice the node error. The dummies run P2 on
+the OTA, so that u1 is close to the u of P2. Cer's plate a stays on gp into P2 while its plate b goes
+to vicm; P2 is then
 
-so with o1 close to o4 the error term is (Cx + Cz + Cp - Cex)/A, which Cex = 2Cx cancels down to Cp/A.
-In P2, Cz carries Cz·Ue1 from P1 and corrects Cx's share of the transfer error; Cr's share, Ue·Cr,
-is left. T3 is P4 with Cr in place of Cz. The S&H hold leaves Ue·(Cs + Cey + Cp) - 2·Cey·Ue1, so Cey = Cs.
+    Cx·(u2 + X) + Cr·(u2 - r2) + Cz·(u2 - o2) + Cer·u2 + Cp·u2
+        = -Cx·X - Cr·r1 + Cz·u1 + 2·Cer·u1 + Cp·u1
+
+    Cz·o2 = 2·Cx·X - Cr·(r2 - r1) + (Cx + Cr + Cz + Cer + Cp)·u2 - (Cz + 2·Cer + Cp)·u1
+
+In P3 the node is reset and Cx with it; Cz floats with Cz·(u2 - o2) on its top plate and Cex's plate a
+with 2·Cex·u1; Cer goes to vicm on both plates. In P4 Cx is in feedback, Cz's bottom is at vcm and
+Cex's plate b at vicm:
+
+    Cx·(u4 - o4) + Cz·u4 + Cex·u4 + Cp·u4 = Cz·(u2 - o2) + 2·Cex·u1
+
+    Cx·o4 = Cz·o2 + (Cx + Cz + Cex + Cp)·u4 - Cz·u2 - 2·Cex·u1
+
+With u1 = u2 = u4 = Ue the two give
+
+    Cx·o4 = 2·Cx·X - Cr·(r2 - r1) + (2·Cx + Cr + Cp - Cex - Cer)·Ue
+
+Cex = 2Cx cancels the shares of Cx and Cz, and Cer = Cr + Cp the share of Cr, which P2 leaves, and
+that of Cp, which the reset in P3 leaves to P4. Without Cer the error of each bit cycle is
+(Cr + Cp)·Ue, about (Cr + Cp)/Cx of the OTA offset in each residue. Cer is 4 units against Cr + Cp of
+about 4.3 units: with correction off, `x2gain` finds 22.1 mV of offset in the bit cycles for 5 mV
+forced into the x2 OTA (tt, -20 C, schematic, this branch), which is (2·Cx + Cr + Cz + Cp)/Cx = 4.42
+and puts Cp at 1.3 units, 0.32 pF. Cer's plate a goes to
+vicm outside P1 and P2 rather than floating as Cex's does: Cer has no charge to keep beyond P2, and a
+plate held at vicm does not leak and starts every P1 from zero charge.
+
+The cancellation holds for the parts of u that are equal in P1, P2 and P4, the offset and the error
+of the finite gain. What P1 has not settled at its end stays in u1 and weighs 2·(Cex + Cer) + Cz + Cp
+against Cx + Cr + Cer + Cp on u2 and Cx + Cz + Cex + Cp on u4, so it over-corrects the loop gain; Cer
+raises that weight from 16 to 24 units and loads P1 with 8 more units a side.
+
+With correction off Cz's top is at vicm in P1 and Cex and Cer stay at vicm on both plates; the error of
+each bit cycle is then (2·Cx + Cr + Cz + Cp)·Ue, about 4.4 times the offset for Cp of 1.3 units.
+
+T0 to T3 are P4 with Cr in place of Cz: Cr tracks vin in T0 with its top at vicm, Cex takes 2·Ue in T1,
+the node is reset in T2, and T3 gives
+
+    Cx·o3 = Cr·vin + (Cx + Cr + Cex + Cp)·u3 - 2·Cex·u1
+
+which leaves Cp·Ue, about Cp/Cx of the offset, on the first residue. Cer is not used before the bit
+cycles. The S&H hold leaves Ue·(Cs + Cey + Cp) - 2·Cey·Ue1, so Cey = Cs.
