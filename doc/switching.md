@@ -128,7 +128,7 @@ r the voltage of Cr's bottom plate against vcm, Cp the parasitic of the summing 
 a symbol names the phase at whose end it is taken. Each equation is the charge on the plates that
 are on gp in the later phase, which stays what it was at the end of the earlier one.
 
-In P1 Cx samples X with its top at vicm, Cr sits at vicm, Cz has its top on gp and its bottom at vcm,
+In P1 Cx samples X with its top at vicm, Cr's top is at vicm, Cz has its top on gp and its bottom at vcm,
 and Cex and Cer are across gp and gn, so that each takes twice the node error. The dummies run P2 on
 the OTA, so that u1 is close to the u of P2. Cer's plate a stays on gp into P2 while its plate b goes
 to vicm; P2 is then
@@ -155,9 +155,9 @@ that of Cp, which the reset in P3 leaves to P4. Without Cer the error of each bi
 (Cr + Cp)·Ue, about (Cr + Cp)/Cx of the OTA offset in each residue. Cer is 4 units against Cr + Cp of
 about 4.3 units: with correction off, `x2gain` finds 22.1 mV of offset in the bit cycles for 5 mV
 forced into the x2 OTA (tt, -20 C, schematic, this branch), which is (2·Cx + Cr + Cz + Cp)/Cx = 4.42
-and puts Cp at 1.3 units, 0.32 pF. Cer's plate a goes to
-vicm outside P1 and P2 rather than floating as Cex's does: Cer has no charge to keep beyond P2, and a
-plate held at vicm does not leak and starts every P1 from zero charge.
+and puts Cp at 1.3 units, 0.32 pF. Cer's plate a goes to vicm outside P1 and P2 rather than floating
+as Cex's does: Cer has no charge to keep beyond P2, and a plate held at vicm does not leak and starts
+every P1 from zero charge.
 
 The cancellation holds for the parts of u that are equal in P1, P2 and P4, the offset and the error
 of the finite gain. What P1 has not settled at its end stays in u1 and weighs 2·(Cex + Cer) + Cz + Cp
