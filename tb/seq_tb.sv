@@ -65,6 +65,9 @@ module seq_tb;
     return value >= 0 ? value / 4 : -((-value + 3) / 4);
   endfunction
 
+  // the session after the aborted conversion runs in test mode, correction off
+  logic correction_off = 1'b0;
+
   // error capacitor plates: never on two nodes, cer and the plate b of cex never floating,
   // cer plate a on the summing node only in p1 and p2
   always @(posedge clk) begin
@@ -80,6 +83,14 @@ module seq_tb;
     if (x_cera_r && !(x_cx_s_r || x_cx_n_r)) begin
       failures++;
       $display("fail: cer plate a on the summing node outside p1 and p2");
+    end
+    if (!correction_off && (x_cx_s_r || x_cx_n_r) && !x_cera_r) begin
+      failures++;
+      $display("fail: cer plate a off the summing node in p1 or p2 with correction on");
+    end
+    if (correction_off && (x_cea_r || x_cex_r || x_cera_r || x_cerx_r)) begin
+      failures++;
+      $display("fail: an error capacitor on a summing node with correction off");
     end
   end
 
@@ -159,7 +170,9 @@ module seq_tb;
       $display("fail: no sleep after enable fell");
     end
     aborted = 1'b0;
+    tmode = 1'b1;
     #10 en = 1'b1;
+    correction_off = 1'b1;
 
     while (checked < Conversions) @(posedge clk);
     $display("failures = %0d", failures);
