@@ -64,8 +64,9 @@ schematic while the block was built, at the corner named; the sign-off figures a
   4 units a side, across both summing nodes in P1 and on its own node in P2. With 5 mV forced into
   the x2 OTA, `x2gain` finds 0.45 mV of offset in the bit cycles with correction on against 22.1 mV
   with it off at tt and -20 C (ratio 49), and a ratio of 18 or more at every corner and both
-  temperatures. The `offset` bench gives -1.31 to 1.06 LSB at tt over 8 samples (schematic, this
-  branch, before the sequencer's request delay of 5.4 ns).
+  temperatures. The `offset` bench with 8 samples gives -1.31 to 1.06 LSB at tt (sigma 0.91 LSB),
+  against -3.37 to 3.90 LSB (sigma 3.0 LSB) on commit 0945b34 without Cer, -2.11 to 1.29 LSB at
+  ff_hot and -0.92 to 0.85 LSB at ss_cold (schematic, this branch).
 - Open: Cer over-corrects the loop gain where P1 has not settled. At the end of P1 the x2 output is
   still about 0.4 % short of its final value and the summing node some 50 uV beyond its own (tt,
   85 C, third bit cycle of `x2gain`, a 0.36 to 0.72 V step), and each error capacitor keeps that
