@@ -60,22 +60,24 @@ schematic while the block was built, at the corner named; the sign-off figures a
   over-corrected by about 0.05 % (2.0011 in the sign-off run of commit 0ab4d80).
 - Cause: the whole-converter offset with mismatch reached 4.75 LSB at ff_hot (limit 4). In P2, Cz
   corrects only Cx's share of the transfer error, and the reset in P3 leaves Cp's share to P4, so
-  about (Cr + Cp)/Cx of the OTA offset reached each residue. Fix: the P2 error capacitor Cer of
-  4 units a side, across both summing nodes in P1 and on its own node in P2. With 5 mV forced into
-  the x2 OTA, `x2gain` finds 0.45 mV of offset in the bit cycles with correction on against 22.1 mV
-  with it off at tt and -20 C (ratio 49), and a ratio of 18 or more at every corner and both
-  temperatures. The `offset` bench with 8 samples gives -1.31 to 1.06 LSB at tt (sigma 0.91 LSB),
-  against -3.37 to 3.90 LSB (sigma 3.0 LSB) on commit 0945b34 without Cer, -2.11 to 1.29 LSB at
-  ff_hot and -0.92 to 0.85 LSB at ss_cold (schematic, this branch).
+  about (Cr + Cp)/Cx of the OTA offset reached each residue. Fix: the P2 error capacitor Cer of 4
+  units a side, across both summing nodes in P1 and on its own node in P2. With 5 mV forced into the
+  x2 OTA, `x2gain` finds 0.45 mV of offset in the bit cycles with correction on against 22.1 mV with
+  it off at tt and -20 C (ratio 49), and a ratio of 18 or more at every corner and both temperatures;
+  without Cer the same bench gives 7.1 mV against 22.1 mV (ratio 3.1). The `offset` bench with 8
+  samples gives -1.31 to 1.06 LSB at tt (sigma 0.91 LSB), against -3.37 to 3.90 LSB (sigma 3.0 LSB)
+  on commit 0945b34 without Cer, -2.11 to 1.29 LSB at ff_hot and -0.92 to 0.85 LSB at ss_cold
+  (schematic, this branch).
 - Open: Cer over-corrects the loop gain where P1 has not settled. At the end of P1 the x2 output is
-  still about 0.4 % short of its final value and the summing node some 50 uV beyond its own (tt,
-  85 C, third bit cycle of `x2gain`, a 0.36 to 0.72 V step), and each error capacitor keeps that
+  still about 0.4 % short of its final value and the summing node some 50 uV beyond its own
+  (tt, 85 C, third bit cycle of `x2gain`, a 0.36 to 0.72 V step), and each error capacitor keeps that
   excess: it weighs 2(Cex + Cer) + Cz + Cp, 24 units with Cer against 16 without, and Cer loads P1
   with 8 more units a side. `x2gain` at ss_cold and 85 C gave 2.0044 with 4 units, 2.0029 with 2 and
   2.0020 with 1, against 2.0011 before Cer (the sign-off run of commit 0ab4d80) and a limit of 2.002;
-  at 85 C and at ss_cold the corrected gain is now farther from 2 than the uncorrected. Any Cer that
-  cancels the offset costs the same weight, so the fix is a P1 that settles: more bandwidth of the
-  x2 OTA in P1, or an S&H output that is settled earlier in P1.
+  at tt and 85 C and at ss_cold the corrected gain is now farther from 2 than the uncorrected, at
+  ff_hot and at tt and -20 C closer. Any Cer that cancels the offset costs the same weight, so the
+  fix is a P1 that settles: more bandwidth of the x2 OTA in P1, or an S&H output that is settled
+  earlier in P1.
 - Open: `x2gain`'s CMFB refresh lines end 2 ns before its summing-side lines open, and the refresh
   switches kick the S&H output by about 0.14 mV (tt, 85 C) just before Cx samples it; in the phase
   generator both edges follow the rising clock edge within a gate delay. The bench's gain figure
