@@ -1,5 +1,6 @@
 arrcyc convert: three dc inputs, whole converter on transistors
 .include $ROOT/tb/arrcyc.spice
+.include $ROOT/tb/sequencer.spice
 .include $ROOT/tb/sources.spice
 .include $ROOT/cells/arrcyc_analog.spice
 .include $ROOT/cells/x2.spice

@@ -1,5 +1,6 @@
 arrcyc offset: zero differential input, whole converter on transistors, the first three bit cycles
 .include $ROOT/tb/arrcyc.spice
+.include $ROOT/tb/sequencer.spice
 .include $ROOT/tb/sources.spice
 .include $ROOT/cells/arrcyc_analog.spice
 .include $ROOT/cells/x2.spice

@@ -1,8 +1,9 @@
 phasegen_tb non-overlap, early-before-late, strobe and sleep current
+.include $ROOT/tb/sequencer.spice
 
 vdd vdda 0 {vdd}
 vss vssa 0 0
-* request buffers on their own supply, as in the sequencer
+* sequencer cells on their own supply
 vddd vddd 0 {vdd}
 * load bias: summing switches at vicm, transmission gates at vcm
 vicm vicm 0 0.5
@@ -13,122 +14,27 @@ vnw vnw 0 {vdd}
 vclk clks 0 pulse(0 {vdd} 99.75n 0.5n 0.5n 99.5n 200n)
 rclk clks clk 200
 
-* power-down request, high after the last phase, clock keeps running
-vpd pd_s 0 pwl(0 0 3101.85n 0 3102.15n {vdd})
-xbpd pd_s vssa vssa vddd vddd pd sky130_fd_sc_hd__buf_1
+* enable, seen low first so that the sequencer leaves its unknown start through sleep; then one
+* conversion's first two bit cycles, and sleep with the clock running
+ven en_s 0 pwl(0 0 250n 0 252n {vdd} 3750n {vdd} 3752n 0)
+ren en_s en 1k
+vtmode tmode 0 0
 
-* phase requests: R R T0 T1 T2 T3 P1 P2 P3 P4 P1 P2 P3 P4 R, rp in the first bit cycle, rn in the second
-* requests change 2 ns after the rising clk, as from the sequencer's registers
-vx_rst x_rst_s 0 pwl(0.00n {vdd} 701.85n {vdd} 702.15n 0 901.85n 0 902.15n {vdd} 1101.85n {vdd} 1102.15n 0 1701.85n 0 1702.15n {vdd} 1901.85n {vdd} 1902.15n 0 2501.85n 0 2502.15n {vdd} 2701.85n {vdd} 2702.15n 0 2901.85n 0 2902.15n {vdd} 3101.85n {vdd} 3102.15n 0)
-xbx_rst x_rst_s vssa vssa vddd vddd x_rst_r sky130_fd_sc_hd__buf_1
-vx_cxg x_cxg_s 0 pwl(0.00n 0 1101.85n 0 1102.15n {vdd} 1301.85n {vdd} 1302.15n 0 1501.85n 0 1502.15n {vdd} 1701.85n {vdd} 1702.15n 0 1901.85n 0 1902.15n {vdd} 2101.85n {vdd} 2102.15n 0 2301.85n 0 2302.15n {vdd} 2501.85n {vdd} 2502.15n 0 2701.85n 0 2702.15n {vdd} 2901.85n {vdd} 2902.15n 0)
-xbx_cxg x_cxg_s vssa vssa vddd vddd x_cxg_r sky130_fd_sc_hd__buf_1
-vx_cxi x_cxi_s 0 pwl(0.00n {vdd} 1101.85n {vdd} 1102.15n 0 1301.85n 0 1302.15n {vdd} 1501.85n {vdd} 1502.15n 0 1701.85n 0 1702.15n {vdd} 1901.85n {vdd} 1902.15n 0 2101.85n 0 2102.15n {vdd} 2301.85n {vdd} 2302.15n 0 2501.85n 0 2502.15n {vdd} 2701.85n {vdd} 2702.15n 0 2901.85n 0 2902.15n {vdd} 3101.85n {vdd} 3102.15n 0)
-xbx_cxi x_cxi_s vssa vssa vddd vddd x_cxi_r sky130_fd_sc_hd__buf_1
-vx_crg x_crg_s 0 pwl(0.00n 0 1101.85n 0 1102.15n {vdd} 1301.85n {vdd} 1302.15n 0 1501.85n 0 1502.15n {vdd} 1701.85n {vdd} 1702.15n 0 2301.85n 0 2302.15n {vdd} 2501.85n {vdd} 2502.15n 0)
-xbx_crg x_crg_s vssa vssa vddd vddd x_crg_r sky130_fd_sc_hd__buf_1
-vx_cri x_cri_s 0 pwl(0.00n {vdd} 1101.85n {vdd} 1102.15n 0 1301.85n 0 1302.15n {vdd} 1501.85n {vdd} 1502.15n 0 1701.85n 0 1702.15n {vdd} 2301.85n {vdd} 2302.15n 0 2501.85n 0 2502.15n {vdd} 3101.85n {vdd} 3102.15n 0)
-xbx_cri x_cri_s vssa vssa vddd vddd x_cri_r sky130_fd_sc_hd__buf_1
-vx_czg x_czg_s 0 pwl(0.00n 0 1301.85n 0 1302.15n {vdd} 1701.85n {vdd} 1702.15n 0 1901.85n 0 1902.15n {vdd} 2501.85n {vdd} 2502.15n 0 2701.85n 0 2702.15n {vdd} 2901.85n {vdd} 2902.15n 0)
-xbx_czg x_czg_s vssa vssa vddd vddd x_czg_r sky130_fd_sc_hd__buf_1
-vx_czi x_czi_s 0 pwl(0.00n {vdd} 1301.85n {vdd} 1302.15n 0 2901.85n 0 2902.15n {vdd} 3101.85n {vdd} 3102.15n 0)
-xbx_czi x_czi_s vssa vssa vddd vddd x_czi_r sky130_fd_sc_hd__buf_1
-vx_cea x_cea_s 0 pwl(0.00n 0 701.85n 0 702.15n {vdd} 901.85n {vdd} 902.15n 0 1101.85n 0 1102.15n {vdd} 1501.85n {vdd} 1502.15n 0 1901.85n 0 1902.15n {vdd} 2301.85n {vdd} 2302.15n 0 2701.85n 0 2702.15n {vdd} 2901.85n {vdd} 2902.15n 0)
-xbx_cea x_cea_s vssa vssa vddd vddd x_cea_r sky130_fd_sc_hd__buf_1
-vx_ceai x_ceai_s 0 pwl(0.00n {vdd} 701.85n {vdd} 702.15n 0 2901.85n 0 2902.15n {vdd} 3101.85n {vdd} 3102.15n 0)
-xbx_ceai x_ceai_s vssa vssa vddd vddd x_ceai_r sky130_fd_sc_hd__buf_1
-vx_cex x_cex_s 0 pwl(0.00n 0 701.85n 0 702.15n {vdd} 901.85n {vdd} 902.15n 0 1301.85n 0 1302.15n {vdd} 1501.85n {vdd} 1502.15n 0 2101.85n 0 2102.15n {vdd} 2301.85n {vdd} 2302.15n 0)
-xbx_cex x_cex_s vssa vssa vddd vddd x_cex_r sky130_fd_sc_hd__buf_1
-vx_cebi x_cebi_s 0 pwl(0.00n {vdd} 701.85n {vdd} 702.15n 0 901.85n 0 902.15n {vdd} 1301.85n {vdd} 1302.15n 0 1501.85n 0 1502.15n {vdd} 2101.85n {vdd} 2102.15n 0 2301.85n 0 2302.15n {vdd} 3101.85n {vdd} 3102.15n 0)
-xbx_cebi x_cebi_s vssa vssa vddd vddd x_cebi_r sky130_fd_sc_hd__buf_1
-vx_cera x_cera_s 0 pwl(0.00n 0 1301.85n 0 1302.15n {vdd} 1701.85n {vdd} 1702.15n 0 2101.85n 0 2102.15n {vdd} 2501.85n {vdd} 2502.15n 0)
-xbx_cera x_cera_s vssa vssa vddd vddd x_cera_r sky130_fd_sc_hd__buf_1
-vx_cerai x_cerai_s 0 pwl(0.00n {vdd} 1301.85n {vdd} 1302.15n 0 1701.85n 0 1702.15n {vdd} 2101.85n {vdd} 2102.15n 0 2501.85n 0 2502.15n {vdd} 3101.85n {vdd} 3102.15n 0)
-xbx_cerai x_cerai_s vssa vssa vddd vddd x_cerai_r sky130_fd_sc_hd__buf_1
-vx_cerx x_cerx_s 0 pwl(0.00n 0 1301.85n 0 1302.15n {vdd} 1501.85n {vdd} 1502.15n 0 2101.85n 0 2102.15n {vdd} 2301.85n {vdd} 2302.15n 0)
-xbx_cerx x_cerx_s vssa vssa vddd vddd x_cerx_r sky130_fd_sc_hd__buf_1
-vx_cerbi x_cerbi_s 0 pwl(0.00n {vdd} 1301.85n {vdd} 1302.15n 0 1501.85n 0 1502.15n {vdd} 2101.85n {vdd} 2102.15n 0 2301.85n 0 2302.15n {vdd} 3101.85n {vdd} 3102.15n 0)
-xbx_cerbi x_cerbi_s vssa vssa vddd vddd x_cerbi_r sky130_fd_sc_hd__buf_1
-vx_dfg x_dfg_s 0 pwl(0.00n 0 701.85n 0 702.15n {vdd} 901.85n {vdd} 902.15n 0 1301.85n 0 1302.15n {vdd} 1501.85n {vdd} 1502.15n 0 2101.85n 0 2102.15n {vdd} 2301.85n {vdd} 2302.15n 0)
-xbx_dfg x_dfg_s vssa vssa vddd vddd x_dfg_r sky130_fd_sc_hd__buf_1
-vx_dfi x_dfi_s 0 pwl(0.00n {vdd} 701.85n {vdd} 702.15n 0 901.85n 0 902.15n {vdd} 1301.85n {vdd} 1302.15n 0 1501.85n 0 1502.15n {vdd} 2101.85n {vdd} 2102.15n 0 2301.85n 0 2302.15n {vdd} 3101.85n {vdd} 3102.15n 0)
-xbx_dfi x_dfi_s vssa vssa vddd vddd x_dfi_r sky130_fd_sc_hd__buf_1
-vx_dxg x_dxg_s 0 pwl(0.00n 0 1301.85n 0 1302.15n {vdd} 1501.85n {vdd} 1502.15n 0 2101.85n 0 2102.15n {vdd} 2301.85n {vdd} 2302.15n 0)
-xbx_dxg x_dxg_s vssa vssa vddd vddd x_dxg_r sky130_fd_sc_hd__buf_1
-vx_dxi x_dxi_s 0 pwl(0.00n {vdd} 1301.85n {vdd} 1302.15n 0 1501.85n 0 1502.15n {vdd} 2101.85n {vdd} 2102.15n 0 2301.85n 0 2302.15n {vdd} 3101.85n {vdd} 3102.15n 0)
-xbx_dxi x_dxi_s vssa vssa vddd vddd x_dxi_r sky130_fd_sc_hd__buf_1
-vx_cx_s x_cx_s_s 0 pwl(0.00n 0 1301.85n 0 1302.15n {vdd} 1501.85n {vdd} 1502.15n 0 2101.85n 0 2102.15n {vdd} 2301.85n {vdd} 2302.15n 0)
-xbx_cx_s x_cx_s_s vssa vssa vddd vddd x_cx_s_r sky130_fd_sc_hd__buf_1
-vx_cx_n x_cx_n_s 0 pwl(0.00n 0 1501.85n 0 1502.15n {vdd} 1701.85n {vdd} 1702.15n 0 2301.85n 0 2302.15n {vdd} 2501.85n {vdd} 2502.15n 0)
-xbx_cx_n x_cx_n_s vssa vssa vddd vddd x_cx_n_r sky130_fd_sc_hd__buf_1
-vx_cx_o x_cx_o_s 0 pwl(0.00n 0 1101.85n 0 1102.15n {vdd} 1301.85n {vdd} 1302.15n 0 1901.85n 0 1902.15n {vdd} 2101.85n {vdd} 2102.15n 0 2701.85n 0 2702.15n {vdd} 2901.85n {vdd} 2902.15n 0)
-xbx_cx_o x_cx_o_s vssa vssa vddd vddd x_cx_o_r sky130_fd_sc_hd__buf_1
-vx_cx_c x_cx_c_s 0 pwl(0.00n {vdd} 1101.85n {vdd} 1102.15n 0 1701.85n 0 1702.15n {vdd} 1901.85n {vdd} 1902.15n 0 2501.85n 0 2502.15n {vdd} 2701.85n {vdd} 2702.15n 0 2901.85n 0 2902.15n {vdd} 3101.85n {vdd} 3102.15n 0)
-xbx_cx_c x_cx_c_s vssa vssa vddd vddd x_cx_c_r sky130_fd_sc_hd__buf_1
-vx_in x_in_s 0 pwl(0.00n 0 501.85n 0 502.15n {vdd} 701.85n {vdd} 702.15n 0)
-xbx_in x_in_s vssa vssa vddd vddd x_in_r sky130_fd_sc_hd__buf_1
-vx_cr_c x_cr_c_s 0 pwl(0.00n {vdd} 501.85n {vdd} 502.15n 0 1101.85n 0 1102.15n {vdd} 1301.85n {vdd} 1302.15n 0 1701.85n 0 1702.15n {vdd} 2101.85n {vdd} 2102.15n 0 2501.85n 0 2502.15n {vdd} 3101.85n {vdd} 3102.15n 0)
-xbx_cr_c x_cr_c_s vssa vssa vddd vddd x_cr_c_r sky130_fd_sc_hd__buf_1
-vx_cr_h x_cr_h_s 0 pwl(0.00n 0 1501.85n 0 1502.15n {vdd} 1701.85n {vdd} 1702.15n 0 2101.85n 0 2102.15n {vdd} 2301.85n {vdd} 2302.15n 0)
-xbx_cr_h x_cr_h_s vssa vssa vddd vddd x_cr_h_r sky130_fd_sc_hd__buf_1
-vx_cr_l x_cr_l_s 0 pwl(0.00n 0 1301.85n 0 1302.15n {vdd} 1501.85n {vdd} 1502.15n 0 2301.85n 0 2302.15n {vdd} 2501.85n {vdd} 2502.15n 0)
-xbx_cr_l x_cr_l_s vssa vssa vddd vddd x_cr_l_r sky130_fd_sc_hd__buf_1
-vx_cz_o x_cz_o_s 0 pwl(0.00n 0 1501.85n 0 1502.15n {vdd} 1701.85n {vdd} 1702.15n 0 2301.85n 0 2302.15n {vdd} 2501.85n {vdd} 2502.15n 0)
-xbx_cz_o x_cz_o_s vssa vssa vddd vddd x_cz_o_r sky130_fd_sc_hd__buf_1
-vx_cz_c x_cz_c_s 0 pwl(0.00n {vdd} 1501.85n {vdd} 1502.15n 0 1901.85n 0 1902.15n {vdd} 2301.85n {vdd} 2302.15n 0 2701.85n 0 2702.15n {vdd} 3101.85n {vdd} 3102.15n 0)
-xbx_cz_c x_cz_c_s vssa vssa vddd vddd x_cz_c_r sky130_fd_sc_hd__buf_1
-vx_df_o x_df_o_s 0 pwl(0.00n 0 701.85n 0 702.15n {vdd} 901.85n {vdd} 902.15n 0 1301.85n 0 1302.15n {vdd} 1501.85n {vdd} 1502.15n 0 2101.85n 0 2102.15n {vdd} 2301.85n {vdd} 2302.15n 0)
-xbx_df_o x_df_o_s vssa vssa vddd vddd x_df_o_r sky130_fd_sc_hd__buf_1
-vx_df_c x_df_c_s 0 pwl(0.00n {vdd} 701.85n {vdd} 702.15n 0 901.85n 0 902.15n {vdd} 1301.85n {vdd} 1302.15n 0 1501.85n 0 1502.15n {vdd} 2101.85n {vdd} 2102.15n 0 2301.85n 0 2302.15n {vdd} 3101.85n {vdd} 3102.15n 0)
-xbx_df_c x_df_c_s vssa vssa vddd vddd x_df_c_r sky130_fd_sc_hd__buf_1
-vx_dx_c x_dx_c_s 0 pwl(0.00n {vdd} 1301.85n {vdd} 1302.15n 0 1501.85n 0 1502.15n {vdd} 2101.85n {vdd} 2102.15n 0 2301.85n 0 2302.15n {vdd} 3101.85n {vdd} 3102.15n 0)
-xbx_dx_c x_dx_c_s vssa vssa vddd vddd x_dx_c_r sky130_fd_sc_hd__buf_1
-vx_dr_h x_dr_h_s 0 pwl(0.00n 0 1301.85n 0 1302.15n {vdd} 1501.85n {vdd} 1502.15n 0)
-xbx_dr_h x_dr_h_s vssa vssa vddd vddd x_dr_h_r sky130_fd_sc_hd__buf_1
-vx_dr_l x_dr_l_s 0 pwl(0.00n 0 2101.85n 0 2102.15n {vdd} 2301.85n {vdd} 2302.15n 0)
-xbx_dr_l x_dr_l_s vssa vssa vddd vddd x_dr_l_r sky130_fd_sc_hd__buf_1
-vx_d1_c x_d1_c_s 0 pwl(0.00n {vdd} 501.85n {vdd} 502.15n 0 701.85n 0 702.15n {vdd} 1301.85n {vdd} 1302.15n 0 1501.85n 0 1502.15n {vdd} 2101.85n {vdd} 2102.15n 0 2301.85n 0 2302.15n {vdd} 3101.85n {vdd} 3102.15n 0)
-xbx_d1_c x_d1_c_s vssa vssa vddd vddd x_d1_c_r sky130_fd_sc_hd__buf_1
-vx_d2_c x_d2_c_s 0 pwl(0.00n {vdd} 1301.85n {vdd} 1302.15n 0 1501.85n 0 1502.15n {vdd} 2101.85n {vdd} 2102.15n 0 2301.85n 0 2302.15n {vdd} 3101.85n {vdd} 3102.15n 0)
-xbx_d2_c x_d2_c_s vssa vssa vddd vddd x_d2_c_r sky130_fd_sc_hd__buf_1
-vx_osh x_osh_s 0 pwl(0.00n {vdd} 701.85n {vdd} 702.15n 0 901.85n 0 902.15n {vdd} 1101.85n {vdd} 1102.15n 0 1701.85n 0 1702.15n {vdd} 1901.85n {vdd} 1902.15n 0 2501.85n 0 2502.15n {vdd} 2701.85n {vdd} 2702.15n 0 2901.85n 0 2902.15n {vdd} 3101.85n {vdd} 3102.15n 0)
-xbx_osh x_osh_s vssa vssa vddd vddd x_osh_r sky130_fd_sc_hd__buf_1
-vs_rst s_rst_s 0 pwl(0.00n {vdd} 901.85n {vdd} 902.15n 0 1101.85n 0 1102.15n {vdd} 1301.85n {vdd} 1302.15n 0 1901.85n 0 1902.15n {vdd} 2101.85n {vdd} 2102.15n 0 2701.85n 0 2702.15n {vdd} 3101.85n {vdd} 3102.15n 0)
-xbs_rst s_rst_s vssa vssa vddd vddd s_rst_r sky130_fd_sc_hd__buf_1
-vs_csg s_csg_s 0 pwl(0.00n 0 1301.85n 0 1302.15n {vdd} 1701.85n {vdd} 1702.15n 0 2101.85n 0 2102.15n {vdd} 2501.85n {vdd} 2502.15n 0)
-xbs_csg s_csg_s vssa vssa vddd vddd s_csg_r sky130_fd_sc_hd__buf_1
-vs_csi s_csi_s 0 pwl(0.00n {vdd} 1301.85n {vdd} 1302.15n 0 1701.85n 0 1702.15n {vdd} 2101.85n {vdd} 2102.15n 0 2501.85n 0 2502.15n {vdd} 3101.85n {vdd} 3102.15n 0)
-xbs_csi s_csi_s vssa vssa vddd vddd s_csi_r sky130_fd_sc_hd__buf_1
-vs_dsg s_dsg_s 0 pwl(0.00n 0 901.85n 0 902.15n {vdd} 1101.85n {vdd} 1102.15n 0 1701.85n 0 1702.15n {vdd} 1901.85n {vdd} 1902.15n 0 2501.85n 0 2502.15n {vdd} 2701.85n {vdd} 2702.15n 0)
-xbs_dsg s_dsg_s vssa vssa vddd vddd s_dsg_r sky130_fd_sc_hd__buf_1
-vs_dsi s_dsi_s 0 pwl(0.00n {vdd} 901.85n {vdd} 902.15n 0 1101.85n 0 1102.15n {vdd} 1701.85n {vdd} 1702.15n 0 1901.85n 0 1902.15n {vdd} 2501.85n {vdd} 2502.15n 0 2701.85n 0 2702.15n {vdd} 3101.85n {vdd} 3102.15n 0)
-xbs_dsi s_dsi_s vssa vssa vddd vddd s_dsi_r sky130_fd_sc_hd__buf_1
-vs_cea s_cea_s 0 pwl(0.00n 0 901.85n 0 902.15n {vdd} 1101.85n {vdd} 1102.15n 0 1301.85n 0 1302.15n {vdd} 1901.85n {vdd} 1902.15n 0 2101.85n 0 2102.15n {vdd} 2701.85n {vdd} 2702.15n 0)
-xbs_cea s_cea_s vssa vssa vddd vddd s_cea_r sky130_fd_sc_hd__buf_1
-vs_ceai s_ceai_s 0 pwl(0.00n {vdd} 701.85n {vdd} 702.15n 0 2901.85n 0 2902.15n {vdd} 3101.85n {vdd} 3102.15n 0)
-xbs_ceai s_ceai_s vssa vssa vddd vddd s_ceai_r sky130_fd_sc_hd__buf_1
-vs_cex s_cex_s 0 pwl(0.00n 0 901.85n 0 902.15n {vdd} 1101.85n {vdd} 1102.15n 0 1701.85n 0 1702.15n {vdd} 1901.85n {vdd} 1902.15n 0 2501.85n 0 2502.15n {vdd} 2701.85n {vdd} 2702.15n 0)
-xbs_cex s_cex_s vssa vssa vddd vddd s_cex_r sky130_fd_sc_hd__buf_1
-vs_cebi s_cebi_s 0 pwl(0.00n {vdd} 901.85n {vdd} 902.15n 0 1101.85n 0 1102.15n {vdd} 1701.85n {vdd} 1702.15n 0 1901.85n 0 1902.15n {vdd} 2501.85n {vdd} 2502.15n 0 2701.85n 0 2702.15n {vdd} 3101.85n {vdd} 3102.15n 0)
-xbs_cebi s_cebi_s vssa vssa vddd vddd s_cebi_r sky130_fd_sc_hd__buf_1
-vs_cs_x s_cs_x_s 0 pwl(0.00n 0 1101.85n 0 1102.15n {vdd} 1301.85n {vdd} 1302.15n 0 1901.85n 0 1902.15n {vdd} 2101.85n {vdd} 2102.15n 0 2701.85n 0 2702.15n {vdd} 2901.85n {vdd} 2902.15n 0)
-xbs_cs_x s_cs_x_s vssa vssa vddd vddd s_cs_x_r sky130_fd_sc_hd__buf_1
-vs_cs_o s_cs_o_s 0 pwl(0.00n 0 1301.85n 0 1302.15n {vdd} 1701.85n {vdd} 1702.15n 0 2101.85n 0 2102.15n {vdd} 2501.85n {vdd} 2502.15n 0)
-xbs_cs_o s_cs_o_s vssa vssa vddd vddd s_cs_o_r sky130_fd_sc_hd__buf_1
-vs_cs_c s_cs_c_s 0 pwl(0.00n {vdd} 1101.85n {vdd} 1102.15n 0 1701.85n 0 1702.15n {vdd} 1901.85n {vdd} 1902.15n 0 2501.85n 0 2502.15n {vdd} 2701.85n {vdd} 2702.15n 0 2901.85n 0 2902.15n {vdd} 3101.85n {vdd} 3102.15n 0)
-xbs_cs_c s_cs_c_s vssa vssa vddd vddd s_cs_c_r sky130_fd_sc_hd__buf_1
-vs_ds_x s_ds_x_s 0 pwl(0.00n 0 701.85n 0 702.15n {vdd} 901.85n {vdd} 902.15n 0 1501.85n 0 1502.15n {vdd} 1701.85n {vdd} 1702.15n 0 2301.85n 0 2302.15n {vdd} 2501.85n {vdd} 2502.15n 0)
-xbs_ds_x s_ds_x_s vssa vssa vddd vddd s_ds_x_r sky130_fd_sc_hd__buf_1
-vs_ds_o s_ds_o_s 0 pwl(0.00n 0 901.85n 0 902.15n {vdd} 1101.85n {vdd} 1102.15n 0 1701.85n 0 1702.15n {vdd} 1901.85n {vdd} 1902.15n 0 2501.85n 0 2502.15n {vdd} 2701.85n {vdd} 2702.15n 0)
-xbs_ds_o s_ds_o_s vssa vssa vddd vddd s_ds_o_r sky130_fd_sc_hd__buf_1
-vs_ds_c s_ds_c_s 0 pwl(0.00n {vdd} 701.85n {vdd} 702.15n 0 1101.85n 0 1102.15n {vdd} 1501.85n {vdd} 1502.15n 0 1901.85n 0 1902.15n {vdd} 2301.85n {vdd} 2302.15n 0 2701.85n 0 2702.15n {vdd} 3101.85n {vdd} 3102.15n 0)
-xbs_ds_c s_ds_c_s vssa vssa vddd vddd s_ds_c_r sky130_fd_sc_hd__buf_1
-vs_osh s_osh_s 0 pwl(0.00n {vdd} 901.85n {vdd} 902.15n 0 1101.85n 0 1102.15n {vdd} 1301.85n {vdd} 1302.15n 0 1901.85n 0 1902.15n {vdd} 2101.85n {vdd} 2102.15n 0 2701.85n 0 2702.15n {vdd} 3101.85n {vdd} 3102.15n 0)
-xbs_osh s_osh_s vssa vssa vddd vddd s_osh_r sky130_fd_sc_hd__buf_1
-vpre pre_s 0 pwl(0.00n {vdd} 501.85n {vdd} 502.15n 0 2901.85n 0 2902.15n {vdd} 3101.85n {vdd} 3102.15n 0)
-xbpre pre_s vssa vssa vddd vddd pre_r sky130_fd_sc_hd__buf_1
-vstb stb_s 0 pwl(0.00n 0 1101.85n 0 1102.15n {vdd} 1301.85n {vdd} 1302.15n 0 1901.85n 0 1902.15n {vdd} 2101.85n {vdd} 2102.15n 0 2701.85n 0 2702.15n {vdd} 2901.85n {vdd} 2902.15n 0)
-xbstb stb_s vssa vssa vddd vddd stb_r sky130_fd_sc_hd__buf_1
+* decisions forced: d = +1 at the end of t3 (rp in the first bit cycle), -1 after (rn in the second)
+vdh dh_s 0 pwl(0 0 2000n 0 2002n {vdd} 2200n {vdd} 2202n 0)
+rdh dh_s dh 1k
+vdl dl_s 0 pwl(0 0 2000n 0 2002n {vdd} 2200n {vdd} 2202n 0)
+rdl dl_s dl 1k
+
+* requests from the sequencer, clocked by the request clock and as late as the routed logic
+* sequence: R (wake, five clocks) T0 T1 T2 T3 P1 P2 P3 P4 P1 P2 P3 P4 P1, then sleep
+xlogic vddd vssa rck en tmode dh dl pd x_rst_r x_cxg_r x_cxi_r x_crg_r x_cri_r x_czg_r x_czi_r
++ x_cea_r x_ceai_r x_cex_r x_cebi_r x_cera_r x_cerai_r x_cerx_r x_cerbi_r x_dfg_r x_dfi_r x_dxg_r
++ x_dxi_r x_cx_s_r x_cx_n_r x_cx_o_r x_cx_c_r x_in_r x_cr_c_r x_cr_h_r x_cr_l_r x_cz_o_r x_cz_c_r
++ x_df_o_r x_df_c_r x_dx_c_r x_dr_h_r x_dr_l_r x_d1_c_r x_d2_c_r x_osh_r s_rst_r s_csg_r s_csi_r
++ s_dsg_r s_dsi_r s_cea_r s_ceai_r s_cex_r s_cebi_r s_cs_x_r s_cs_o_r s_cs_c_r s_ds_x_r s_ds_o_r
++ s_ds_c_r s_osh_r pre_r stb_r code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done tdo
++ sequencer_logic
 
 xdut vdda vssa clk pd x_rst_r x_cxg_r x_cxi_r x_crg_r x_cri_r x_czg_r x_czi_r x_cea_r x_ceai_r
 + x_cex_r x_cebi_r x_cera_r x_cerai_r x_cerx_r x_cerbi_r x_dfg_r x_dfi_r x_dxg_r x_dxi_r x_cx_s_r
@@ -236,8 +142,8 @@ xlcmb_b vcm cmb_b vcm vnw sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 mult=8 ad=0.29 
 
 .control
 set num_threads=1
-save clk rck pd vdda i(vdd) xdut.en_s x_cx_s_r x_rst x_cxg x_cxi x_crg x_cri x_czg x_czi x_cea x_ceai x_cex x_cebi x_cera x_cerai x_cerx x_cerbi x_dfg x_dfi x_dxg x_dxi s_rst s_csg s_csi s_dsg s_dsi s_cea s_ceai s_cex s_cebi x_cx_s x_cx_s_b x_cx_n x_cx_n_b x_cx_o x_cx_o_b x_cx_c x_cx_c_b x_in x_in_b x_cr_c x_cr_c_b x_cr_h x_cr_h_b x_cr_l x_cr_l_b x_cz_o x_cz_o_b x_cz_c x_cz_c_b x_df_o x_df_o_b x_df_c x_df_c_b x_dx_c x_dx_c_b x_dr_h x_dr_h_b x_dr_l x_dr_l_b x_d1_c x_d1_c_b x_d2_c x_d2_c_b x_osh x_osh_b s_cs_x s_cs_x_b s_cs_o s_cs_o_b s_cs_c s_cs_c_b s_ds_x s_ds_x_b s_ds_o s_ds_o_b s_ds_c s_ds_c_b s_osh s_osh_b pre pre_b stb cma cma_b cmb cmb_b
-tran 1n 4500.0n
+save clk rck pd vdda i(vdd) xdut.en_s xdut.en_f x_cx_s_r x_cx_o_r x_rst x_cxg x_cxi x_crg x_cri x_czg x_czi x_cea x_ceai x_cex x_cebi x_cera x_cerai x_cerx x_cerbi x_dfg x_dfi x_dxg x_dxi s_rst s_csg s_csi s_dsg s_dsi s_cea s_ceai s_cex s_cebi x_cx_s x_cx_s_b x_cx_n x_cx_n_b x_cx_o x_cx_o_b x_cx_c x_cx_c_b x_in x_in_b x_cr_c x_cr_c_b x_cr_h x_cr_h_b x_cr_l x_cr_l_b x_cz_o x_cz_o_b x_cz_c x_cz_c_b x_df_o x_df_o_b x_df_c x_df_c_b x_dx_c x_dx_c_b x_dr_h x_dr_h_b x_dr_l x_dr_l_b x_d1_c x_d1_c_b x_d2_c x_d2_c_b x_osh x_osh_b s_cs_x s_cs_x_b s_cs_o s_cs_o_b s_cs_c s_cs_c_b s_ds_x s_ds_x_b s_ds_o s_ds_o_b s_ds_c s_ds_c_b s_osh s_osh_b pre pre_b stb cma cma_b cmb cmb_b
+tran 1n 5300n
 
 * switches that conduct, and summing and signal ones fully on
 let vs = v(vdda)
@@ -259,7 +165,7 @@ let early_ns = 1e3
 let failures = 0
 let k = 1
 while k <= 14
-  let tk = 100n + k*200n
+  let tk = 900n + k*200n
   let tw = tk + 30n
   let toff = -1
   let ton = -1
@@ -293,7 +199,7 @@ echo "early_ns = $&early_ns"
 echo "edge_failures = $&failures"
 
 * strobe after the falling clk of the first t3 clock
-let tf = 100n + 5*200n + 95n
+let tf = 900n + 5*200n + 95n
 let tw = tf + 20n
 let tr = tf + 100n
 let trw = tr + 20n
@@ -307,7 +213,7 @@ echo "stb_rise_ns = $&stb_rise_ns"
 echo "stb_fall_ns = $&stb_fall_ns"
 
 * signal-side blank against the request edge, first p1
-let tp = 100n + 6*200n - 5n
+let tp = 900n + 6*200n - 5n
 let tpw = tp + 20n
 meas tran tclkp when v(clk)=0.9 rise=1 from=$&tp to=$&tpw
 meas tran tblank when v(xdut.en_s)=0.9 fall=1 from=$&tp to=$&tpw
@@ -324,12 +230,25 @@ let rck_margin_ns = (trck - tblank)*1e9
 echo "rck_ns = $&rck_ns"
 echo "rck_margin_ns = $&rck_margin_ns"
 
+* window from the request clock to the end of the gap, and the requests' slack within it
+let tgw = tp + 40n
+meas tran tgap when v(xdut.en_f)=0.9 rise=1 from=$&tp to=$&tgw
+meas tran treqo when v(x_cx_o_r)=0.9 fall=1 from=$&tp to=$&tpw
+let request_window_ns = (tgap - trck)*1e9
+let tlate = treq
+if treqo > treq
+  let tlate = treqo
+end
+let request_slack_ns = (tgap - tlate)*1e9
+echo "request_window_ns = $&request_window_ns"
+echo "request_slack_ns = $&request_slack_ns"
+
 * operating current over the conversion clocks, sleep current over the last microsecond
-let t1 = 300n
-meas tran qop integ i(vdd) from=$&t1 to=3100.0n
-let idd_ua = -qop/(3100.0n - t1)*1e6
-let ts = 4500.0n - 1u
-meas tran qsl integ i(vdd) from=$&ts to=4500.0n
+let t1 = 1100n
+meas tran qop integ i(vdd) from=$&t1 to=3900n
+let idd_ua = -qop/(3900n - t1)*1e6
+let ts = 5300n - 1u
+meas tran qsl integ i(vdd) from=$&ts to=5300n
 let sleep_ua = -qsl/1u*1e6
 echo "idd_ua = $&idd_ua"
 echo "sleep_ua = $&sleep_ua"

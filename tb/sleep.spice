@@ -1,5 +1,6 @@
 arrcyc sleep: analog supply current with enable low and the clock running, whole converter on transistors
 .include $ROOT/tb/arrcyc.spice
+.include $ROOT/tb/sequencer.spice
 .include $ROOT/tb/sources.spice
 .include $ROOT/cells/arrcyc_analog.spice
 .include $ROOT/cells/x2.spice

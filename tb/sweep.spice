@@ -1,5 +1,6 @@
 arrcyc sweep: five dc inputs across +-0.75 V, whole converter on transistors
 .include $ROOT/tb/arrcyc.spice
+.include $ROOT/tb/sequencer.spice
 .include $ROOT/tb/sources.spice
 .include $ROOT/cells/arrcyc_analog.spice
 .include $ROOT/cells/x2.spice

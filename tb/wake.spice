@@ -1,5 +1,6 @@
 arrcyc wake: first conversion after a sleep against the third, 0.7 V, whole converter on transistors
 .include $ROOT/tb/arrcyc.spice
+.include $ROOT/tb/sequencer.spice
 .include $ROOT/tb/sources.spice
 .include $ROOT/cells/arrcyc_analog.spice
 .include $ROOT/cells/x2.spice
