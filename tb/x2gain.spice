@@ -261,7 +261,8 @@ cw_shn shn vssa 30f $ wire load estimate
 ccmp_p xop vssa 20f $ two comparator inputs, estimate
 ccmp_n xon vssa 20f
 
-.options reltol=1e-5 vntol=1e-7 abstol=1e-13 method=gear
+* reltol 1e-4 matches a 1e-5 run within 2e-5 of gain and 3 uV of cycle offset, at 0.6 of its cost
+.options reltol=1e-4 vntol=1e-7 abstol=1e-13 method=gear
 
 .control
 set num_threads=1
