@@ -1,4 +1,4 @@
-arrcyc offset: zero differential input, whole converter on transistors, the first three bit cycles
+arrcyc offset: zero differential input, whole converter on transistors, the first two bit cycles
 .include $ROOT/tb/arrcyc.spice
 .include $ROOT/tb/sequencer.spice
 .include $ROOT/tb/sources.spice
@@ -7,9 +7,9 @@ arrcyc offset: zero differential input, whole converter on transistors, the firs
 .include $ROOT/cells/sh.spice
 
 .param enable = 250n
-* the conversion starts at 1.3 us; t3 and three bit cycles end at 4.5 us, and the s&h holds the third
-* residue until 4.9 us
-.param stop = 4.95u
+* the conversion starts at 1.3 us; t3 and two bit cycles end at 3.7 us, and the s&h holds the second
+* residue until 4.1 us
+.param stop = 4.15u
 vinp vsp 0 0.9
 vinn vsn 0 0.9
 .include $ROOT/tb/converter.spice

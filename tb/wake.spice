@@ -8,9 +8,9 @@ arrcyc wake: first conversion after a sleep against the third, 0.7 V, whole conv
 
 * the operating point is the sleep state; enable is seen at 300 ns and conversion 1 starts at 1.3 us
 .param enable = 250n
-* conversion 3 starts at 21.3 us; t3 and three bit cycles end at 24.5 us, and the s&h holds the third
-* residue until 24.9 us
-.param stop = 24.95u
+* conversion 3 starts at 21.3 us; t3 and two bit cycles end at 23.7 us, and the s&h holds the second
+* residue until 24.1 us
+.param stop = 24.15u
 vinp vsp 0 1.25
 vinn vsn 0 0.55
 .include $ROOT/tb/converter.spice

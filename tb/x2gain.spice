@@ -24,10 +24,11 @@ vin vinn_s 0 pwl(0 {0.9-vx0/2} 4.81u {0.9-vx0/2} 4.82u {0.9+vx0/2} 9.61u {0.9+vx
 rip vinp_s vinp 1k
 rin vinn_s vinn 1k
 
-* phase windows: lines low for 5 ns after each clock edge, summing side opening 2 ns before signal side
+* phase windows as the phase generator makes them at ss_cold, its longest gap (phasegen_tb, 14.9 ns):
+* summing side open from the edge, signal side 2 ns later, both closed again 15 ns after the edge
 * every window starts open, so that the operating point is the reset state with each plate charged
-vea ea 0 pulse(1 0 197n 1n 1n 7n 200n)
-vla la 0 pulse(1 0 199n 1n 1n 5n 200n)
+vea ea 0 pulse(1 0 197n 1n 1n 15n 200n)
+vla la 0 pulse(1 0 199n 1n 1n 13n 200n)
 
 * slots of one conversion: four resets, t0 to t3, four bit cycles p1 to p4
 vr r 0 pulse(1 0 802n 1n 1n 3999n 4.8u)
@@ -347,8 +348,8 @@ let cmmax = 0
 let cmt3 = 0
 let j = 0
 while j < 2
-  let ta = (24*j+7)*tph+6n
-  let tb = ta+tph-9.5n
+  let ta = (24*j+7)*tph+15n
+  let tb = ta+tph-18.5n
   meas tran mhi max cmx from=$&ta to=$&tb > /dev/null
   meas tran mlo min cmx from=$&ta to=$&tb > /dev/null
   if abs(mhi) > cmt3
@@ -359,8 +360,8 @@ while j < 2
   end
   let k = 0
   while k < 4
-    let ta = (24*j+11+4*k)*tph+6n
-    let tb = ta+tph-9.5n
+    let ta = (24*j+11+4*k)*tph+15n
+    let tb = ta+tph-18.5n
     meas tran mhi max cmx from=$&ta to=$&tb > /dev/null
     meas tran mlo min cmx from=$&ta to=$&tb > /dev/null
     if abs(mhi) > cmmax
@@ -411,21 +412,21 @@ while k < 3
   if 5*abs(sb-sa) > settle_droop
     let settle_droop = 5*abs(sb-sa)
   end
-  let ta = (11+4*k)*tph+10n
+  let ta = (11+4*k)*tph+18n
   let tb = (12+4*k)*tph-3n
   meas tran ya find vcy at=$&ta > /dev/null
   meas tran yb find vcy at=$&tb > /dev/null
   if abs(yb-ya) > leak_droop
     let leak_droop = abs(yb-ya)
   end
-  let ta = (10+4*k)*tph+10n
+  let ta = (10+4*k)*tph+18n
   let tb = (11+4*k)*tph-3n
   meas tran za find vcz at=$&ta > /dev/null
   meas tran zb find vcz at=$&tb > /dev/null
   if abs(zb-za) > leak_droop
     let leak_droop = abs(zb-za)
   end
-  let ta = (9+4*k)*tph+10n
+  let ta = (9+4*k)*tph+18n
   meas tran ca find vce at=$&ta > /dev/null
   meas tran cb find vce at=$&tb > /dev/null
   if 2*abs(cb-ca) > leak_droop

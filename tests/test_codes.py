@@ -41,7 +41,7 @@ class CodesTest(unittest.TestCase):
         table = recording.residue_table(0.0, 1e-3, 2e-3)
         figures = codes.early_offset(table, recording.VDD)
         self.assertAlmostEqual(figures["offset_lsb"], 3e-3 / codes.LSB, delta=0.01)
-        self.assertAlmostEqual(figures["tail_lsb"], 2e-3 / 8 / codes.LSB, delta=0.01)
+        self.assertAlmostEqual(figures["tail_lsb"], 2e-3 / 2 ** codes.OFFSET_CYCLES / codes.LSB, delta=0.01)
 
     def test_early_offset_with_decisions_and_sign(self):
         table = recording.residue_table(0.25, -1.5e-3, 0.8e-3)
@@ -49,7 +49,7 @@ class CodesTest(unittest.TestCase):
         self.assertAlmostEqual(figures["offset_lsb"], -0.7e-3 / codes.LSB, delta=0.01)
 
     def test_early_offset_short_record_fails(self):
-        table = recording.residue_table(0.0, 0.0, 0.0, cycles=2)
+        table = recording.residue_table(0.0, 0.0, 0.0, cycles=codes.OFFSET_CYCLES - 1)
         with self.assertRaises(codes.RecordError):
             codes.early_offset(table, recording.VDD)
 
