@@ -162,7 +162,10 @@ every P1 from zero charge.
 The cancellation holds for the parts of u that are equal in P1, P2 and P4, the offset and the error
 of the finite gain. What P1 has not settled at its end stays in u1 and weighs 2·(Cex + Cer) + Cz + Cp
 against Cx + Cr + Cer + Cp on u2 and Cx + Cz + Cex + Cp on u4, so it over-corrects the loop gain; Cer
-raises that weight from 16 to 24 units and loads P1 with 8 more units a side.
+raises that weight from 16 to 24 units. A capacitor across both nodes loads each node with twice its
+value for a differential step, and each node carries one plate of each side's capacitor, so Cer loads
+P1 with 4·Cer = 16 more units a side. The P1 node then holds Cf, Cz, Cd1, Cd2, Cdx, Cp and 4·Cex +
+4·Cer, about 59 units, and runs at a feedback factor of 3/59 = 0.051 against 0.069 without Cer.
 
 With correction off Cz's top is at vicm in P1 and Cex and Cer stay at vicm on both plates; the error of
 each bit cycle is then (2·Cx + Cr + Cz + Cp)·Ue, about 4.4 times the offset for Cp of 1.3 units.
