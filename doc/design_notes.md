@@ -72,7 +72,7 @@ schematic while the block was built, at the corner named; the sign-off figures a
   still about 0.4 % short of its final value and the summing node some 50 uV beyond its own
   (tt, 85 C, third bit cycle of `x2gain`, a 0.36 to 0.72 V step), and each error capacitor keeps that
   excess: it weighs 2(Cex + Cer) + Cz + Cp, 24 units with Cer against 16 without, and Cer loads P1
-  with 8 more units a side. `x2gain` at ss_cold and 85 C gave 2.0044 with 4 units, 2.0029 with 2 and
+  with 16 more units a side (four times its value, as Cex loads it with 24). `x2gain` at ss_cold and 85 C gave 2.0044 with 4 units, 2.0029 with 2 and
   2.0020 with 1, against 2.0011 before Cer (the sign-off run of commit 0ab4d80) and a limit of 2.002;
   at tt and 85 C and at ss_cold the corrected gain is now farther from 2 than the uncorrected, at
   ff_hot and at tt and -20 C closer. Any Cer that cancels the offset costs the same weight, so the
