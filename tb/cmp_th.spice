@@ -3,10 +3,11 @@ cmp_th threshold of the +vr/4 comparator
 vdd vdda 0 {vdd}
 vss vssa 0 0
 
-* signal ramp 100 to 300 mV and back, common mode 0.9 V, 4 mV a strobe
+* signal ramp 150 to 250 mV and back, common mode 0.9 V, 4 mV a strobe; a threshold outside the
+* ramp leaves the measures empty and fails the run
 * the x2 output is loaded by the s&h sampling capacitor during the strobe
-vinp sp 0 pwl(0 0.95 1u 0.95 11u 1.05 21u 0.95)
-vinn sn 0 pwl(0 0.85 1u 0.85 11u 0.75 21u 0.85)
+vinp sp 0 pwl(0 0.975 1u 0.975 6u 1.025 11u 0.975)
+vinn sn 0 pwl(0 0.825 1u 0.825 6u 0.775 11u 0.825)
 rinp sp inp 1k
 rinn sn inn 1k
 xcinp inp vssa sky130_fd_pr__cap_mim_m3_1 w=19 l=19
@@ -35,11 +36,11 @@ cdlb dlb 0 5f
 .control
 set num_threads=1
 save v(inp) v(inn) v(dh) v(dl) v(stb) i(vdd)
-tran 0.5n 21u
+tran 0.5n 11u
 let vd = v(inp) - v(inn)
 
-meas tran tup when v(dh)=0.9 rise=1 from=1u to=11u
-meas tran tdn when v(dh)=0.9 fall=1 from=11u to=21u
+meas tran tup when v(dh)=0.9 rise=1 from=1u to=6u
+meas tran tdn when v(dh)=0.9 fall=1 from=6u to=11u
 meas tran vup find vd at=tup
 meas tran vdn find vd at=tdn
 let th_mv = 500*(vup + vdn)
@@ -49,9 +50,9 @@ echo "th_mv = $&th_mv"
 echo "err_mv = $&err_mv"
 echo "hyst_mv = $&hyst_mv"
 
-* both comparators decide on each of the 100 strobes
-meas tran qsup integ i(vdd) from=1u to=21u
-let q_fc = -qsup/200*1e15
+* both comparators decide on each of the 50 strobes
+meas tran qsup integ i(vdd) from=1u to=11u
+let q_fc = -qsup/100*1e15
 let icmp_ua = 2*q_fc*1e-15*5e6*1e6
 echo "q_fc = $&q_fc"
 echo "icmp_ua = $&icmp_ua"
