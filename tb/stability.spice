@@ -4,7 +4,9 @@
 
 * the differential loop is broken at the ota inputs and the cmfb loop at its control node, each by a
 * 1 GH inductor with the test signal through 1 F, the control node kept at its operating point by a
-* 10 Gohm servo, and a replica amplifier keeping the gate load of the control node
+* 100 Mohm servo, and a replica amplifier keeping the gate load of the control node
+* node loads a side: p1 holds cd1, cd2, cdx, cz and twice cex and cer (across the nodes), p2 holds cx,
+* cr and cer
 vdd vdda 0 {vdd}
 vss vssa 0 0
 vrp rp 0 1.1
@@ -35,28 +37,28 @@ xp1amp vdda vssa ip_p1 in_p1 op_p1 on_p1 ibx_p1m pd pd_b ctl_p1 vbn_p1 ota_fc_am
 xp1cmfb vdda vssa op_p1 on_p1 vcm vbn_p1 sns_p1 pd lo hi lo hi hi lo ota_fc_cmfb
 xp1rep vdda vssa rip_p1 rin_p1 rop_p1 ron_p1 ibx_p1r pd pd_b sns_p1 rvbn_p1 ota_fc_amp
 ep1srv srv_p1 0 value={0.2+0.8*(1+tanh(500*((v(op_p1)+v(on_p1))/2-0.9)))/2}
-rp1srv srv_p1 sns_p1 1e10
+rp1srv srv_p1 sns_p1 1e8
 lp1ctl sns_p1 ctl_p1 1g
 cp1ctl cc ctl_p1 1
 * gp feeds inn, gn feeds inp
 cp1fp op_p1 gp_p1 0.75p
-cp1gp gp_p1 0 6.25p
+cp1gp gp_p1 0 8.25p
 cp1lp op_p1 0 1.02p
 rp1gp gp_p1 vicm_p1 1e12
 lp1gp gp_p1 in_p1 1g
 cp1ip dn in_p1 1
 cp1rfp rop_p1 rin_p1 0.75p
-cp1rgp rin_p1 0 6.25p
+cp1rgp rin_p1 0 8.25p
 cp1rlp rop_p1 0 1.02p
 rp1rgp rin_p1 vicm_p1 1e12
 cp1fn on_p1 gn_p1 0.75p
-cp1gn gn_p1 0 6.25p
+cp1gn gn_p1 0 8.25p
 cp1ln on_p1 0 1.02p
 rp1gn gn_p1 vicm_p1 1e12
 lp1gn gn_p1 ip_p1 1g
 cp1in dp ip_p1 1
 cp1rfn ron_p1 rip_p1 0.75p
-cp1rgn rip_p1 0 6.25p
+cp1rgn rip_p1 0 8.25p
 cp1rln ron_p1 0 1.02p
 rp1rgn rip_p1 vicm_p1 1e12
 ep1vicm vicm_p1 0 vicm_p1m 0 1
@@ -72,28 +74,28 @@ xp2amp vdda vssa ip_p2 in_p2 op_p2 on_p2 ibx_p2m pd pd_b ctl_p2 vbn_p2 ota_fc_am
 xp2cmfb vdda vssa op_p2 on_p2 vcm vbn_p2 sns_p2 pd lo hi lo hi hi lo ota_fc_cmfb
 xp2rep vdda vssa rip_p2 rin_p2 rop_p2 ron_p2 ibx_p2r pd pd_b sns_p2 rvbn_p2 ota_fc_amp
 ep2srv srv_p2 0 value={0.2+0.8*(1+tanh(500*((v(op_p2)+v(on_p2))/2-0.9)))/2}
-rp2srv srv_p2 sns_p2 1e10
+rp2srv srv_p2 sns_p2 1e8
 lp2ctl sns_p2 ctl_p2 1g
 cp2ctl cc ctl_p2 1
 * gp feeds inn, gn feeds inp
 cp2fp op_p2 gp_p2 0.75p
-cp2gp gp_p2 0 1.55p
+cp2gp gp_p2 0 2.55p
 cp2lp op_p2 0 0.77p
 rp2gp gp_p2 vicm_p2 1e12
 lp2gp gp_p2 in_p2 1g
 cp2ip dn in_p2 1
 cp2rfp rop_p2 rin_p2 0.75p
-cp2rgp rin_p2 0 1.55p
+cp2rgp rin_p2 0 2.55p
 cp2rlp rop_p2 0 0.77p
 rp2rgp rin_p2 vicm_p2 1e12
 cp2fn on_p2 gn_p2 0.75p
-cp2gn gn_p2 0 1.55p
+cp2gn gn_p2 0 2.55p
 cp2ln on_p2 0 0.77p
 rp2gn gn_p2 vicm_p2 1e12
 lp2gn gn_p2 ip_p2 1g
 cp2in dp ip_p2 1
 cp2rfn ron_p2 rip_p2 0.75p
-cp2rgn rip_p2 0 1.55p
+cp2rgn rip_p2 0 2.55p
 cp2rln ron_p2 0 0.77p
 rp2rgn rip_p2 vicm_p2 1e12
 ep2vicm vicm_p2 0 vicm_p2m 0 1
@@ -109,7 +111,7 @@ xp4amp vdda vssa ip_p4 in_p4 op_p4 on_p4 ibx_p4m pd pd_b ctl_p4 vbn_p4 ota_fc_am
 xp4cmfb vdda vssa op_p4 on_p4 vcm vbn_p4 sns_p4 pd lo hi lo hi hi lo ota_fc_cmfb
 xp4rep vdda vssa rip_p4 rin_p4 rop_p4 ron_p4 ibx_p4r pd pd_b sns_p4 rvbn_p4 ota_fc_amp
 ep4srv srv_p4 0 value={0.2+0.8*(1+tanh(500*((v(op_p4)+v(on_p4))/2-0.9)))/2}
-rp4srv srv_p4 sns_p4 1e10
+rp4srv srv_p4 sns_p4 1e8
 lp4ctl sns_p4 ctl_p4 1g
 cp4ctl cc ctl_p4 1
 * gp feeds inn, gn feeds inp
@@ -146,7 +148,7 @@ xholdamp vdda vssa ip_hold in_hold op_hold on_hold ibs_holdm pd pd_b ctl_hold vb
 xholdcmfb vdda vssa op_hold on_hold vcm vbn_hold sns_hold pd lo hi lo hi hi lo ota_fc_cmfb
 xholdrep vdda vssa rip_hold rin_hold rop_hold ron_hold ibs_holdr pd pd_b sns_hold rvbn_hold ota_fc_amp
 eholdsrv srv_hold 0 value={0.2+0.8*(1+tanh(500*((v(op_hold)+v(on_hold))/2-0.9)))/2}
-rholdsrv srv_hold sns_hold 1e10
+rholdsrv srv_hold sns_hold 1e8
 lholdctl sns_hold ctl_hold 1g
 choldctl cc ctl_hold 1
 * gp feeds inn, gn feeds inp
