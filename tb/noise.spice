@@ -1,9 +1,13 @@
 noise: input-referred noise estimated from .noise of each sampling configuration, since ngspice has no periodic noise analysis
 
 * every amplifier dc path is a silent resistor (noisy=0), so that it adds no noise: 1 gohm from each
-* summing node to vicm, 100 gohm across each amplifier and 100 mohm from a servo to each cmfb control node
+* summing node to vicm, 1 gohm across each amplifier and 100 mohm from a servo to each cmfb control node
 * the probes h_* sum the charge that a configuration leaves on its capacitors and drive nothing
 * reference steps are left at d = 0, so cr and the dummies sit on vcm
+* a predictive sample and its correction see the same amplifier noise: what is slow against the time T
+* between them cancels as the offset does, and what is fast adds twice, a weight of |1 - exp(-j w T)|^2 on
+* the pair; each configuration is integrated from w T = 1 for the longest T (600 ns, p1 to p4), 265 khz,
+* which keeps the white part whole and drops the flicker that the correction takes back
 
 * supplies, references, lines
 vdd vdda 0 {vdd}
@@ -30,8 +34,8 @@ rin vinn_s vinn_t0 1k
 ib_t0 vdda ibias_t0 10u
 xb_t0 vdda vssa vrefp vrefn ibias_t0 lo ibx_t0 ibs_t0 vicm_t0 vth_hi_t0 vth_lo_t0 bias
 xx_t0 vdda vssa vinp_t0 vinn_t0 vcm vcm gp_t0 gn_t0 op_t0 on_t0 vrefp vrefn vcm vicm_t0 hi lo hi lo
-+ hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi hi lo hi lo lo hi lo hi lo hi lo hi hi lo lo hi
-+ hi lo hi lo lo hi lo hi lo hi hi lo hi lo x2_core
++ hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi hi lo hi lo lo hi lo hi lo hi lo hi
++ hi lo lo hi hi lo hi lo lo hi lo hi lo hi hi lo hi lo x2_core
 xo_t0 vdda vssa gn_t0 gp_t0 op_t0 on_t0 vcm ibx_t0 lo hi lo hi lo lo hi ota_fc
 rd_t0 vdda ibs_t0 100k
 eh_t01 h_t01 0 xx_t0.crp_t xx_t0.crp_b 1
@@ -41,12 +45,12 @@ eh_t02 h_t0 h_t01 xx_t0.crn_b xx_t0.crn_t 1
 ib_t1 vdda ibias_t1 10u
 xb_t1 vdda vssa vrefp vrefn ibias_t1 lo ibx_t1 ibs_t1 vicm_t1 vth_hi_t1 vth_lo_t1 bias
 xx_t1 vdda vssa vcm vcm sop_t1 son_t1 gp_t1 gn_t1 op_t1 on_t1 vrefp vrefn vcm vicm_t1 lo lo hi lo lo
-+ lo hi hi lo hi lo hi lo lo hi lo hi lo hi lo hi hi lo lo hi lo hi lo hi lo hi lo hi hi lo hi lo lo
-+ hi hi lo lo hi lo hi hi lo hi lo lo hi x2_core
++ lo hi hi lo hi lo lo hi lo hi hi lo lo hi lo hi lo hi lo hi hi lo lo hi lo hi lo hi lo hi lo hi hi
++ lo hi lo lo hi hi lo lo hi lo hi hi lo hi lo lo hi x2_core
 rg_t1p gp_t1 vicm_t1 1g noisy=0
 rg_t1n gn_t1 vicm_t1 1g noisy=0
-rf_t1p op_t1 gp_t1 100g noisy=0
-rf_t1n on_t1 gn_t1 100g noisy=0
+rf_t1p op_t1 gp_t1 1g noisy=0
+rf_t1n on_t1 gn_t1 1g noisy=0
 xa_t1 vdda vssa gn_t1 gp_t1 op_t1 on_t1 ibx_t1 lo hi ctl_t1 vbn_t1 ota_fc_amp
 xm_t1 vdda vssa op_t1 on_t1 vcm vbn_t1 ctl_t1 lo lo hi lo hi hi lo ota_fc_cmfb
 esx_t1 srvx_t1 0 value={0.2+0.8*(1+tanh(20*((v(op_t1)+v(on_t1))/2-0.9)))/2}
@@ -62,8 +66,8 @@ icp_p3 gn_p3 gp_p3 dc 0 ac 1 $ ac probe of the node capacitance, open at dc and 
 ib_p3 vdda ibias_p3 10u
 xb_p3 vdda vssa vrefp vrefn ibias_p3 lo ibx_p3 ibs_p3 vicm_p3 vth_hi_p3 vth_lo_p3 bias
 xx_p3 vdda vssa vcm vcm vcm vcm gp_p3 gn_p3 op_p3 on_p3 vrefp vrefn vcm vicm_p3 hi lo hi lo hi lo lo
-+ lo lo lo hi lo hi lo hi lo hi lo hi lo hi hi lo lo hi hi lo lo hi lo hi lo hi lo hi lo hi hi lo hi
-+ lo lo hi lo hi hi lo hi lo hi lo x2_core
++ lo lo lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi hi lo lo hi hi lo lo hi lo hi lo hi lo hi lo
++ hi hi lo hi lo lo hi lo hi hi lo hi lo hi lo x2_core
 xo_p3 vdda vssa gn_p3 gp_p3 op_p3 on_p3 vcm ibx_p3 lo hi lo hi lo lo hi ota_fc
 rd_p3 vdda ibs_p3 100k
 eh_p31 h_p31 0 xx_p3.cxp_t xx_p3.cxp_b 1
@@ -75,12 +79,12 @@ icp_t3 sgn_t3 sgp_t3 dc 0 ac 1 $ ac probe of the node capacitance, open at dc an
 ib_t3 vdda ibias_t3 10u
 xb_t3 vdda vssa vrefp vrefn ibias_t3 lo ibx_t3 ibs_t3 vicm_t3 vth_hi_t3 vth_lo_t3 bias
 xx_t3 vdda vssa vcm vcm sop_t3 son_t3 gp_t3 gn_t3 op_t3 on_t3 vrefp vrefn vcm vicm_t3 lo hi lo hi lo
-+ lo hi hi lo lo hi lo hi lo hi lo hi lo hi hi lo lo hi lo hi hi lo lo hi lo hi lo hi hi lo lo hi hi
-+ lo hi lo lo hi lo hi hi lo hi lo lo hi x2_core
++ lo hi hi lo lo hi lo hi lo hi lo hi lo hi lo hi lo hi hi lo lo hi lo hi hi lo lo hi lo hi lo hi hi
++ lo lo hi hi lo hi lo lo hi lo hi hi lo hi lo lo hi x2_core
 rg_t3p gp_t3 vicm_t3 1g noisy=0
 rg_t3n gn_t3 vicm_t3 1g noisy=0
-rf_t3p op_t3 gp_t3 100g noisy=0
-rf_t3n on_t3 gn_t3 100g noisy=0
+rf_t3p op_t3 gp_t3 1g noisy=0
+rf_t3n on_t3 gn_t3 1g noisy=0
 xa_t3 vdda vssa gn_t3 gp_t3 op_t3 on_t3 ibx_t3 lo hi ctl_t3 vbn_t3 ota_fc_amp
 xm_t3 vdda vssa op_t3 on_t3 vcm vbn_t3 ctl_t3 lo lo hi lo hi hi lo ota_fc_cmfb
 esx_t3 srvx_t3 0 value={0.2+0.8*(1+tanh(20*((v(op_t3)+v(on_t3))/2-0.9)))/2}
@@ -96,12 +100,12 @@ eh_t33 h_t3 h_t32 sgp_t3 sgn_t3 0.7
 ib_p4 vdda ibias_p4 10u
 xb_p4 vdda vssa vrefp vrefn ibias_p4 lo ibx_p4 ibs_p4 vicm_p4 vth_hi_p4 vth_lo_p4 bias
 xx_p4 vdda vssa vcm vcm sop_p4 son_p4 gp_p4 gn_p4 op_p4 on_p4 vrefp vrefn vcm vicm_p4 lo hi lo lo hi
-+ hi lo hi lo lo hi lo hi lo hi lo hi lo hi hi lo lo hi lo hi hi lo lo hi lo hi lo hi hi lo lo hi hi
-+ lo hi lo lo hi lo hi hi lo hi lo lo hi x2_core
++ hi lo hi lo lo hi lo hi lo hi lo hi lo hi lo hi lo hi hi lo lo hi lo hi hi lo lo hi lo hi lo hi hi
++ lo lo hi hi lo hi lo lo hi lo hi hi lo hi lo lo hi x2_core
 rg_p4p gp_p4 vicm_p4 1g noisy=0
 rg_p4n gn_p4 vicm_p4 1g noisy=0
-rf_p4p op_p4 gp_p4 100g noisy=0
-rf_p4n on_p4 gn_p4 100g noisy=0
+rf_p4p op_p4 gp_p4 1g noisy=0
+rf_p4n on_p4 gn_p4 1g noisy=0
 xa_p4 vdda vssa gn_p4 gp_p4 op_p4 on_p4 ibx_p4 lo hi ctl_p4 vbn_p4 ota_fc_amp
 xm_p4 vdda vssa op_p4 on_p4 vcm vbn_p4 ctl_p4 lo lo hi lo hi hi lo ota_fc_cmfb
 esx_p4 srvx_p4 0 value={0.2+0.8*(1+tanh(20*((v(op_p4)+v(on_p4))/2-0.9)))/2}
@@ -113,16 +117,16 @@ eh_p41 h_p41 0 xs_p4.csp_t xs_p4.csp_b 1
 eh_p42 h_p42 h_p41 xs_p4.csn_b xs_p4.csn_t 1
 eh_p43 h_p4 h_p42 sgp_p4 sgn_p4 0.7
 
-* p1, cx samples the s&h output in hold, cz and cex take ue1 in the dry run of p2
+* p1, cx samples the s&h output in hold, cz, cex and cer take ue1 in the dry run of p2
 ib_p1 vdda ibias_p1 10u
 xb_p1 vdda vssa vrefp vrefn ibias_p1 lo ibx_p1 ibs_p1 vicm_p1 vth_hi_p1 vth_lo_p1 bias
 xx_p1 vdda vssa vcm vcm sop_p1 son_p1 gp_p1 gn_p1 op_p1 on_p1 vrefp vrefn vcm vicm_p1 lo lo hi lo hi
-+ hi lo hi lo hi lo hi lo hi lo hi lo lo hi lo hi lo hi lo hi hi lo lo hi lo hi lo hi hi lo hi lo lo
-+ hi lo hi lo hi lo hi hi lo hi lo lo hi x2_core
++ hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo lo hi lo hi lo hi lo hi hi lo lo hi lo hi lo hi hi
++ lo hi lo lo hi lo hi lo hi lo hi hi lo hi lo lo hi x2_core
 rg_p1p gp_p1 vicm_p1 1g noisy=0
 rg_p1n gn_p1 vicm_p1 1g noisy=0
-rf_p1p op_p1 gp_p1 100g noisy=0
-rf_p1n on_p1 gn_p1 100g noisy=0
+rf_p1p op_p1 gp_p1 1g noisy=0
+rf_p1n on_p1 gn_p1 1g noisy=0
 xa_p1 vdda vssa gn_p1 gp_p1 op_p1 on_p1 ibx_p1 lo hi ctl_p1 vbn_p1 ota_fc_amp
 xm_p1 vdda vssa op_p1 on_p1 vcm vbn_p1 ctl_p1 lo lo hi lo hi hi lo ota_fc_cmfb
 esx_p1 srvx_p1 0 value={0.2+0.8*(1+tanh(20*((v(op_p1)+v(on_p1))/2-0.9)))/2}
@@ -131,8 +135,8 @@ xs_p1 vdda vssa op_p1 on_p1 sgp_p1 sgn_p1 sop_p1 son_p1 vcm vicm_p1 lo hi lo lo 
 + hi lo lo hi lo hi lo hi hi lo lo hi sh_core
 rsg_p1p sgp_p1 vicm_p1 1g noisy=0
 rsg_p1n sgn_p1 vicm_p1 1g noisy=0
-rsf_p1p sop_p1 sgp_p1 100g noisy=0
-rsf_p1n son_p1 sgn_p1 100g noisy=0
+rsf_p1p sop_p1 sgp_p1 1g noisy=0
+rsf_p1n son_p1 sgn_p1 1g noisy=0
 xsa_p1 vdda vssa sgn_p1 sgp_p1 sop_p1 son_p1 ibs_p1 lo hi sctl_p1 svbn_p1 ota_fc_amp
 xsm_p1 vdda vssa sop_p1 son_p1 vcm svbn_p1 sctl_p1 lo lo hi lo hi hi lo ota_fc_cmfb
 ess_p1 srvs_p1 0 value={0.2+0.8*(1+tanh(20*((v(sop_p1)+v(son_p1))/2-0.9)))/2}
@@ -145,18 +149,20 @@ eh_p15 h_p15 h_p14 xx_p1.crp_t xx_p1.crp_b 1
 eh_p16 h_p16 h_p15 xx_p1.crn_b xx_p1.crn_t 1
 eh_p17 h_p17 h_p16 xx_p1.cexp_a xx_p1.cexp_b 2
 eh_p18 h_p18 h_p17 xx_p1.cexn_b xx_p1.cexn_a 2
-eh_p19 h_p1 h_p18 gp_p1 gn_p1 0.7
+eh_p19 h_p19 h_p18 xx_p1.cerp_a xx_p1.cerp_b 1.3333
+eh_p1a h_p1a h_p19 xx_p1.cern_b xx_p1.cern_a 1.3333
+eh_p1b h_p1 h_p1a gp_p1 gn_p1 0.7
 
-* p2, cx and cr into cz, the s&h in hold, csd on the x2 output
+* p2, cx and cr into cz, cer returns its charge, the s&h in hold, csd on the x2 output
 ib_p2 vdda ibias_p2 10u
 xb_p2 vdda vssa vrefp vrefn ibias_p2 lo ibx_p2 ibs_p2 vicm_p2 vth_hi_p2 vth_lo_p2 bias
 xx_p2 vdda vssa vcm vcm sop_p2 son_p2 gp_p2 gn_p2 op_p2 on_p2 vrefp vrefn vcm vicm_p2 lo hi lo hi lo
-+ hi lo lo lo lo hi lo hi lo hi lo hi hi lo lo hi lo hi lo hi hi lo lo hi lo hi hi lo lo hi lo hi hi
-+ lo hi lo lo hi lo hi hi lo hi lo lo hi x2_core
++ hi lo lo lo lo hi hi lo lo hi lo hi lo hi lo hi hi lo lo hi lo hi lo hi hi lo lo hi lo hi hi lo lo
++ hi lo hi hi lo hi lo lo hi lo hi hi lo hi lo lo hi x2_core
 rg_p2p gp_p2 vicm_p2 1g noisy=0
 rg_p2n gn_p2 vicm_p2 1g noisy=0
-rf_p2p op_p2 gp_p2 100g noisy=0
-rf_p2n on_p2 gn_p2 100g noisy=0
+rf_p2p op_p2 gp_p2 1g noisy=0
+rf_p2n on_p2 gn_p2 1g noisy=0
 xa_p2 vdda vssa gn_p2 gp_p2 op_p2 on_p2 ibx_p2 lo hi ctl_p2 vbn_p2 ota_fc_amp
 xm_p2 vdda vssa op_p2 on_p2 vcm vbn_p2 ctl_p2 lo lo hi lo hi hi lo ota_fc_cmfb
 esx_p2 srvx_p2 0 value={0.2+0.8*(1+tanh(20*((v(op_p2)+v(on_p2))/2-0.9)))/2}
@@ -165,8 +171,8 @@ xs_p2 vdda vssa op_p2 on_p2 sgp_p2 sgn_p2 sop_p2 son_p2 vcm vicm_p2 lo hi lo lo 
 + hi lo lo hi hi lo lo hi lo hi lo hi sh_core
 rsg_p2p sgp_p2 vicm_p2 1g noisy=0
 rsg_p2n sgn_p2 vicm_p2 1g noisy=0
-rsf_p2p sop_p2 sgp_p2 100g noisy=0
-rsf_p2n son_p2 sgn_p2 100g noisy=0
+rsf_p2p sop_p2 sgp_p2 1g noisy=0
+rsf_p2n son_p2 sgn_p2 1g noisy=0
 xsa_p2 vdda vssa sgn_p2 sgp_p2 sop_p2 son_p2 ibs_p2 lo hi sctl_p2 svbn_p2 ota_fc_amp
 xsm_p2 vdda vssa sop_p2 son_p2 vcm svbn_p2 sctl_p2 lo lo hi lo hi hi lo ota_fc_cmfb
 ess_p2 srvs_p2 0 value={0.2+0.8*(1+tanh(20*((v(sop_p2)+v(son_p2))/2-0.9)))/2}
@@ -182,8 +188,8 @@ xs_hp vdda vssa vcm vcm sgp_hp sgn_hp sop_hp son_hp vcm vicm_hp lo lo hi hi lo h
 + hi hi lo lo hi hi lo lo hi lo hi sh_core
 rsg_hpp sgp_hp vicm_hp 1g noisy=0
 rsg_hpn sgn_hp vicm_hp 1g noisy=0
-rsf_hpp sop_hp sgp_hp 100g noisy=0
-rsf_hpn son_hp sgn_hp 100g noisy=0
+rsf_hpp sop_hp sgp_hp 1g noisy=0
+rsf_hpn son_hp sgn_hp 1g noisy=0
 xsa_hp vdda vssa sgn_hp sgp_hp sop_hp son_hp ibs_hp lo hi sctl_hp svbn_hp ota_fc_amp
 xsm_hp vdda vssa sop_hp son_hp vcm svbn_hp sctl_hp lo lo hi lo hi hi lo ota_fc_cmfb
 ess_hp srvs_hp 0 value={0.2+0.8*(1+tanh(20*((v(sop_hp)+v(son_hp))/2-0.9)))/2}
@@ -191,97 +197,51 @@ rss_hp srvs_hp sctl_hp 1e8 noisy=0
 eh_hp1 h_hp1 0 xs_hp.ceyp_a xs_hp.ceyp_b 1
 eh_hp2 h_hp h_hp1 xs_hp.ceyn_b xs_hp.ceyn_a 1
 
+* operating points by source stepping: gmin stepping takes about a minute each on this deck
+.options gminsteps=0
+
+* the sum of every configuration's probe, each weighted by its input-referred share, a bit-cycle event
+* by 2^-k for k = 1 to 10: the configurations share no device, so their variances add
+.param cyc = {sqrt((1 - 4^(-10))/3)}
+.param cyc1 = {sqrt(1 + (1 - 4^(-10))/3)}
+eh_all h_all 0 value={v(h_t0) + v(h_t1) + v(h_t3) + cyc*(v(h_p1) + v(h_p2) + v(h_p4)) + cyc1*(v(h_p3) + v(h_hp))}
+
 .control
 set num_threads=1
 
-* node capacitance a side over cx, the weight of the charge that a summing node keeps
+* node capacitance a side over cx (three units of 0.25 pF), the weight of the charge a summing node keeps
+let cx = 0.75e-12
 ac lin 1 10meg 10meg
-let kx = 2*imag(1/v(gp_p3,gn_p3))/(2*pi*1e7)/0.75e-12
-let ksh = 2*imag(1/v(sgp_t3,sgn_t3))/(2*pi*1e7)/0.75e-12
-let cp_x2_ff = 750*kx
-let cp_sh_ff = 750*ksh
+let kx = 2*imag(1/v(gp_p3,gn_p3))/(2*pi*1e7)/cx
+let ksh = 2*imag(1/v(sgp_t3,sgn_t3))/(2*pi*1e7)/cx
+let cp_x2_ff = 1e15*cx*kx
+let cp_sh_ff = 1e15*cx*ksh
 set cp_x2_ff = $&cp_x2_ff
 set cp_sh_ff = $&cp_sh_ff
 alter eh_p33 gain = $&kx
-alter eh_p19 gain = $&kx
+alter eh_p1b gain = $&kx
 alter eh_t33 gain = $&ksh
 alter eh_p43 gain = $&ksh
 
-* held variance of each configuration, 1 khz to 10 ghz
-noise v(h_t0) vrp dec 10 1k 10g 1
-let n_t0 = onoise_total^2
-set n_t0 = $&n_t0
-noise v(h_t1) vrp dec 10 1k 10g 1
+* input-referred variance, 265 khz to 10 ghz: the whole, then the two predictive samples that lead
+noise v(h_all) vrp dec 10 265k 10g 1
+let n_all = onoise_total^2
+set n_all = $&n_all
+noise v(h_t1) vrp dec 10 265k 10g 1
 let n_t1 = onoise_total^2
 set n_t1 = $&n_t1
-noise v(h_p3) vrp dec 10 1k 10g 1
-let n_p3 = onoise_total^2
-set n_p3 = $&n_p3
-noise v(h_p1) vrp dec 10 1k 10g 1
-let n_p1 = onoise_total^2
+noise v(h_p1) vrp dec 10 265k 10g 1
+let n_p1 = (1 - 4^(-10))/3*onoise_total^2
 set n_p1 = $&n_p1
-noise v(h_p2) vrp dec 10 1k 10g 1
-let n_p2 = onoise_total^2
-set n_p2 = $&n_p2
-noise v(h_hp) vrp dec 10 1k 10g 1
-let n_hp = onoise_total^2
-set n_hp = $&n_hp
 
-* t3 and p4, the s&h sampling switches (cs and node reset) counted as the sample share
-noise v(h_t3) vrp dec 10 1k 10g 1
-let n_t3 = onoise_total^2
-let s_t3 = onoise_total.m.xs_t3.xmcsx_pn.msky130_fd_pr__nfet_01v8_lvt^2
-+ + onoise_total.m.xs_t3.xmcsx_pp.msky130_fd_pr__pfet_01v8_lvt^2
-+ + onoise_total.m.xs_t3.xmcsx_nn.msky130_fd_pr__nfet_01v8_lvt^2
-+ + onoise_total.m.xs_t3.xmcsx_np.msky130_fd_pr__pfet_01v8_lvt^2
-+ + onoise_total.m.xs_t3.xmcsi_p.msky130_fd_pr__nfet_01v8^2
-+ + onoise_total.m.xs_t3.xmcsi_n.msky130_fd_pr__nfet_01v8^2
-+ + onoise_total.m.xs_t3.xmrst_p.msky130_fd_pr__nfet_01v8^2
-+ + onoise_total.m.xs_t3.xmrst_n.msky130_fd_pr__nfet_01v8^2
-set n_t3 = $&n_t3
-set s_t3 = $&s_t3
-noise v(h_p4) vrp dec 10 1k 10g 1
-let n_p4 = onoise_total^2
-let s_p4 = onoise_total.m.xs_p4.xmcsx_pn.msky130_fd_pr__nfet_01v8_lvt^2
-+ + onoise_total.m.xs_p4.xmcsx_pp.msky130_fd_pr__pfet_01v8_lvt^2
-+ + onoise_total.m.xs_p4.xmcsx_nn.msky130_fd_pr__nfet_01v8_lvt^2
-+ + onoise_total.m.xs_p4.xmcsx_np.msky130_fd_pr__pfet_01v8_lvt^2
-+ + onoise_total.m.xs_p4.xmcsi_p.msky130_fd_pr__nfet_01v8^2
-+ + onoise_total.m.xs_p4.xmcsi_n.msky130_fd_pr__nfet_01v8^2
-+ + onoise_total.m.xs_p4.xmrst_p.msky130_fd_pr__nfet_01v8^2
-+ + onoise_total.m.xs_p4.xmrst_n.msky130_fd_pr__nfet_01v8^2
-set n_p4 = $&n_p4
-set s_p4 = $&s_p4
-
-* input-referred shares, a bit-cycle event divided by 2^k, k = 1 to 10
-let cycles = (1 - 4^(-10))/3
-let t0 = $n_t0
-let t3 = $n_t1 + $n_t3 - $s_t3
-let p1 = cycles*$n_p1
-let p2 = cycles*$n_p2
-let p3 = (1 + cycles)*$n_p3
-let p4 = cycles*($n_p4 - $s_p4)
-let sample = $s_t3 + cycles*$s_p4
-let hold = (1 + cycles)*$n_hp
-let total = t0 + t3 + p1 + p2 + p3 + p4 + sample + hold
-let input_uv = 1e6*sqrt(total)
-let t0_uv = 1e6*sqrt(t0)
-let t3_uv = 1e6*sqrt(t3)
-let p1_uv = 1e6*sqrt(p1)
-let p2_uv = 1e6*sqrt(p2)
-let p3_uv = 1e6*sqrt(p3)
-let p4_uv = 1e6*sqrt(p4)
-let sample_uv = 1e6*sqrt(sample)
-let hold_uv = 1e6*sqrt(hold)
+let input_uv = 1e6*sqrt($n_all)
+let t1_uv = 1e6*sqrt($n_t1)
+let p1_uv = 1e6*sqrt($n_p1)
+let rest_uv = 1e6*sqrt($n_all - $n_t1 - $n_p1)
 echo "input_uv = $&input_uv"
-echo "t0_uv = $&t0_uv"
-echo "t3_uv = $&t3_uv"
+echo "t1_uv = $&t1_uv"
 echo "p1_uv = $&p1_uv"
-echo "p2_uv = $&p2_uv"
-echo "p3_uv = $&p3_uv"
-echo "p4_uv = $&p4_uv"
-echo "sample_uv = $&sample_uv"
-echo "hold_uv = $&hold_uv"
+echo "rest_uv = $&rest_uv"
 echo "cp_x2_ff = $cp_x2_ff"
 echo "cp_sh_ff = $cp_sh_ff"
 .endc

@@ -41,6 +41,32 @@ schematic while the block was built, at the corner named; the sign-off figures a
 - Cause: a replica at a tenth of a side charged the control node's 2 pF of sense and refresh
   capacitance from 2 uA in the S&H OTA, whose n cascode boosters stayed off until 900 ns after wake
   at ss_cold (1797 ns). Fix: a fifth of a side.
+- Cause: the nMOS of this kit carry about three times the channel noise of the pMOS for the same gm
+  (an effective gamma of 2.3 for `nfet_01v8` against 0.72 for `pfet_01v8_lvt`, single devices at
+  10 MHz, tt). The bottom sources of the folded cascode (1.3 mS a side against the input pair's
+  1.0 mS) made 4.4 times the input pair's noise power and the nMOS mirrors of the n cascode boosters
+  1.6 times, so the OTA made about eight times the noise of its input pair (T3 configuration of the
+  noise bench, tt). Fix: 1.7 kOhm of kit poly under each bottom source (0.1 V) and 50 kOhm under each
+  booster mirror nMOS; the noise estimate at tt fell from 560 to 489 uV (both at 265 kHz, no Cer).
+- Cause: bottom sources at half the W/L, for a lower gm without resistors, cut their own noise but
+  raised the boosters' twice as much (613 uV at tt against 560). Fix: the degeneration above.
+- Cause: the degenerated diode moved vbn up by 0.1 V, and the tail, reference and booster mirrors on
+  vbn took the extra current; the OTA settled with its fold nodes at the supply and its cascodes off.
+  Fix: the bottom sources and the replica's bottom halves on their own degenerated diode, `vbd`.
+- Cause: with 0.1 V across the degeneration, the bottom sources of the S&H OTA (fold nodes at 0.19 V)
+  sat at the edge of saturation at ff_hot, and the estimate there stayed at 719 uV. Fix: bottom
+  sources at L = 1 um and the fold-node reference 10 % higher; the bottoms keep 30 to 40 mV above
+  their saturation voltage at ff_hot, and the estimate there fell to 566 uV (no Cer).
+- Cause: with Cer on the summing nodes, P1 runs at a feedback factor near 0.076, and the x2 output
+  settled with a 29 ns time constant at ss_cold and 85 C, about 0.65 % short at the end of P1; the loop
+  gain reached 2.0043. Fix: a 180 uA tail (from 145 uA) with the bottom fingers at 6 uA, and smaller
+  refresh switches in the CMFB (0.42 and 0.84 um), whose opening 3 ns before the end of each phase in
+  `x2gain` kicked the S&H output by 0.3 mV; the kick is now 0.12 mV.
+- Cause: an input pair at L = 0.35 um and 100 kOhm under the booster mirrors left the S&H hold loop
+  57.9 deg of phase margin at ff_hot. Fix: the input pair back at L = 0.5 um and 50 kOhm (62.3 deg).
+- Cause: the stability bench's 10 GOhm servo dropped about 0.25 V to leakage at ff_hot, below the
+  control voltage that the degenerated bottom sources need, and the x2 OTA sat with its outputs at
+  the supply (loop gain 2 to 11 dB). Fix: 100 MOhm, as in the noise bench.
 
 ## x2 and S&H
 
@@ -124,11 +150,20 @@ schematic while the block was built, at the corner named; the sign-off figures a
   100 GOhm, noiseless, across each amplifier and a gentler servo.
 - Cause: a noise analysis whose input source has no AC value stops with "ac input not found". Fix:
   the reference source carries `ac 1`.
-- Open: the estimate misses the 0.71 mV budget at ff_hot with 0.25 pF units; units of about 0.28 pF
-  would meet it if gm is scaled with them.
-- Open: the estimate does not hold Cer yet. Cer takes twice the x2 OTA's input noise in P1 and
-  returns it in P2, as Cex does in P4, so it adds to the amplifier noise sampled in the predictive
-  phases.
-- Open: at ss_cold one configuration's operating point converges only through ngspice's transient
-  fallback (the sign-off run notes it, and only the ss_cold log shows it), which also makes that run
-  the longest of the sign-off.
+- Cause: each of the nine noise analyses solved the operating point of the whole deck again, by gmin
+  stepping, about a minute each (9.7 min at tt); at ss_cold one configuration fell back on a
+  transient operating point. Fix: the configurations share no device, so one analysis of the sum of
+  their probes, each weighted by its input-referred share, gives the whole variance, and two more
+  give the T1 and P1 samples; operating points by source stepping. About 1.6 min a corner.
+- Cause: source stepping with 100 GOhm across each amplifier fell back on a transient operating
+  point at ss_cold in all four analyses. Fix: 1 GOhm, which moves the feedback's pole to about
+  100 Hz, far below the 265 kHz where the integration starts.
+- Cause: nodesets on each amplifier's fold nodes, cascode gates, tail, top and bias nodes started
+  Newton's direct iteration only with the exact values of one corner; with rounded values every
+  configuration but T0 still went to gmin stepping. Fix: source stepping with 1 GOhm across the
+  amplifiers, as below, and no nodesets.
+- Cause: the estimate counted a predictive sample and its correction as independent, flicker noise
+  included, and erred high. Fix: each configuration integrated from 265 kHz, where the weight
+  |1 - exp(-jωT)|^2 of a pair 600 ns apart reaches 1.
+- Cause: Cer takes twice the x2 OTA's input noise in P1 and returns it in P2, as Cex does in P4. Fix:
+  Cer in the P1 and P2 configurations, its P1 charge in the P1 probe at 4/3 of Cx.
