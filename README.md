@@ -187,23 +187,52 @@ summing nodes' differential voltage is below 30 uV at every phase end. Their com
 ## Noise
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the converter's
-noise is an estimate: `tb/noise.spice` holds each configuration that leaves charge on a capacitor (T0,
+noise is an estimate. `tb/noise.spice` holds each configuration that leaves charge on a capacitor (T0,
 T1 and T3, P1 to P4, the S&H sample and hold) as its own small circuit of the real cores and OTAs with
-the switch lines held, integrates `.noise` of the held charge from 1 kHz to 10 GHz, refers each event
-to the input (1 before the bit cycles, 2^-k in cycle k) and adds the variances. Amplifier noise sampled
-in the predictive phases dominates: each error capacitor takes twice the OTA's input noise and returns
-it with a gain of 2. The estimate leaves out the correlation between a predictive phase and its
-correction phase (so it errs high), comparator noise and the reference steps. Its figure is the
-stretch row `noise_estimate`; the specification's SNDR row belongs to the model, which is not built.
+the switch lines held, and refers the charge that each leaves to the input (1 before the bit cycles,
+2^-k in cycle k). The configurations share no device, so one `.noise` analysis of the weighted sum of
+their probes gives the whole variance; two more give the leading predictive samples on their own.
+
+A predictive sample and its correction see the same amplifier noise. What is slow against the time T
+between them cancels, as the offset does, and what is fast adds twice: the pair weighs the noise
+spectrum by |1 - exp(-jωT)|^2, which is (ωT)^2 below ωT = 1 and 2 on average above. The bench takes
+the longest pair, P1 to P4 (600 ns), and integrates every configuration from ωT = 1, 265 kHz, to
+10 GHz. Both samples of a pair count above that corner and the flicker noise below it is left out;
+for the shorter pairs (T1 to T3, P1 to P2) the corner errs high. The estimate leaves out comparator
+noise and the reference steps. Its figure is the stretch row `noise_estimate`; the specification's
+SNDR row belongs to the model, which is not built.
 
 | estimate (uV rms, input-referred) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| `noise.input_uv` | 577 | 422 | 744 |
+| `noise.input_uv`, the whole | 460 | 390 | 592 |
+| `noise.t1_uv`, T1: Cex takes the x2 OTA's input error | 139 | 116 | 175 |
+| `noise.p1_uv`, P1: Cx samples X, Cz, Cex and Cer take the input error | 207 | 168 | 280 |
+| `noise.rest_uv`, every other configuration | 387 | 332 | 492 |
 
-At ff_hot the estimate misses the 0.71 mV that 56 dB at -0.5 dBFS allows, mostly through that corner's
-low MIM skew; units of about 0.28 pF with gm scaled to them would meet it. At ss_cold the operating point
-of one configuration converged only through ngspice's transient fallback, so that figure is the least
-certain. Schematic, from the sign-off run named under Results.
+Schematic, `noise` bench of this branch, with Cer.
+
+The OTA's own excess noise was the lever. In this kit an nMOS makes about three times the channel
+noise of a pMOS for the same gm, and the folded cascode's nMOS bottom sources and booster mirrors made
+about eight times the noise of the input pair. Kit poly under them (0.1 V under each bottom source)
+takes most of it out; the bottom sources then need L = 1 um and a fold node 10 % higher to stay in
+saturation at ff_hot. The trade, with the unit capacitor and the x2 OTA's currents:
+
+| option | unit | x2 OTA | tt (uV) | ff_hot (uV) | power at tt (mW) |
+|---|---|---|---|---|---|
+| first OTA, integrated from 1 kHz, no Cer | 0.25 pF | tail 145 uA, bottoms 2 x 50 uA, tops 30 uA | 577 | 744 | 0.81 |
+| first OTA, from 265 kHz, no Cer | 0.25 pF | as above | 560 | 727 | 0.81 |
+| bottom sources at half the W/L | 0.25 pF | as above | 613 | not run | not run |
+| poly under the bottom sources and booster mirrors | 0.25 pF | as above, bottom diode 5 uA | 489 | 719 | not run |
+| and bottoms at L = 1 um, fold node 10 % higher | 0.25 pF | as above | 446 | 566 | not run |
+| and tail 180 uA, with Cer (this design) | 0.25 pF | tail 180 uA, bottoms 2 x 60 uA | 460 | 592 | 0.94 |
+| this design, larger units | 0.30 pF | as above | 419 | 541 | same bias |
+| this design, smaller units | 0.20 pF | as above | 516 | 661 | same bias |
+
+The first row is the sign-off run named under Results; the others are schematic runs of this branch.
+Rows two to five run each configuration as its own deck, the last three are the `noise` bench (the
+two with other units on copies of the cores). The unit stays at 0.25 pF: it meets 650 uV at every
+corner with Cer, while larger units cost P1 settling, which already needed the tail at 180 uA for the
+power that is left, and smaller ones miss 650 uV at ff_hot.
 
 ## Run times
 
