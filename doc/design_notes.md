@@ -55,8 +55,9 @@ schematic while the block was built, at the corner named; the sign-off figures a
   Fix: the bottom sources and the replica's bottom halves on their own degenerated diode, `vbd`.
 - Cause: with 0.1 V across the degeneration, the bottom sources of the S&H OTA (fold nodes at 0.19 V)
   sat at the edge of saturation at ff_hot, and the estimate there stayed at 719 uV. Fix: bottom
-  sources at L = 1 um and the fold-node reference 10 % higher; the bottoms keep 30 to 40 mV above
-  their saturation voltage at ff_hot, and the estimate there fell to 566 uV (no Cer).
+  sources at L = 1 um and the fold-node reference 10 % higher, and the estimate there fell to 566 uV
+  (no Cer). With the later 180 uA tail the bottoms keep 15 mV (the S&H OTA's control half) to 80 mV
+  above their saturation voltage at ff_hot.
 - Cause: with Cer on the summing nodes, P1 runs at a feedback factor near 0.076, and the x2 output
   settled with a 29 ns time constant at ss_cold and 85 C, about 0.65 % short at the end of P1; the loop
   gain reached 2.0043. Fix: a 180 uA tail (from 145 uA) with the bottom fingers at 6 uA, and smaller
@@ -67,6 +68,10 @@ schematic while the block was built, at the corner named; the sign-off figures a
 - Cause: the stability bench's 10 GOhm servo dropped about 0.25 V to leakage at ff_hot, below the
   control voltage that the degenerated bottom sources need, and the x2 OTA sat with its outputs at
   the supply (loop gain 2 to 11 dB). Fix: 100 MOhm, as in the noise bench.
+- Open: start-up at ss_cold takes 997 ns, one clock from the 1000 ns limit, against 797 ns before the
+  degenerated bottom sources; the S&H output common mode is the last node to settle. A control half
+  with half the resistance made it worse (1397 ns, the x2 output common mode), since the replica then
+  no longer matches the bottom halves.
 
 ## x2 and S&H
 
@@ -81,9 +86,16 @@ schematic while the block was built, at the corner named; the sign-off figures a
   the parasitic on each summing node was about 0.7 Cx, above the 0.1 Cx that Cex = 2Cx leaves
   uncorrected, and the loop gain missed 0.1 % at ff_hot. Fix: the second OTA (smaller input pair,
   82 dB or more over the swing).
-- Open: at ss and 85 C, P1 is left 0.1 to 0.4 % short at its end (beta near 0.075, following an S&H
-  output that is itself still settling), so Cex and Cz take slightly too much and the loop gain is
-  over-corrected by about 0.05 % (2.0011 in the sign-off run of commit 0ab4d80).
+- Open: P1 does not settle to 0.1 % everywhere. `x2gain.settle_p1` (schematic, this branch) is
+  0.074 and 0.053 % at tt, 0.076 and 0.26 % at ss_cold, 0.11 and 0.14 % at ff_hot (-20 and 85 C),
+  and the loop gain is 1.9997 to 2.0018 at every corner and both temperatures. Three attempts:
+  a 180 uA tail with the input pair at L = 0.35 um gave 0.23 and 0.17 % at ss_cold (gain 2.0011) but
+  57.9 deg of hold phase margin at ff_hot; smaller CMFB refresh switches took the kick that the
+  bench's refresh lines put into its last sample from 0.31 to 0.12 mV (0.094 % just before the kick
+  at ss_cold and -20 C); the input pair back at L = 0.5 um for the phase margin left the x2 output at
+  ss_cold and 85 C with a 28 ns time constant, 0.47 % short 5 ns before the end of P1. The feedback
+  factor in P1 is about 0.076 with Cer, and more x2 bandwidth costs power beyond the 0.94 mW at tt
+  that the converter draws now (limit 1.0 mW).
 - Cause: the whole-converter offset with mismatch reached 4.75 LSB at ff_hot (limit 4). In P2, Cz
   corrects only Cx's share of the transfer error, and the reset in P3 leaves Cp's share to P4, so
   about (Cr + Cp)/Cx of the OTA offset reached each residue. Fix: the P2 error capacitor Cer of
@@ -100,7 +112,8 @@ schematic while the block was built, at the corner named; the sign-off figures a
   2.0020 with 1, against 2.0011 before Cer (the sign-off run of commit 0ab4d80) and a limit of 2.002;
   at 85 C and at ss_cold the corrected gain is now farther from 2 than the uncorrected. Any Cer that
   cancels the offset costs the same weight, so the fix is a P1 that settles: more bandwidth of the
-  x2 OTA in P1, or an S&H output that is settled earlier in P1.
+  x2 OTA in P1, or an S&H output that is settled earlier in P1. With the
+  180 uA tail of the OTA, `x2gain` gives 2.0018 at ss_cold and 85 C (schematic, this branch).
 - Open: `x2gain`'s CMFB refresh lines end 2 ns before its summing-side lines open, and the refresh
   switches kick the S&H output by about 0.14 mV (tt, 85 C) just before Cx samples it; in the phase
   generator both edges follow the rising clock edge within a gate delay. The bench's gain figure
