@@ -70,8 +70,8 @@ schematic while the block was built, at the corner named; the sign-off figures a
   the supply (loop gain 2 to 11 dB). Fix: 100 MOhm, as in the noise bench.
 - Open: start-up at ss_cold takes 997 ns, one clock from the 1000 ns limit, against 797 ns before the
   degenerated bottom sources; the S&H output common mode is the last node to settle. A control half
-  with half the resistance made it worse (1397 ns, the x2 output common mode), since the replica then
-  no longer matches the bottom halves.
+  with half the resistance, and the replica's alike, made it worse (1397 ns, the x2 output common
+  mode).
 
 ## x2 and S&H
 
