@@ -13,7 +13,7 @@ every bias, common-mode loop and comparator off.
 
 ```
  vinp/vinn ─1k─►┌──────────── x2 block ────────────┐ xo ┌──────── S&H ────────┐ X
- vrefp/vrefn ───►│ x2_core (Cr Cx Cz Cex, dummies)  ├───►│ sh_core (Cs Cey Csd)├──┐
+ vrefp/vrefn ───►│ x2_core (Cr Cx Cz Cex Cer, dummies)├─►│ sh_core (Cs Cey Csd)├──┐
  vcm ───────────►│          + ota_fc                │    │         + ota_fc    │  │ ±X cross-coupled
                  └──────────────▲───────────────────┘    └─────────▲───────────┘  │
                       ▲ xo ─────┼──► cmp_sa (+VR/4) ─┐ dh          │   ◄──────────┘ to x2 in P1, P2
@@ -91,9 +91,14 @@ SIGNOFF PASS is signed off.
 | `make seq_flow` | the kit's stock OpenROAD flow for the sequencer, with its slack, DRC, antenna and power figures |
 | `make table` | writes the Results table below from `build/signoff/arrcyc/spec/values.csv` of a sign-off run |
 | `make plot` | draws `doc/conversion_tt.png` from a sign-off run's `convert` bench (needs matplotlib) |
-| `bash .ci/run` | what CI runs: build, `make test`, `signoff run` on each configuration, the pending list |
+| `make layout` | draws `x2_core` with `layout/x2_core.py` into `build/gds/x2_core.gds` |
+| `make layout_plot` | draws `doc/x2_core_layout.png` from that GDS |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI (`crossings/`) |
+| `bash .ci/run` | what CI runs: build, `make test`, the layout, `signoff run` on each configuration, the pending list |
 
 `make bench` with a name that is not a bench of `signoff/arrcyc.toml` stops and lists the benches.
+`signoff run signoff/x2_core.toml` signs off the drawn core alone: DRC, LVS, extraction and the
+residue-gain row on the extracted netlist.
 `signoff/pending` lists every row and part of the specification that is not met yet, with its reason.
 
 ## Pins
@@ -122,7 +127,7 @@ converter as from any sleep.
 |---|---|---|
 | `ota_fc` | `cells/ota_fc.spice` | folded cascode, low-Vt pMOS input pair at vicm, four boosted cascodes, switched-capacitor CMFB with a precharge in `ph_rst` |
 | `bias` | `cells/bias.spice` | mirrors of the bench current into both OTAs (S&H at 5/8), buffered vicm, kit-resistor ladder from vrefp to vrefn for the 1.0 and 0.8 V thresholds; all off in sleep |
-| `x2_core` | `cells/x2_core.spice` | per side Cr, Cx, Cz (0.75 pF each), Cex = 2Cx, the dummies Cf, Cdx, Cd1, Cd2; rvt nMOS switches at the summing nodes, low-Vt transmission gates at the signal side |
+| `x2_core` | `cells/x2_core.spice`, drawn by `layout/x2_core.py` | per side Cr, Cx, Cz (0.75 pF each), Cex = 2Cx, the P2 error capacitor Cer (1 pF, about Cr + Cp), the dummies Cf, Cdx, Cd1, Cd2; rvt nMOS switches at the summing nodes, low-Vt transmission gates at the signal side |
 | `sh_core` | `cells/sh_core.spice` | flip-around Cs = 0.75 pF a side, Cey = Cs, dummy Csd |
 | `x2`, `sh` | `cells/x2.spice`, `cells/sh.spice` | each core with its `ota_fc` |
 | `cmp_sa` | `cells/cmp_sa.spice` | StrongARM with a signal pair and an equal threshold pair at the residue common mode, NOR latch; two instances at +VR/4 and -VR/4 |
@@ -134,8 +139,10 @@ Every capacitor is built of 0.25 pF `cap_mim_m3_1` units. The switching scheme, 
 switch line and the charge-addition equations are in `doc/switching.md`. The sequencer runs on the
 request clock `rck` from the phase generator, the clock delayed past both blanks, so that its requests
 always change inside the non-overlap gap. In the transistor benches it runs as RTL in ngspice through
-`d_cosim` with Icarus (`tb/arrcyc.spice`), and its outputs pass through kit `sky130_fd_sc_hd__inv_1`
-cells into the phase generator.
+`d_cosim` with Icarus (`tb/sequencer.spice`), its requests delayed by 5.4 ns, the latest change after
+`rck` that the routed sequencer shows at the slow Liberty corner, and its outputs pass through kit
+`sky130_fd_sc_hd__inv_1` cells into the phase generator. `phasegen_tb` and the whole-converter benches
+take their requests from it, so that the decode is written once, in the RTL.
 
 The code is D = sum of d_k 2^(10-k) over the eleven decisions (d0 in T3, d1 to d10 in the P4 of each
 bit cycle), code = clamp(floor((D + 2048) / 4), 0, 1023).
@@ -151,22 +158,22 @@ fails on any difference.
 
 | bench | what it measures |
 |---|---|
-| `x2gain` | loop gain of one bit cycle on `x2`, `sh` and `bias`, corrected and uncorrected, T3 transfer gain, summing-node common mode in P4 and T3, P1 settling, hold droop |
-| `offset` | input-referred offset from the decisions at zero input, D/4 in LSB |
-| `wake` | first conversion after a sleep minus the third, at 0.7 V |
+| `x2gain` | loop gain of one bit cycle on `x2`, `sh` and `bias`, corrected and uncorrected, and how far each is from 2; the cycles' offset with 5 mV forced into the x2 OTA, corrected and uncorrected; T3 transfer gain, summing-node common mode in P4 and T3, P1 settling, hold droop split into settling and leakage; every phase blanked for the phase generator's longest gap |
+| `offset` | input-referred offset at zero input from the decisions and the S&H residue after two bit cycles, the later cycles' share estimated from the last cycle's offset |
+| `wake` | first conversion after a sleep minus the third, at 0.7 V, each read as `offset` reads its conversion |
 | `power` | vdda power over one conversion |
 | `sleep` | vdda current with en low and the clock running |
 | `sweep` | five DC inputs across +-0.75 V |
 | `convert` | three DC inputs, every corner |
 | `stability` | least differential and CMFB phase margins over P1, P2, P4 and the S&H hold, each with its load |
 | `startup` | time from en until biases, vicm and both output common modes settle, from the sleep state |
-| `ota_gain` | least DC gain of either OTA over +-0.4 V a side |
+| `ota_gain` | least DC gain of either OTA at five output levels over +-0.4 V a side, small-signal at 10 Hz with the output held by a loop closed below 1 nHz |
 | `switch` | transmission-gate and summing-switch on-resistance over 0.4 to 1.4 V |
-| `cmp_th` | threshold of the +VR/4 comparator, with mismatch samples |
-| `phasegen_tb` | non-overlap gap, early-before-late margin, strobe timing, request clock, operating and sleep current |
+| `cmp_th` | threshold of the +VR/4 comparator on a ramp of 4 mV a strobe from 150 to 250 mV, with mismatch samples |
+| `phasegen_tb` | non-overlap gap, early-before-late margin, strobe timing, request clock, the window from `rck` to the end of the gap and the requests' slack in it, operating and sleep current; requests from the sequencer |
 | `noise` | input-referred noise estimate from `.noise` of each sampling configuration |
 | `seq_tb`, `seq_reset` | the sequencer's self-checking bench around a behavioural loop, and its Icarus reset test |
-| `seq_flow` | the kit's stock OpenROAD flow for the sequencer (`flow/`), slack at slow and fast Liberty with a 5 % derate |
+| `seq_flow` | the kit's stock OpenROAD flow for the sequencer (`flow/`), slack at slow and fast Liberty with a 5 % derate, and the latest request change after `rck` at each |
 
 ## One conversion
 
