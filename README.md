@@ -13,7 +13,7 @@ every bias, common-mode loop and comparator off.
 
 ```
  vinp/vinn ─1k─►┌──────────── x2 block ────────────┐ xo ┌──────── S&H ────────┐ X
- vrefp/vrefn ───►│ x2_core (Cr Cx Cz Cex Cer, dummies)├─►│ sh_core (Cs Cey Csd)├──┐
+ vrefp/vrefn ───►│ x2_core (Cr Cx Cz Cex Cer, ...)  ├───►│ sh_core (Cs Cey Csd)├──┐
  vcm ───────────►│          + ota_fc                │    │         + ota_fc    │  │ ±X cross-coupled
                  └──────────────▲───────────────────┘    └─────────▲───────────┘  │
                       ▲ xo ─────┼──► cmp_sa (+VR/4) ─┐ dh          │   ◄──────────┘ to x2 in P1, P2
