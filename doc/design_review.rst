@@ -87,3 +87,73 @@ exist yet.
      - medium
      - Sweep of five conversions; CPU table per bench; planted circuit faults aimed at block benches.
      - CPU table in the README. ``bash .ci/run`` on a clean clone took 38 minutes on 8 cores (197 CPU-minutes), against an aim of 30; the README gives each bench's run times. The sweep is five conversions.
+
+After the first build
+---------------------
+
+A second reading of the plan and the first clean-clone run added these findings. Each is carried by
+the part that fixes it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - R14
+     - OTA offset is not cancelled in P2: Cz returns only Cx's share of the transfer error, and Cr's
+       share, Ue times Cr, carries the offset in Ue. Each bit cycle adds about (Cr + Cp)/Cx of the
+       offset; the offset row missed at 4.75 LSB, about 3 LSB rms over the seeds.
+     - high
+     - The P2 error capacitor Cer of 4 units a side, across both summing nodes in P1 and returned on
+       its own node in P2, with its own lines; correction off turns it off (the switching reference,
+       section Charge addition).
+     - ``x2gain`` with 5 mV forced into the x2 OTA: ``offset_ratio`` row at 10 or more; ``offset``
+       row with 8 samples at every corner. Figures under Results.
+   * - R15
+     - A request that changes after the non-overlap gap reopens the old phase; the benches' 1 ns
+       co-simulation delay could not show it and the slack rows do not bound it.
+     - high
+     - The flow reports the latest request change after ``rck`` at the slow and fast Liberty corners;
+       the benches delay the sequencer's requests by the slow figure at every corner;
+       ``phasegen_tb`` takes its requests from the sequencer and measures the window from ``rck`` to
+       the end of the gap and the requests' slack in it.
+     - ``request_delay`` row (at most the 5.4 ns that the benches apply) and ``request_slack`` row
+       (1 ns or more at every corner); ``convert`` meets at every corner with the delay. Figures
+       under Results.
+
+Review of the P2 error capacitor
+--------------------------------
+
+Cer changed the architecture, so the change was reviewed on its own: a reviewer with the
+specification, the switching reference and the changed netlists worked it through T0 to P4 with
+correction on and off at ss_cold and ff_hot, with short simulations of its own decks (schematic,
+commit 45856a3), and reported three faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - R16
+     - Cer over-corrects the loop gain through what P1 leaves unsettled: the error capacitors keep
+       P1's excess with a weight of about 8 Cx, and Cer loads P1 further. At ss, 1.7 V, -20 C with the
+       phase generator's gap the gain was 2.00161 with Cer against 2.00013 with its lines held off,
+       and correction on ended farther from 2 than correction off.
+     - medium
+     - P1 settles faster (the OTA, section ota_fc of the design notes); the ``gain_ratio`` row holds
+       the corrected gain closer to 2 than the uncorrected.
+     - ``x2gain`` at every corner at -20 and 85 C, rows ``residue_gain`` and ``gain_ratio``. Figures
+       under Results.
+   * - R17
+     - The switching reference put Cer's load on P1 at 8 units a side; a capacitor across both
+       nodes loads each node with twice its value from each side, 16 units, so P1's feedback factor
+       is 0.051, not 0.058.
+     - medium
+     - Corrected in the switching reference, section Charge addition.
+     - Reading; the P1 settling figures of ``x2gain`` follow the corrected factor.
+   * - R18
+     - ``x2gain`` blanked its lines for about 8 ns where the phase generator blanks for 13.8 ns at
+       ss_cold (14.9 ns with Cer's lines), so the bench gave P1 more time than the converter does and
+       read the gain 3.7e-4 low.
+     - medium
+     - ``x2gain`` blanks every phase for 15 ns at every corner, the longest gap that ``phasegen_tb``
+       measures.
+     - ``x2gain`` at every corner. Figures under Results.
