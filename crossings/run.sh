@@ -4,12 +4,12 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 cd "$root"
 out=build/crossings
 mkdir -p "$out"
-summary=$out/summary.txt
+summary=$out/summary${CORNERS:+.${CORNERS// /_}}.txt
 : > "$summary"
 
 # each block's shortest bench at the crossings of the specification's ranges
 benches=${BENCHES:-"ota_gain stability startup switch cmp_th phasegen_tb sleep x2gain"}
-corners="ff_hot_low_supply ss_cold_passives_low ff_hot_passives_high"
+corners=${CORNERS:-"ff_hot_low_supply ss_cold_passives_low ff_hot_passives_high"}
 status=0
 for bench in $benches; do
   for corner in $corners; do
