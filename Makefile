@@ -2,11 +2,12 @@ SIGNOFF ?= signoff
 CONFIG := signoff/arrcyc.toml
 CORNER ?= tt
 BENCHES := $(shell sed -n 's/^name = "\(.*\)"/\1/p' $(CONFIG))
+PYTHON_EXE ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl test seq_tb seq_reset seq_flow bench table plot clean
+.PHONY: all rtl test seq_tb seq_reset seq_flow bench table plot layout layout_plot clean
 
-all: rtl
+all: rtl layout
 	@$(SIGNOFF) sim $(CONFIG) convert --corner tt > build/convert_tt.log || { cat build/convert_tt.log; exit 1; }
 	@SIGNOFF_DIR=build/signoff/arrcyc.sim.convert/spec/convert/tt python3 -m arrcyc.codes convert | grep '+0.7000 V'
 
@@ -34,7 +35,7 @@ seq_reset: build/rtl/seq_reset.vvp
 test: rtl
 	@python3 tests/run.py
 
-bench: rtl
+bench: rtl layout
 	@if [ -z "$(B)" ]; then echo "make bench B=NAME, NAME one of: $(BENCHES)"; exit 2; fi
 	@if ! echo " $(BENCHES) " | grep -q " $(B) "; then \
 	  echo "no bench named '$(B)' in $(CONFIG); the benches are: $(BENCHES)"; exit 2; fi
@@ -48,6 +49,13 @@ clean:
 
 seq_flow: rtl
 	@bash flow/run.sh
+
+layout:
+	@mkdir -p build/gds
+	$(PYTHON_EXE) layout/x2_core.py cells/x2_core.spice build/gds/x2_core.gds
+
+layout_plot: layout
+	GDS=build/gds/x2_core.gds PNG=doc/x2_core_layout.png klayout -zz -r layout/plot.py
 
 plot:
 	python3 -m arrcyc.plot build/signoff/arrcyc/spec/convert/tt/wave.dat \

@@ -208,10 +208,4 @@ xmd2c_np cd2n_b x_d2_c_b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16
 * output short
 xmosh_n op x_osh on vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmosh_p op x_osh_b on vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* wire loads
-cw_gp gp vssa 20f $ wire load estimate, summing node across the array
-cw_gn gn vssa 20f $ wire load estimate
-cw_op op vssa 40f $ wire load estimate, output to cx, cz, cf rows
-cw_on on vssa 40f $ wire load estimate
 .ends

@@ -3,6 +3,8 @@ x2gain: loop gain of one bit cycle with correction on and off
 .include cells/x2.spice
 .include cells/sh.spice
 .include cells/bias.spice
+.include cells/ota_fc.spice
+.include cells/sh_core.spice
 
 .param vx0 = 0.09
 
