@@ -50,13 +50,17 @@ class Drawing:
         self.index = {n: self.layout.layer(*ld) for n, ld in LAYERS.items()}
         self.label_index = {n: self.layout.layer(*ld) for n, ld in LABELS.items()}
         self.axis = None
+        self.yaxis = None
 
     def mx(self, x):
         return x if self.axis is None else 2 * self.axis - x
 
+    def my(self, y):
+        return y if self.yaxis is None else 2 * self.yaxis - y
+
     def box(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((snap(self.mx(x0)), snap(self.mx(x1))))
-        y0, y1 = sorted((snap(y0), snap(y1)))
+        y0, y1 = sorted((snap(self.my(y0)), snap(self.my(y1))))
         self.top.shapes(self.index[layer]).insert(db.Box(x0, y0, x1, y1))
 
     def square(self, layer, x, y, size):
@@ -201,12 +205,12 @@ def draw_unit(d, x, y):
 
 
 def plan_array(rows, cols, units):
-    # each column's tracks run in the channel on its right: top plates, the dummies', bottom plates
+    # each column's tracks run in the channel on its right: bottom plates, the dummies', top plates
     xs, tracks = [], {}
     x = 0
     for c in range(cols):
         nets = []
-        for role in (0, None, 1):
+        for role in (1, None, 0):
             for r in range(rows):
                 net = "vssa" if role is None else units[(r, c)][1][role]
                 if net not in nets and (net == "vssa") == (role is None):
@@ -217,11 +221,25 @@ def plan_array(rows, cols, units):
     return xs, tracks, x
 
 
-def draw_array(d, rows, cols, units, y0):
+def draw_unit(d, x, y):
+    d.box("m3", x, y, x + PLATE, y + PLATE)
+    cx0, cy0 = x + 0.14, y + 0.14
+    d.box("capm", cx0, cy0, cx0 + UNIT, cy0 + UNIT)
+    d.box("m4", cx0, cy0, cx0 + UNIT, cy0 + UNIT)
+    n = int((UNIT - 0.68) // 1.0) + 1
+    start = (UNIT - (n - 1) * 1.0) / 2
+    for i in range(n):
+        for j in range(n):
+            d.square("via3", cx0 + start + i * 1.0, cy0 + start + j * 1.0, 0.2)
+
+
+def draw_array(d, rows, cols, units, y0, up_nets):
+    # bottom plates' tracks run down to the signal-side bus, top plates' up to the summing-side bus
     xs, tracks, _ = plan_array(rows, cols, units)
-    pins = []
+    y1 = y0 + rows * (PLATE + ROW_GAP) - ROW_GAP
+    down, up = [], []
     for c in range(cols):
-        top_y = {}
+        reach = {}
         for r in range(rows):
             key, (top, bottom) = units[(r, c)]
             ux, uy = xs[c], y0 + r * (PLATE + ROW_GAP)
@@ -234,17 +252,25 @@ def draw_array(d, rows, cols, units, y0):
             xt = tracks[c][top]
             d.box("m4", ux + PLATE - 1, yt - 0.26, xt + 0.26, yt + 0.26)
             d.via(xt, yt, "m2", "m4")
-            for net, yy in ((bottom, yb), (top, yt)):
-                top_y[net] = max(top_y.get(net, yy), yy)
-        for net, xt in tracks[c].items():
-            pins.append((net, xt, top_y[net]))
-    return pins
+            lo, hi = reach.get(top, (yt, yt))
+            reach[top] = (min(lo, yt), hi)
+            lo, hi = reach.get(bottom, (yb, yb))
+            reach[bottom] = (lo, max(hi, yb))
+        for net, x in tracks[c].items():
+            if net == "vssa":
+                down.append((net, x, y1, "m2"))
+                up.append((net, x, y0, "m2"))
+            elif net in up_nets:
+                up.append((net, x, reach[net][0], "m2"))
+            else:
+                down.append((net, x, reach[net][1], "m2"))
+    return down, up
 
 
 def channel_rows(order, pins, mirror):
     # a net and its mirror share a trunk row where their pins lie on either side
     extent = {}
-    for net, x, _ in pins:
+    for net, x, *_ in pins:
         lo, hi = extent.get(net, (x, x))
         extent[net] = (min(lo, x), max(hi, x))
     rows, row_of = [], {}
@@ -262,26 +288,24 @@ def channel_rows(order, pins, mirror):
     return rows
 
 
-def channel(d, y0, above, below, rows, ports):
+def channel(d, y0, pins, rows, ports):
     trunk = {net: y0 + 0.6 + i * TRUNK for i, row in enumerate(rows) for net in row}
     y1 = y0 + 1.2 + (len(rows) - 1) * TRUNK
-    for layer, pins, gap in (("m2", above, 0.55), ("m4", below, 0.75)):
-        pins = sorted(pins, key=lambda p: p[1])
-        for a, b in zip(pins, pins[1:]):
+    for layer, gap in (("m2", 0.55), ("m4", 0.75)):
+        same = sorted((p for p in pins if p[3] == layer), key=lambda p: p[1])
+        for a, b in zip(same, same[1:]):
             if a[0] != b[0] and b[1] - a[1] < gap:
                 sys.exit(f"pins of {a[0]} and {b[0]} too close at x = {a[1]:.3f}")
     for net in trunk:
-        xs = [p[1] for p in above + below if p[0] == net]
+        xs = [p[1] for p in pins if p[0] == net]
         y = trunk[net]
         d.box("m3", min(xs) - 0.26, y - 0.2, max(max(xs) + 0.26, min(xs) + 0.8), y + 0.2)
         if net in ports:
             d.label("m3", min(xs), y, net)
-    for net, x, ytop in above:
-        d.box("m2", x - 0.1, trunk[net], x + 0.1, ytop)
-        d.via(x, trunk[net], "m2", "m3", bare=("m3",))
-    for net, x, ybot in below:
-        d.box("m4", x - 0.15, ybot, x + 0.15, trunk[net])
-        d.via(x, trunk[net], "m3", "m4", bare=("m3",))
+    for net, x, y_end, layer in pins:
+        half = 0.1 if layer == "m2" else 0.15
+        d.box(layer, x - half, trunk[net], x + half, y_end)
+        d.via(x, trunk[net], *sorted((layer, "m3")), bare=("m3",))
     return y1
 
 
@@ -351,7 +375,7 @@ def draw_slot(d, x0, y0, sw):
         y_stack = top["top"] + (1.1 if p else 0.8)
         d.box("m1", nmos["a"] - 0.115, yn + 0.2, nmos["a"] + 0.115, y_stack)
         d.via(nmos["a"], y_stack, "m1", "m4")
-        up_pin = (sw["a_net"], d.mx(nmos["a"]), y_stack)
+        up_pin = (sw["a_net"], d.mx(nmos["a"]), d.my(y_stack), "m4")
     else:
         d.box("m1", nmos["a"] - 0.115, y_pin, nmos["a"] + 0.115, yn + 0.2)
         d.via(nmos["a"], y_pin, "m1", "m2")
@@ -359,7 +383,7 @@ def draw_slot(d, x0, y0, sw):
         up_pin = None
     for net, x, y in pins:
         d.box("m2", x - 0.1, y0, x + 0.1, y)
-    return [(net, d.mx(x), y0) for net, x, y in pins], up_pin
+    return [(net, d.mx(x), d.my(y0), "m2") for net, x, y in pins], up_pin
 
 
 def tap_rail(d, x0, x1, y, kind):
@@ -465,7 +489,7 @@ def main(netlist, out):
     trunks = channel_rows(source_order + gate_order, pins, mirror)
     y_row = 1.2 + (len(trunks) - 1) * TRUNK
     tg_down, tg_up = draw_row(d, *gates, y_row, axis)
-    channel(d, 0, tg_down, [], trunks, ports)
+    channel(d, 0, tg_down, trunks, ports)
     n_w = max(sw["n"]["w"] for p in gates[0] for sw in p)
     p_w = max(sw["p"]["w"] for p in gates[0] for sw in p)
     yn = y_row + 2.4
@@ -477,33 +501,34 @@ def main(netlist, out):
     d.box("nwell", row_x0 + 1.2, yp - 0.4, row_x1 + 0.3, y_ntap + 0.72)
     d.box("lvtn", row_x0 + 0.4, yn - 0.25, row_x1, yp + p_w + 0.25)
     d.via(x_vss, y_row + 0.51, "m1", "m4")
-    vss_bottom = y_row + 0.51
-    y_top = y_ntap + 1.0
+    tg_up.append(("vssa", x_vss, y_row + 0.51, "m4"))
+    y_bus = y_ntap + 1.0
 
-    # summing-side switches and their channel
-    pins = draw_row(Drawing(), *summing, 0, axis)[0]
-    trunks = channel_rows(source_order + gate_order, pins, mirror)
-    y_ch = y_top
-    y_row = y_ch + 1.2 + (len(trunks) - 1) * TRUNK
+    # array between the signal-side bus below and the summing-side bus above
+    up_nets = {sw["a_net"] for p in summing[0] for sw in p if sw["up"]}
+    scratch = Drawing()
+    down, up = draw_array(scratch, rows, cols, units, 0, up_nets)
+    order = [n for key, (nets, _) in sorted(caps.items()) for n in nets]
+    bus_b = [[n] for n in order[1::2] + order[0::2] if n not in up_nets] + [["vssa"]]
+    bus_t = [["vssa"]] + [[n] for n in order[0::2] + order[1::2] if n in up_nets]
+    bus_t = [row for i, row in enumerate(bus_t) if row not in bus_t[:i]]
+    y_array = y_bus + 1.2 + (len(bus_b) - 1) * TRUNK + 1.0
+    down, up = draw_array(d, rows, cols, units, y_array, up_nets)
+    channel(d, y_bus, down + tg_up, bus_b, ports)
+    y_bus_t = y_array + rows * (PLATE + ROW_GAP) - ROW_GAP + 1.0
+
+    # summing-side switches, drawn upside down above their bus, and their channel
+    y_row = y_bus_t + 1.2 + (len(bus_t) - 1) * TRUNK
+    height = 2.4 + max(sw["n"]["w"] for p in summing[0] for sw in p) + 1.5
+    d.yaxis = y_row + height / 2
     s_down, s_up = draw_row(d, *summing, y_row, axis)
-    channel(d, y_ch, s_down, [], trunks, ports)
     tap_rail(d, row_x0, row_x1, y_row + 0.3, "p")
     d.via(x_vss, y_row + 0.51, "m1", "m4")
-    y_top = y_row + 2.4 + max(sw["n"]["w"] for p in summing[0] for sw in p) + 1.5
-
-    # array and the channel between it and the switches
-    top_nets = [n for key, (nets, _) in sorted(caps.items()) for n in nets[:1]]
-    bottom_nets = [n for key, (nets, _) in sorted(caps.items()) for n in nets[1:]]
-    bus_order = []
-    for net in top_nets + ["vssa"] + bottom_nets:
-        if net not in bus_order:
-            bus_order.append(net)
-    up_pins = tg_up + s_up + [("vssa", x_vss, vss_bottom)]
-    trunks = [[net] for net in bus_order]
-    y_bus = y_top
-    y_array = y_bus + 1.2 + (len(trunks) - 1) * TRUNK + 1.0
-    array_pins = draw_array(d, rows, cols, units, y_array)
-    channel(d, y_bus, array_pins, up_pins, trunks, ports)
+    s_up.append(("vssa", x_vss, d.my(y_row + 0.51), "m4"))
+    d.yaxis = None
+    channel(d, y_bus_t, up + s_up, bus_t, ports)
+    trunks = channel_rows(source_order + gate_order, s_down, mirror)
+    channel(d, y_row + height, s_down, trunks, ports)
 
     d.layout.write(out)
     bbox = d.top.dbbox()
