@@ -112,3 +112,45 @@ schematic while the block was built, at the corner named; the sign-off figures a
 - Open: at ss_cold one configuration's operating point converges only through ngspice's transient
   fallback (the sign-off run notes it, and only the ss_cold log shows it), which also makes that run
   the longest of the sign-off.
+
+## x2_core layout
+
+The layout is drawn by `layout/x2_core.py` (`make layout`); the figures below are `signoff extract`
+and `signoff run signoff/x2_core.toml --only drc,lvs,pex` results on this branch, and `convert` at tt
+with the extracted core in `signoff/arrcyc.toml`.
+
+- Cause: the MOS function drew the diffusion and contacts but no gate poly, so Magic found no
+  transistor and the extraction merged the nets of every switch. Fix: the gate is drawn with the
+  diffusion; `signoff extract` then matched in seconds.
+- Cause: on wide devices the mcon column (0.36 um pitch) ran past the li strip drawn for the licon
+  column (0.34 um pitch), 172 times (ct.4). Fix: the li strip covers both columns.
+- Cause: via2 stacks carried the 0.52 um met3 pad of a via3 stack, and pads on neighbouring tracks
+  and trunks came 0.29 um apart (m3.2). Fix: pads sized for each stack.
+- Cause: a gate line that drives one switch had a trunk of 0.16 um2 (m3.6). Fix: trunks at least
+  0.8 um long.
+- Cause: in a trial with larger units and a P2 error capacitor, a via3 pad and a via2 pad on the same
+  trunk left a 0.22 um notch (Magic met3.2). Fix: trunks 0.4 um wide and vias on them without pads.
+- Cause: the schematic's estimated wire loads are ideal capacitors, which LVS refuses. Fix: removed
+  once the layout existed; the extracted netlist carries the wiring.
+- Cause: the first layout placed each side-p switch beside its side-n twin in one translated order,
+  so the two summing nodes met different neighbours in the summing-side channel: gn took 0.86 fF
+  from `x_cxg` against 0.47 fF on gp, and about 0.4 fF more from each other closing line. With that
+  core extracted, `convert` at tt gave codes 4 to 6 LSB high (966, 164, 530 against 960, 160, 524;
+  limit 4 LSB); the same run with every parasitic capacitor of the core removed gave 1 LSB. Fix:
+  side n's switches are the mirror image of side p's about the array's axis, and a net shares its
+  trunk row with its mirror where their pins lie on either side, so each line now loads gp and gn
+  alike; `convert` at tt then gave 961, 159 and 525 (1 LSB), as did a run of it with every parasitic
+  capacitor averaged with its mirror image. The array and the channel under it stay asymmetric (up
+  to 25 fF between mirror top-plate nets), as the common centroid needs each side on both halves of
+  the array; the run without averaging shows that this costs no code.
+- Cause: in that second layout the summing-side switches still sat under the array, so the top
+  plates' tracks ran beside and across the bottom plates' tracks and trunks (Cr's top plate took
+  2.07 fF from Cx's bottom plate, Cex's plate a 1.84 fF from Cr's bottom plate), and charge coupled
+  onto plates that float between phases moved the loop gain: `x2gain` at tt gave 2.00264 at -20 C
+  and 2.00317 at 85 C (limit 2.002), against 1.99976 at -20 C with the core's parasitic capacitors
+  removed. The first layout, with another track order, had given 1.99904 and 1.99956 there. Fix:
+  the summing-side switches are drawn upside down above the array with their own bus, each column's
+  bottom-plate tracks lie nearest its plates with a vssa track between them and the top plates'
+  tracks, and top-plate tracks run up while bottom-plate tracks run down. No top plate then keeps
+  more than 0.5 fF to a signal-side net, and `x2gain` at tt gave 1.99996 at -20 C and 2.00042 at
+  85 C.
