@@ -34,6 +34,8 @@ SD = 0.29  # diffusion beside a gate, one contact
 SLOT = 3.2  # switch pitch along a row
 TRUNK = 0.8  # met3 trunk pitch in a channel
 TRACK = 0.6  # met2 track pitch beside a column
+TOP_TRACK = 1.2  # wider for top plates, less summing-node load
+TOP_TRUNK = 1.6
 PLATE = UNIT + 0.28  # met3 bottom plate around capm
 ROW_GAP = 1.4  # bottom plates at least 1.2 apart
 CLEAR = 1.5  # other met3 at least 1.34 from capm
@@ -217,8 +219,13 @@ def plan_array(rows, cols, units):
                 if net not in nets and (net == "vssa") == (role is None):
                     nets.append(net)
         xs.append(x)
-        tracks[c] = {net: x + PLATE + CLEAR + k * TRACK for k, net in enumerate(nets)}
-        x += PLATE + 2 * CLEAR + (len(nets) - 1) * TRACK
+        tops = {units[(r, c)][1][0] for r in range(rows)} - {"vssa"}
+        tracks[c] = {}
+        xt = x + PLATE + CLEAR - TRACK
+        for net in nets:
+            xt += TOP_TRACK if net in tops else TRACK
+            tracks[c][net] = xt
+        x = xt + CLEAR
     return xs, tracks, x
 
 
@@ -289,9 +296,9 @@ def channel_rows(order, pins, mirror):
     return rows
 
 
-def channel(d, y0, pins, rows, ports):
-    trunk = {net: y0 + 0.6 + i * TRUNK for i, row in enumerate(rows) for net in row}
-    y1 = y0 + 1.2 + (len(rows) - 1) * TRUNK
+def channel(d, y0, pins, rows, ports, pitch=TRUNK):
+    trunk = {net: y0 + 0.6 + i * pitch for i, row in enumerate(rows) for net in row}
+    y1 = y0 + 1.2 + (len(rows) - 1) * pitch
     for layer, gap in (("m2", 0.55), ("m4", 0.75)):
         same = sorted((p for p in pins if p[3] == layer), key=lambda p: p[1])
         for a, b in zip(same, same[1:]):
@@ -519,7 +526,7 @@ def main(netlist, out):
     y_bus_t = y_array + rows * (PLATE + ROW_GAP) - ROW_GAP + 1.0
 
     # summing-side switches, drawn upside down above their bus, and their channel
-    y_row = y_bus_t + 1.2 + (len(bus_t) - 1) * TRUNK
+    y_row = y_bus_t + 1.2 + (len(bus_t) - 1) * TOP_TRUNK
     height = 2.4 + max(sw["n"]["w"] for p in summing[0] for sw in p) + 1.5
     d.yaxis = y_row + height / 2
     s_down, s_up = draw_row(d, *summing, y_row, axis)
@@ -527,7 +534,7 @@ def main(netlist, out):
     d.via(x_vss, y_row + 0.51, "m1", "m4")
     s_up.append(("vssa", x_vss, d.my(y_row + 0.51), "m4"))
     d.yaxis = None
-    channel(d, y_bus_t, up + s_up, bus_t, ports)
+    channel(d, y_bus_t, up + s_up, bus_t, ports, TOP_TRUNK)
     trunks = channel_rows(source_order + gate_order, s_down, mirror)
     channel(d, y_row + height, s_down, trunks, ports)
 
