@@ -174,3 +174,14 @@ with the extracted core in `signoff/arrcyc.toml`.
   tracks, and top-plate tracks run up while bottom-plate tracks run down. No top plate then keeps
   more than 0.5 fF to a signal-side net, and `x2gain` at tt gave 1.99996 at -20 C and 2.00042 at
   85 C.
+- Cer (four units a side, plate a on the summing side, four summing-side switches a side like
+  Cex's) took one more row of the capacitor table; the array grew to 7 by 11 cells inside the ring.
+  With it the extracted core over-corrects the loop gain and corrects less of the OTA's offset.
+  `x2gain` on the first layout with Cer gave 2.00134 and 2.00321 at tt (-20 and 85 C), 2.00374 and
+  2.00762 at ss_cold, and an offset ratio of 9.92 and 8.64 at tt, against 2.00013, 2.00112 and
+  73.0, 32.7 on the schematic at tt (this branch, without estimated wire loads). The summing node
+  carried 289 fF of wiring in P2 (gp with the top plates of Cx, Cr, Cz and Cer, to every other net),
+  where the schematic estimated 23 fF; 213 fF of it was coupling to other top plates along
+  neighbouring tracks and trunks. Fix in part: top-plate tracks 1.2 um apart and their
+  trunks 1.6 um apart (232 fF): 2.00121 and an offset ratio of 12.3 at tt and -20 C, 2.00306 and
+  10.35 at tt and 85 C. `convert` at tt with this core gave 960, 159 and 524 (1 LSB).
