@@ -185,3 +185,8 @@ with the extracted core in `signoff/arrcyc.toml`.
   neighbouring tracks and trunks. Fix in part: top-plate tracks 1.2 um apart and their
   trunks 1.6 um apart (232 fF): 2.00121 and an offset ratio of 12.3 at tt and -20 C, 2.00306 and
   10.35 at tt and 85 C. `convert` at tt with this core gave 960, 159 and 524 (1 LSB).
+- Open: in `signoff run signoff/x2_core.toml` of commit 236c139 the extracted loop gain with Cer is
+  2.00121 and 2.00306 at tt, 2.00351 and 2.00736 at ss_cold, 2.00038 and 2.0011 at ff_hot (-20
+  and 85 C; limit 1.998 to 2.002), and the offset ratio 9.92 and 8.57 at ff_hot (the models
+  configuration asks 10). The layout carries the summing node's wiring that the error capacitors
+  must now be sized for.
