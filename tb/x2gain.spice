@@ -2,6 +2,8 @@ x2gain: loop gain and offset of one bit cycle with correction on and off
 
 .include cells/sh.spice
 .include cells/bias.spice
+.include cells/ota_fc.spice
+.include cells/sh_core.spice
 
 .param vx0 = 0.09
 

@@ -183,3 +183,61 @@ schematic while the block was built, at the corner named; the sign-off figures a
   |1 - exp(-jωT)|^2 of a pair 600 ns apart reaches 1.
 - Cause: Cer takes twice the x2 OTA's input noise in P1 and returns it in P2, as Cex does in P4. Fix:
   Cer in the P1 and P2 configurations, its P1 charge in the P1 probe at 4/3 of Cx.
+
+## x2_core layout
+
+The layout is drawn by `layout/x2_core.py` (`make layout`); the figures below are `signoff extract`
+and `signoff run signoff/x2_core.toml --only drc,lvs,pex` results on this branch, and `convert` at tt
+with the extracted core in `signoff/arrcyc.toml`.
+
+- Cause: the MOS function drew the diffusion and contacts but no gate poly, so Magic found no
+  transistor and the extraction merged the nets of every switch. Fix: the gate is drawn with the
+  diffusion; `signoff extract` then matched in seconds.
+- Cause: on wide devices the mcon column (0.36 um pitch) ran past the li strip drawn for the licon
+  column (0.34 um pitch), 172 times (ct.4). Fix: the li strip covers both columns.
+- Cause: via2 stacks carried the 0.52 um met3 pad of a via3 stack, and pads on neighbouring tracks
+  and trunks came 0.29 um apart (m3.2). Fix: pads sized for each stack.
+- Cause: a gate line that drives one switch had a trunk of 0.16 um2 (m3.6). Fix: trunks at least
+  0.8 um long.
+- Cause: in a trial with larger units and a P2 error capacitor, a via3 pad and a via2 pad on the same
+  trunk left a 0.22 um notch (Magic met3.2). Fix: trunks 0.4 um wide and vias on them without pads.
+- Cause: the schematic's estimated wire loads are ideal capacitors, which LVS refuses. Fix: removed
+  once the layout existed; the extracted netlist carries the wiring.
+- Cause: the first layout placed each side-p switch beside its side-n twin in one translated order,
+  so the two summing nodes met different neighbours in the summing-side channel: gn took 0.86 fF
+  from `x_cxg` against 0.47 fF on gp, and about 0.4 fF more from each other closing line. With that
+  core extracted, `convert` at tt gave codes 4 to 6 LSB high (966, 164, 530 against 960, 160, 524;
+  limit 4 LSB); the same run with every parasitic capacitor of the core removed gave 1 LSB. Fix:
+  side n's switches are the mirror image of side p's about the array's axis, and a net shares its
+  trunk row with its mirror where their pins lie on either side, so each line now loads gp and gn
+  alike; `convert` at tt then gave 961, 159 and 525 (1 LSB), as did a run of it with every parasitic
+  capacitor averaged with its mirror image. The array and the channel under it stay asymmetric (up
+  to 25 fF between mirror top-plate nets), as the common centroid needs each side on both halves of
+  the array; the run without averaging shows that this costs no code.
+- Cause: in that second layout the summing-side switches still sat under the array, so the top
+  plates' tracks ran beside and across the bottom plates' tracks and trunks (Cr's top plate took
+  2.07 fF from Cx's bottom plate, Cex's plate a 1.84 fF from Cr's bottom plate), and charge coupled
+  onto plates that float between phases moved the loop gain: `x2gain` at tt gave 2.00264 at -20 C
+  and 2.00317 at 85 C (limit 2.002), against 1.99976 at -20 C with the core's parasitic capacitors
+  removed. The first layout, with another track order, had given 1.99904 and 1.99956 there. Fix:
+  the summing-side switches are drawn upside down above the array with their own bus, each column's
+  bottom-plate tracks lie nearest its plates with a vssa track between them and the top plates'
+  tracks, and top-plate tracks run up while bottom-plate tracks run down. No top plate then keeps
+  more than 0.5 fF to a signal-side net, and `x2gain` at tt gave 1.99996 at -20 C and 2.00042 at
+  85 C.
+- Cer (four units a side, plate a on the summing side, four summing-side switches a side like
+  Cex's) took one more row of the capacitor table; the array grew to 7 by 11 cells inside the ring.
+  With it the extracted core over-corrects the loop gain and corrects less of the OTA's offset.
+  `x2gain` on the first layout with Cer gave 2.00134 and 2.00321 at tt (-20 and 85 C), 2.00374 and
+  2.00762 at ss_cold, and an offset ratio of 9.92 and 8.64 at tt, against 2.00013, 2.00112 and
+  73.0, 32.7 on the schematic at tt (this branch, without estimated wire loads). The summing node
+  carried 289 fF of wiring in P2 (gp with the top plates of Cx, Cr, Cz and Cer, to every other net),
+  where the schematic estimated 23 fF; 213 fF of it was coupling to other top plates along
+  neighbouring tracks and trunks. Fix in part: top-plate tracks 1.2 um apart and their
+  trunks 1.6 um apart (232 fF): 2.00121 and an offset ratio of 12.3 at tt and -20 C, 2.00306 and
+  10.35 at tt and 85 C. `convert` at tt with this core gave 960, 159 and 524 (1 LSB).
+- Open: in `signoff run signoff/x2_core.toml` of commit 236c139 the extracted loop gain with Cer is
+  2.00121 and 2.00306 at tt, 2.00351 and 2.00736 at ss_cold, 2.00038 and 2.0011 at ff_hot (-20
+  and 85 C; limit 1.998 to 2.002), and the offset ratio 9.92 and 8.57 at ff_hot (the models
+  configuration asks 10). The layout carries the summing node's wiring that the error capacitors
+  must now be sized for.
