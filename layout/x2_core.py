@@ -195,18 +195,6 @@ def assign(caps):
     return rows + 2, cols + 2, units
 
 
-def draw_unit(d, x, y):
-    d.box("m3", x, y, x + PLATE, y + PLATE)
-    cx0, cy0 = x + 0.14, y + 0.14
-    d.box("capm", cx0, cy0, cx0 + UNIT, cy0 + UNIT)
-    d.box("m4", cx0, cy0, cx0 + UNIT, cy0 + UNIT)
-    n = int((UNIT - 0.68) // 1.0) + 1
-    start = (UNIT - (n - 1) * 1.0) / 2
-    for i in range(n):
-        for j in range(n):
-            d.square("via3", cx0 + start + i * 1.0, cy0 + start + j * 1.0, 0.2)
-
-
 def plan_array(rows, cols, units):
     # each column's tracks run in the channel on its right: bottom plates, the dummies', top plates
     xs, tracks = [], {}
