@@ -241,6 +241,26 @@ two with other units on copies of the cores). The unit stays at 0.25 pF: it meet
 corner with Cer, while larger units cost P1 settling, which already needed the tail at 180 uA for the
 power that is left, and smaller ones miss 650 uV at ff_hot.
 
+## Layout
+
+![x2_core layout](doc/x2_core_layout.png)
+
+`x2_core` is drawn by `layout/x2_core.py`, a klayout.db script that reads the core's netlist for its
+devices and nets and places them by a fixed plan (`make layout`, `make layout_plot`). Every unit of
+every capacitor, both sides, sits in one common-centroid array of 7 by 11 units inside a ring of
+dummy units whose plates are tied to vssa; each differential pair shares its centroid. The summing-side
+switches lie in a row above the array with their own bus and side n is the mirror image of side p,
+so each switch line loads gp and gn alike; the signal-side transmission gates lie in a row below. The
+core measures 288.6 by 227.3 um.
+
+`signoff run signoff/x2_core.toml` checks the drawn core alone: DRC (KLayout's deck and Magic's full
+rules), LVS against `cells/x2_core.spice`, extraction of capacitance, and the residue-gain row on the
+extracted netlist. The planted layout fault `misplaced_cx_stub` (one Cx unit's top plate on the vssa
+track) fails LVS. The extracted summing node carries about 0.23 pF of wiring in P2, most of it
+coupling between neighbouring top-plate tracks, against 23 fF that the schematic estimated; with Cer
+the extracted core over-corrects the loop gain at ss_cold and at 85 C, so the whole-converter benches
+still simulate the schematic of `x2_core` (see Not built yet).
+
 ## Run times
 
 `bash .ci/run` on a clean clone of the commit named under Results took 38 minutes on 8 cores
