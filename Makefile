@@ -45,7 +45,8 @@ crossings: rtl
 	bash crossings/run.sh
 
 table:
-	python3 -m arrcyc.table build/signoff/arrcyc/spec/values.csv README.md
+	python3 -m arrcyc.table arrcyc build/signoff/arrcyc/spec/values.csv README.md
+	python3 -m arrcyc.table x2_core build/signoff/x2_core/spec/values.csv README.md
 
 clean:
 	rm -rf build

@@ -59,6 +59,18 @@ class TableTest(unittest.TestCase):
         with self.assertRaises(table.TableError):
             table.read_values(os.path.join(tempfile.mkdtemp(), "absent.csv"))
 
+    def test_pending_of_its_own_configuration(self):
+        path = os.path.join(tempfile.mkdtemp(), "pending")
+        with open(path, "w") as handle:
+            handle.write("arrcyc:spec:sndr     no model yet\nx2_core:spec:residue_gain     over-corrected\n")
+        self.assertEqual(table.read_pending(path, "x2_core"), {"residue_gain": "pending"})
+        self.assertEqual(table.read_pending(path, "arrcyc"), {"sndr": "pending"})
+
+    def test_markers_name_the_configuration(self):
+        text = table.render("x2_core", [GAIN], [], {}, "Run: test.")
+        self.assertTrue(text.startswith(table.markers("x2_core")[0]))
+        self.assertNotIn(table.markers("arrcyc")[0], text)
+
     def test_wrong_columns_fail(self):
         self.assert_rejected("name,figure\npower,1\n")
 
