@@ -54,14 +54,14 @@ xmtopp topp ib vdda vdda sky130_fd_pr__pfet_01v8 w=60 l=1 nf=6 ad=8.7 as=11.6 pd
 xmtopn topn ib vdda vdda sky130_fd_pr__pfet_01v8 w=60 l=1 nf=6 ad=8.7 as=11.6 pd=31.74 ps=42.32 $ 30 uA
 
 * n cascode boosters, pmos pair from the fold node to the reference
-xmbntp bntp vtp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA
+xmbntp bntp vtp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16 $ 4 uA, doublet above the hold loop's unity
 xmbnrp bndp refn bntp vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmbnfp gnp foldp bntp vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmbndp bndp bndp smdp vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrsmdp smdp vssa vssa sky130_fd_pr__res_high_po w=0.35 l=50 $ 50 kohm against the mirror's noise, more costs hold phase margin
 xmbnmp gnp bndp smmp vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrsmmp smmp vssa vssa sky130_fd_pr__res_high_po w=0.35 l=50
-xmbntn bntn vtp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA
+xmbntn bntn vtp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16 $ 4 uA
 xmbnrn bndn refn bntn vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmbnfn gnn foldn bntn vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmbndn bndn bndn smdn vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -70,14 +70,14 @@ xmbnmn gnn bndn smmn vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.5
 xrsmmn smmn vssa vssa sky130_fd_pr__res_high_po w=0.35 l=50
 
 * p cascode boosters, nmos pair from the top node to the reference
-xmbptp bptp vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ 2 uA
-xmbprp bpdp refp bptp vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbpfp gpp topp bptp vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbptp bptp vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=2 ad=0.464 as=0.928 pd=3.78 ps=7.56 $ 4 uA, doublet above the hold loop's unity
+xmbprp bpdp refp bptp vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wider pair for gm into the cascode gates
+xmbpfp gpp topp bptp vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmbpdp bpdp bpdp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmbpmp gpp bpdp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmbptn bptn vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ 2 uA
-xmbprn bpdn refp bptn vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbpfn gpn topn bptn vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbptn bptn vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=2 ad=0.464 as=0.928 pd=3.78 ps=7.56 $ 4 uA
+xmbprn bpdn refp bptn vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmbpfn gpn topn bptn vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmbpdn bpdn bpdn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmbpmn gpn bpdn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -101,12 +101,12 @@ cw_outn outn vssa 10f $ wire load estimate
 .subckt ota_fc_cmfb vdda vssa outp outn vcm vctlref vctl pd pre pre_b cma cma_b cmb cmb_b
 
 * sense
-xcsensep vctl outp sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF, about half the control gate load
-xcsensen vctl outn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcsensep vctl outp sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ 0.15 pF, less load on the outputs for p1
+xcsensen vctl outn sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 
 * refresh, charged to vcm minus vctlref on cma, shared with the sense capacitors on cmb
-xcrefp rtopp rbotp sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, a fifth of the error removed each clock
-xcrefn rtopn rbotn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcrefp rtopp rbotp sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ 0.15 pF, equal to the sense capacitors
+xcrefn rtopn rbotn sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 xmrcpn rbotp cma vcm vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small switches: their kick reaches the outputs
 xmrcpp rbotp cma_b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmrcnn rbotn cma vcm vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
