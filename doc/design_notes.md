@@ -68,10 +68,21 @@ schematic while the block was built, at the corner named; the sign-off figures a
 - Cause: the stability bench's 10 GOhm servo dropped about 0.25 V to leakage at ff_hot, below the
   control voltage that the degenerated bottom sources need, and the x2 OTA sat with its outputs at
   the supply (loop gain 2 to 11 dB). Fix: 100 MOhm, as in the noise bench.
-- Open: start-up at ss_cold takes 997 ns, one clock from the 1000 ns limit, against 797 ns before the
-  degenerated bottom sources; the S&H output common mode is the last node to settle. A control half
+- Cause: the CMFB's sense capacitors (0.25 pF a side) and refresh capacitors (0.2 pF, on the outputs
+  in the first half of each phase) made about a third of the x2 output's load in P1, where the loop
+  runs at a feedback factor of 0.051. Fix: 0.15 pF each (P1 settling, in the x2 and S&H section).
+- Cause: the cascode boosters ran at 2 uA, and the p boosters drove the 100 um p cascode gates from a
+  narrow long pair (w = 1, l = 2 um); by estimate their unity gain lay near 6 MHz (p) and 20 MHz (n),
+  below the S&H hold loop's 33 MHz. With CMFB capacitors of 0.1 pF the hold loop had 58.95 deg of
+  phase margin at ff_hot (`stability`, ff_hot, schematic). Fix: booster tails at 4 uA and the p booster
+  pair at w = 4, l = 1 um; the hold loop then has 66.0 deg at ff_hot with the 0.25 pF capacitors,
+  60.2 deg with 0.1 pF and 62.7 deg with 0.15 pF (unity gain 39 MHz). The wider pair alone gave
+  58.6 deg. The boosters cost 8 uA in the x2 OTA and 5 uA in the S&H OTA.
+- Cause: start-up at ss_cold took 997 ns, one clock from the 1000 ns limit, against 797 ns before the
+  degenerated bottom sources; the S&H output common mode was the last node to settle. A control half
   with half the resistance, and the replica's alike, made it worse (1397 ns, the x2 output common
-  mode).
+  mode). Fix: with the CMFB capacitors of 0.15 pF and the boosters at 4 uA, `startup` gives 797 ns at
+  tt, ss_cold and ff_hot (schematic, this branch); the change that moved it was not isolated.
 
 ## x2 and S&H
 
@@ -86,16 +97,32 @@ schematic while the block was built, at the corner named; the sign-off figures a
   the parasitic on each summing node was about 0.7 Cx, above the 0.1 Cx that Cex = 2Cx leaves
   uncorrected, and the loop gain missed 0.1 % at ff_hot. Fix: the second OTA (smaller input pair,
   82 dB or more over the swing).
-- Open: P1 does not settle to 0.1 % everywhere. `x2gain.settle_p1` (schematic, this branch) is
-  0.074 and 0.053 % at tt, 0.076 and 0.26 % at ss_cold, 0.11 and 0.14 % at ff_hot (-20 and 85 C),
-  and the loop gain is 1.9997 to 2.0018 at every corner and both temperatures. Three attempts:
-  a 180 uA tail with the input pair at L = 0.35 um gave 0.23 and 0.17 % at ss_cold (gain 2.0011) but
-  57.9 deg of hold phase margin at ff_hot; smaller CMFB refresh switches took the kick that the
-  bench's refresh lines put into its last sample from 0.31 to 0.12 mV (0.094 % just before the kick
-  at ss_cold and -20 C); the input pair back at L = 0.5 um for the phase margin left the x2 output at
-  ss_cold and 85 C with a 28 ns time constant, 0.47 % short 5 ns before the end of P1. The feedback
-  factor in P1 is about 0.076 with Cer, and more x2 bandwidth costs power beyond the 0.94 mW at tt
-  that the converter draws now (limit 1.0 mW).
+- Cause: P1 did not settle. At ss_cold and 85 C, with the phase generator's 15 ns gap, the summing
+  node difference was still 0.09 mV beyond its final value at the end of P1 in the third bit cycle
+  (a 0.38 to 0.72 V output step), which Cex, Cer and Cz keep with a weight of 8 Cx; `x2gain` gave
+  2.0008 and 2.0023 at -20 and 85 C (ss_cold, schematic, commit a2770ea). The x2 output settled
+  linearly with a 28 ns time constant: the summing node error stayed below 14 mV, and the S&H output
+  was within 0.15 mV of its end value 60 ns before the end of P1. The CMFB capacitors, 0.25 pF of sense
+  and 0.2 pF of refresh a side, were about a third of the x2 output's load. Fix: sense and refresh
+  capacitors of 0.15 pF in both OTAs, and boosters at 4 uA for the hold phase margin (ota_fc and
+  bias). `x2gain` (schematic, this branch) then gives 1.9999 and 2.0002 at tt, 2.0004 and 2.0013 at
+  ss_cold, 1.9998 and 1.9998 at ff_hot, with `settle_p1` 0.07 and 0.06 % at tt, 0.06 and 0.21 % at
+  ss_cold, 0.10 and 0.16 % at ff_hot. Attempts, loop gain at ss_cold and 85 C (`x2gain` deck cut to
+  its first two conversions, schematic):
+
+  | change | gain | hold phase margin at ff_hot |
+  |---|---|---|
+  | none | 2.00230 | 62.3 deg |
+  | CMFB capacitors of 0.1 pF | 2.00098 | 58.95 deg |
+  | same, S&H OTA on 4 of 13 bias fingers, x2 OTA on 9 (5 and 8 before) | 2.00144 | |
+  | 0.1 pF and boosters at 4 uA | 2.00098 | 60.2 deg |
+  | 0.15 pF and boosters at 4 uA | 2.00133 | 62.7 deg |
+
+  The S&H OTA on less current held X later in P1 and P2, and the boosters changed the gain by less
+  than 1e-5: P1 is set by the x2 output's load, not by a booster doublet. Earlier attempts, before
+  the 15 ns gap: a 180 uA tail with the input pair at L = 0.35 um gave 2.0011 at ss_cold but 57.9 deg
+  of hold phase margin at ff_hot; smaller CMFB refresh switches took the kick that the bench's
+  refresh lines put into its last sample from 0.31 to 0.12 mV.
 - Cause: the whole-converter offset with mismatch reached 4.75 LSB at ff_hot (limit 4). In P2, Cz
   corrects only Cx's share of the transfer error, and the reset in P3 leaves Cp's share to P4, so
   about (Cr + Cp)/Cx of the OTA offset reached each residue. Fix: the P2 error capacitor Cer of 4
@@ -111,12 +138,11 @@ schematic while the block was built, at the corner named; the sign-off figures a
   (tt, 85 C, third bit cycle of `x2gain`, a 0.36 to 0.72 V step), and each error capacitor keeps that
   excess: it weighs 2(Cex + Cer) + Cz + Cp, 24 units with Cer against 16 without, and Cer loads P1
   with 16 more units a side (four times its value, as Cex loads it with 24). `x2gain` at ss_cold and
-  85 C gave 2.0044 with 4 units, 2.0029 with 2 and 2.0020 with 1, against 2.0011 before Cer (the sign-off run of commit 0ab4d80) and a limit of 2.002;
-  at 85 C and at ss_cold the corrected gain is now farther from 2 than the uncorrected. Any Cer that
-  cancels the offset costs the same weight, so the fix is a P1 that settles: more bandwidth of the
-  x2 OTA in P1, or an S&H output that is settled earlier in P1. With the 180 uA tail of the OTA,
-  `x2gain` gives 2.0018 at ss_cold and 85 C with the bench's former 8 ns gap, and 2.0023 with the
-  phase generator's 15 ns gap at ss_cold (schematic, commit cc58929 with the OTA of 203247b).
+  85 C gave 2.0044 with 4 units, 2.0029 with 2 and 2.0020 with 1, against 2.0011 before Cer (the sign-off run of commit 0ab4d80) and a limit of 2.002.
+  Any Cer that cancels the offset costs the same weight, so the fix is a P1 that settles (P1
+  settling, above). With it the corrected gain is closer to 2 than the uncorrected at tt and ff_hot
+  (`gain_error_ratio` 1.8 to 3.5), but not at ss_cold, where the uncorrected gain is within 0.0004 of
+  2 (ratio 0.32 and 0.29 at -20 and 85 C, schematic, this branch).
 - Open: `x2gain`'s CMFB refresh lines end 2 ns before its summing-side lines open, and the refresh
   switches kick the S&H output by about 0.14 mV (tt, 85 C) just before Cx samples it; in the phase
   generator both edges follow the rising clock edge within a gate delay. The bench's gain figure
