@@ -14,7 +14,7 @@ status=0
 for bench in $benches; do
   for corner in $corners; do
     log=$out/$bench.$corner.log
-    signoff sim crossings/crossings.toml "$bench" --corner "$corner" --samples 0 --out "$out/$bench.$corner" > "$log" 2>&1
+    signoff sim crossings/crossings.toml "$bench" --corner "$corner" --out "$out/$bench.$corner" > "$log" 2>&1
     rows=$(grep -E '^row ' "$log")
     [ -n "$rows" ] || { rows="no row judged, see $log"; status=1; }
     echo "$rows" | grep -q -E 'missed|not measured|no row' && status=1
