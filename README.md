@@ -244,6 +244,34 @@ two with other units on copies of the cores). The unit stays at 0.25 pF: it meet
 corner with Cer, while larger units cost P1 settling, which already needed the tail at 180 uA for the
 power that is left, and smaller ones miss 650 uV at ff_hot.
 
+## Crossings
+
+Before the corners count as closed, each block's shortest bench ran once at the crossings of the
+specification's ranges (`make crossings`, configuration `crossings/crossings.toml`, outside CI):
+fast and hot at the low supply (ff, 1.7 V, 85 C, resistors and capacitors low), slow and cold with
+resistors and capacitors low, and fast and hot with them high. Every row met at every crossing
+(schematic, commit 87054b1); the least figures were:
+
+| row | limit | ff, 1.7 V, 85 C | ss, 1.7 V, -20 C, R and C low | ff, 1.9 V, 85 C, R and C high |
+|---|---|---|---|---|
+| `ota_gain` | at least 70 dB | 76.7 | 77.2 | 88.6 |
+| `stability` | at least 60 deg | 63.1 | 61.4 | 71.3 |
+| `cm_stability` | at least 45 deg | 58.9 | 60.4 | 69.8 |
+| `startup` | at most 1000 ns | 797 | 797 | 797 |
+| `switch_ron` | at most 10 kOhm | 2.00 | 3.74 | 1.59 |
+| `cmp_threshold`, 8 samples | at most 100 mV | 8.2 | 11.0 | 10.9 |
+| `phase_order` | at least 1 ns | 1.35 | 1.55 | 1.97 |
+| `request_clock` | at least 0.3 ns | 1.59 | 1.75 | 2.32 |
+| `request_slack` | at least 1 ns | 2.67 | 2.60 | 5.78 |
+| `sleep_current` | at most 2 uA | 0.56 | 0.38 | 0.83 |
+| `residue_gain`, -20 and 85 C | 1.998 to 2.002 | 1.99979 | 1.99995 | 2.00036 |
+| `gain_ratio`, -20 and 85 C | at least 1 | 1.70 | 16.3 | 1.0002 |
+| `offset_ratio`, -20 and 85 C | at least 10 | 20.9 | 24.0 | 43.7 |
+
+The loop gain is worst where the capacitors are high: with them low, ss at 85 C gives 2.0000, where
+the ss_cold corner (capacitors high) gives 2.0013 (see Results). `gain_ratio` passes by a hair with
+the capacitors high at 85 C.
+
 ## Layout
 
 ![x2_core layout](doc/x2_core_layout.png)
