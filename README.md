@@ -341,8 +341,11 @@ took 2 to 4 minutes in the runs made while building it, and the two planted faul
 ## Not built yet
 
 `signoff/pending` is the list, with reasons: the Python model and its rows (SNDR, INL, missing codes,
-agreement with the transistors), the loop-gain routine, the test-mode frame on `tdo`, the layout of
-`x2_core` with its extraction and its own configuration, and the planted faults that need the model
-and the layout. The offset row is missed (4.75 LSB at ff_hot against 4 LSB): the P2 transfer leaves
-Cr's share of the OTA input error, offset included, uncorrected, and a P2 error capacitor of Cr + Cp
-charged in P1 is the planned fix.
+agreement with the transistors), the loop-gain routine, the test-mode frame on `tdo`, and the planted
+fault that must move a figure of the model. Two parts of the drawn core stay open. On the extracted
+core the loop gain misses the residue-gain row at ss_cold and at 85 C: the top-plate tracks couple
+about 0.2 pF onto each summing node, and with Cer the error capacitors keep what P1 leaves unsettled,
+so the core over-corrects. Until it meets the row, the models configuration and its whole-converter
+benches simulate the schematic of `x2_core`. On the schematic the corrected loop gain meets the row
+everywhere but ends farther from 2 than the uncorrected one at ss_cold (the project's `gain_ratio`
+row), for the same reason.
