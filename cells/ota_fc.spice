@@ -54,14 +54,14 @@ xmtopp topp ib vdda vdda sky130_fd_pr__pfet_01v8 w=60 l=1 nf=6 ad=8.7 as=11.6 pd
 xmtopn topn ib vdda vdda sky130_fd_pr__pfet_01v8 w=60 l=1 nf=6 ad=8.7 as=11.6 pd=31.74 ps=42.32 $ 30 uA
 
 * n cascode boosters, pmos pair from the fold node to the reference
-xmbntp bntp vtp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16 $ 4 uA, doublet above the hold loop's unity
+xmbntp bntp vtp vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=1 nf=3 ad=2.32 as=2.32 pd=9.16 ps=9.16 $ 6 uA, doublet above the hold loop's unity
 xmbnrp bndp refn bntp vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmbnfp gnp foldp bntp vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmbndp bndp bndp smdp vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrsmdp smdp vssa vssa sky130_fd_pr__res_high_po w=0.35 l=50 $ 50 kohm against the mirror's noise, more costs hold phase margin
 xmbnmp gnp bndp smmp vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrsmmp smmp vssa vssa sky130_fd_pr__res_high_po w=0.35 l=50
-xmbntn bntn vtp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16 $ 4 uA
+xmbntn bntn vtp vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=1 nf=3 ad=2.32 as=2.32 pd=9.16 ps=9.16 $ 6 uA
 xmbnrn bndn refn bntn vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmbnfn gnn foldn bntn vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmbndn bndn bndn smdn vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -70,12 +70,12 @@ xmbnmn gnn bndn smmn vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.5
 xrsmmn smmn vssa vssa sky130_fd_pr__res_high_po w=0.35 l=50
 
 * p cascode boosters, nmos pair from the top node to the reference
-xmbptp bptp vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=2 ad=0.464 as=0.928 pd=3.78 ps=7.56 $ 4 uA, doublet above the hold loop's unity
+xmbptp bptp vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ 2 uA
 xmbprp bpdp refp bptp vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wider pair for gm into the cascode gates
 xmbpfp gpp topp bptp vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmbpdp bpdp bpdp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmbpmp gpp bpdp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmbptn bptn vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=2 ad=0.464 as=0.928 pd=3.78 ps=7.56 $ 4 uA
+xmbptn bptn vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ 2 uA
 xmbprn bpdn refp bptn vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmbpfn gpn topn bptn vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmbpdn bpdn bpdn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58

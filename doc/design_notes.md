@@ -71,17 +71,29 @@ schematic while the block was built, at the corner named; the sign-off figures a
 - Cause: the CMFB's sense capacitors (0.25 pF a side) and refresh capacitors (0.2 pF, on the outputs
   in the first half of each phase) made about a third of the x2 output's load in P1, where the loop
   runs at a feedback factor of 0.051. Fix: 0.15 pF each (P1 settling, in the x2 and S&H section).
-- Cause: the cascode boosters ran at 2 uA, and the p boosters drove the 100 um p cascode gates from a
-  narrow long pair (w = 1, l = 2 um); by estimate their unity gain lay near 6 MHz (p) and 20 MHz (n),
-  below the S&H hold loop's 33 MHz. With CMFB capacitors of 0.1 pF the hold loop had 58.95 deg of
-  phase margin at ff_hot (`stability`, ff_hot, schematic). Fix: booster tails at 4 uA and the p booster
-  pair at w = 4, l = 1 um; the hold loop then has 66.0 deg at ff_hot with the 0.25 pF capacitors,
-  60.2 deg with 0.1 pF and 62.7 deg with 0.15 pF (unity gain 39 MHz). The wider pair alone gave
-  58.6 deg. The boosters cost 8 uA in the x2 OTA and 5 uA in the S&H OTA.
+- Cause: the cascode boosters ran at 2 uA, and by estimate the n boosters' unity gain lay near
+  20 MHz, below the S&H hold loop's 33 MHz. With CMFB capacitors of 0.1 pF the hold loop had
+  58.95 deg of phase margin at ff_hot (`stability`, ff_hot, schematic). Fix: n booster tails at 6 uA,
+  p booster tails kept at 2 uA with a wider pair (w = 4, l = 1 um, from w = 1, l = 2 um), the same
+  16 uA an OTA as both tails at 4 uA. `stability` holds the refresh capacitors on the outputs; in
+  the second half of each phase they are off, and the hold loop has less load. Hold phase margin at
+  ff_hot, schematic, with the refresh capacitors on the outputs (the bench) and off them (the same
+  deck with the refresh lines swapped):
+
+  | boosters | CMFB capacitors | on | off |
+  |---|---|---|---|
+  | 2 uA (commit a2770ea) | 0.25 and 0.2 pF | 62.3 deg | 58.7 deg |
+  | wider p pair | 0.1 pF | 58.6 deg | |
+  | n and p at 4 uA, wider p pair | 0.1 pF | 60.2 deg | |
+  | n and p at 4 uA, wider p pair | 0.15 pF | 62.7 deg | 58.3 deg |
+  | n at 6 uA, p at 2 uA, wider p pair | 0.15 pF | 67.7 deg | 63.0 deg |
+
+  The boosters' share of the power is 16 uA in the x2 OTA and 10 uA in the S&H OTA, 13 uA more than
+  before.
 - Cause: start-up at ss_cold took 997 ns, one clock from the 1000 ns limit, against 797 ns before the
   degenerated bottom sources; the S&H output common mode was the last node to settle. A control half
   with half the resistance, and the replica's alike, made it worse (1397 ns, the x2 output common
-  mode). Fix: with the CMFB capacitors of 0.15 pF and the boosters at 4 uA, `startup` gives 797 ns at
+  mode). Fix: with the CMFB capacitors of 0.15 pF and the faster boosters, `startup` gives 797 ns at
   tt, ss_cold and ff_hot (schematic, this branch); the change that moved it was not isolated.
 
 ## x2 and S&H
@@ -104,7 +116,7 @@ schematic while the block was built, at the corner named; the sign-off figures a
   linearly with a 28 ns time constant: the summing node error stayed below 14 mV, and the S&H output
   was within 0.15 mV of its end value 60 ns before the end of P1. The CMFB capacitors, 0.25 pF of sense
   and 0.2 pF of refresh a side, were about a third of the x2 output's load. Fix: sense and refresh
-  capacitors of 0.15 pF in both OTAs, and boosters at 4 uA for the hold phase margin (ota_fc and
+  capacitors of 0.15 pF in both OTAs, and n boosters at 6 uA for the hold phase margin (ota_fc and
   bias). `x2gain` (schematic, this branch) then gives 1.9999 and 2.0002 at tt, 2.0004 and 2.0013 at
   ss_cold, 1.9998 and 1.9998 at ff_hot, with `settle_p1` 0.07 and 0.06 % at tt, 0.06 and 0.21 % at
   ss_cold, 0.10 and 0.16 % at ff_hot. Attempts, loop gain at ss_cold and 85 C (`x2gain` deck cut to
@@ -117,6 +129,7 @@ schematic while the block was built, at the corner named; the sign-off figures a
   | same, S&H OTA on 4 of 13 bias fingers, x2 OTA on 9 (5 and 8 before) | 2.00144 | |
   | 0.1 pF and boosters at 4 uA | 2.00098 | 60.2 deg |
   | 0.15 pF and boosters at 4 uA | 2.00133 | 62.7 deg |
+  | 0.15 pF, n boosters at 6 uA, p at 2 uA (this design) | 2.00125 | 67.7 deg |
 
   The S&H OTA on less current held X later in P1 and P2, and the boosters changed the gain by less
   than 1e-5: P1 is set by the x2 output's load, not by a booster doublet. Earlier attempts, before
