@@ -118,8 +118,9 @@ schematic while the block was built, at the corner named; the sign-off figures a
   and 0.2 pF of refresh a side, were about a third of the x2 output's load. Fix: sense and refresh
   capacitors of 0.15 pF in both OTAs, and n boosters at 6 uA for the hold phase margin (ota_fc and
   bias). `x2gain` (schematic, this branch) then gives 1.9999 and 2.0002 at tt, 2.0004 and 2.0013 at
-  ss_cold, 1.9998 and 1.9998 at ff_hot, with `settle_p1` 0.07 and 0.06 % at tt, 0.06 and 0.21 % at
-  ss_cold, 0.10 and 0.16 % at ff_hot. Attempts, loop gain at ss_cold and 85 C (`x2gain` deck cut to
+  ss_cold, 1.9997 and 1.9998 at ff_hot (-20 and 85 C), with `settle_p1` 0.07 % at tt, 0.06 and
+  0.21 % at ss_cold, 0.11 and 0.16 % at ff_hot. `power` is 0.970 mW at tt, `noise.input_uv` 454 uV
+  at tt and 566 uV at ff_hot. Attempts, loop gain at ss_cold and 85 C (`x2gain` deck cut to
   its first two conversions, schematic):
 
   | change | gain | hold phase margin at ff_hot |
@@ -154,8 +155,8 @@ schematic while the block was built, at the corner named; the sign-off figures a
   85 C gave 2.0044 with 4 units, 2.0029 with 2 and 2.0020 with 1, against 2.0011 before Cer (the sign-off run of commit 0ab4d80) and a limit of 2.002.
   Any Cer that cancels the offset costs the same weight, so the fix is a P1 that settles (P1
   settling, above). With it the corrected gain is closer to 2 than the uncorrected at tt and ff_hot
-  (`gain_error_ratio` 1.8 to 3.5), but not at ss_cold, where the uncorrected gain is within 0.0004 of
-  2 (ratio 0.32 and 0.29 at -20 and 85 C, schematic, this branch).
+  (`gain_error_ratio` 1.7 to 3.6), but not at ss_cold, where the uncorrected gain is within 0.0005 of
+  2 (ratio 0.42 and 0.35 at -20 and 85 C, schematic, this branch).
 - Open: `x2gain`'s CMFB refresh lines end 2 ns before its summing-side lines open, and the refresh
   switches kick the S&H output by about 0.14 mV (tt, 85 C) just before Cx samples it; in the phase
   generator both edges follow the rising clock edge within a gate delay. The bench's gain figure
