@@ -119,9 +119,9 @@ schematic while the block was built, at the corner named; the sign-off figures a
   capacitors of 0.15 pF in both OTAs, and n boosters at 6 uA for the hold phase margin (ota_fc and
   bias). `x2gain` (schematic, this branch) then gives 1.9999 and 2.0002 at tt, 2.0004 and 2.0013 at
   ss_cold, 1.9997 and 1.9998 at ff_hot (-20 and 85 C), with `settle_p1` 0.07 % at tt, 0.06 and
-  0.21 % at ss_cold, 0.11 and 0.16 % at ff_hot. `power` is 0.970 mW at tt, `noise.input_uv` 391 uV at ss_cold, 454 uV
-  at tt and 566 uV at ff_hot. Attempts, loop gain at ss_cold and 85 C (`x2gain` deck cut to
-  its first two conversions, schematic):
+  0.21 % at ss_cold, 0.11 and 0.16 % at ff_hot. `power` is 0.970 mW at tt, `noise.input_uv`
+  391 uV at ss_cold, 454 uV at tt and 566 uV at ff_hot. Attempts, loop gain at ss_cold and 85 C
+  (`x2gain` deck cut to its first two conversions, schematic):
 
   | change | gain | hold phase margin at ff_hot |
   |---|---|---|
