@@ -22,6 +22,12 @@ vpd pd 0 0
 vpdb pd_b 0 {vdd}
 vhi hi 0 {vdd}
 vlo lo 0 0
+* cmfb refresh phase: the refresh capacitors on the outputs (cmb high) or off them (cma high)
+vrefresh off 0 0
+bcma cma 0 v = {vdd}*v(off)
+bcmab cma_b 0 v = {vdd}*(1-v(off))
+bcmb cmb 0 v = {vdd}*(1-v(off))
+bcmbb cmb_b 0 v = {vdd}*v(off)
 vdp dp 0 dc 0 ac 0.5
 vdn dn 0 dc 0 ac -0.5
 vcc cc 0 dc 0 ac 1
@@ -34,7 +40,7 @@ xbp1r vdda vssa vrefp vrefn ibias_p1r pd ibx_p1r ibs_p1r vicm_p1r vth_hi_p1r vth
 rp1dm vdda ibs_p1m 100k
 rp1dr vdda ibs_p1r 100k
 xp1amp vdda vssa ip_p1 in_p1 op_p1 on_p1 ibx_p1m pd pd_b ctl_p1 vbn_p1 ota_fc_amp
-xp1cmfb vdda vssa op_p1 on_p1 vcm vbn_p1 sns_p1 pd lo hi lo hi hi lo ota_fc_cmfb
+xp1cmfb vdda vssa op_p1 on_p1 vcm vbn_p1 sns_p1 pd lo hi cma cma_b cmb cmb_b ota_fc_cmfb
 xp1rep vdda vssa rip_p1 rin_p1 rop_p1 ron_p1 ibx_p1r pd pd_b sns_p1 rvbn_p1 ota_fc_amp
 ep1srv srv_p1 0 value={0.2+0.8*(1+tanh(500*((v(op_p1)+v(on_p1))/2-0.9)))/2}
 rp1srv srv_p1 sns_p1 1e8
@@ -71,7 +77,7 @@ xbp2r vdda vssa vrefp vrefn ibias_p2r pd ibx_p2r ibs_p2r vicm_p2r vth_hi_p2r vth
 rp2dm vdda ibs_p2m 100k
 rp2dr vdda ibs_p2r 100k
 xp2amp vdda vssa ip_p2 in_p2 op_p2 on_p2 ibx_p2m pd pd_b ctl_p2 vbn_p2 ota_fc_amp
-xp2cmfb vdda vssa op_p2 on_p2 vcm vbn_p2 sns_p2 pd lo hi lo hi hi lo ota_fc_cmfb
+xp2cmfb vdda vssa op_p2 on_p2 vcm vbn_p2 sns_p2 pd lo hi cma cma_b cmb cmb_b ota_fc_cmfb
 xp2rep vdda vssa rip_p2 rin_p2 rop_p2 ron_p2 ibx_p2r pd pd_b sns_p2 rvbn_p2 ota_fc_amp
 ep2srv srv_p2 0 value={0.2+0.8*(1+tanh(500*((v(op_p2)+v(on_p2))/2-0.9)))/2}
 rp2srv srv_p2 sns_p2 1e8
@@ -108,7 +114,7 @@ xbp4r vdda vssa vrefp vrefn ibias_p4r pd ibx_p4r ibs_p4r vicm_p4r vth_hi_p4r vth
 rp4dm vdda ibs_p4m 100k
 rp4dr vdda ibs_p4r 100k
 xp4amp vdda vssa ip_p4 in_p4 op_p4 on_p4 ibx_p4m pd pd_b ctl_p4 vbn_p4 ota_fc_amp
-xp4cmfb vdda vssa op_p4 on_p4 vcm vbn_p4 sns_p4 pd lo hi lo hi hi lo ota_fc_cmfb
+xp4cmfb vdda vssa op_p4 on_p4 vcm vbn_p4 sns_p4 pd lo hi cma cma_b cmb cmb_b ota_fc_cmfb
 xp4rep vdda vssa rip_p4 rin_p4 rop_p4 ron_p4 ibx_p4r pd pd_b sns_p4 rvbn_p4 ota_fc_amp
 ep4srv srv_p4 0 value={0.2+0.8*(1+tanh(500*((v(op_p4)+v(on_p4))/2-0.9)))/2}
 rp4srv srv_p4 sns_p4 1e8
@@ -145,7 +151,7 @@ xbholdr vdda vssa vrefp vrefn ibias_holdr pd ibx_holdr ibs_holdr vicm_holdr vth_
 rholddm vdda ibx_holdm 100k
 rholddr vdda ibx_holdr 100k
 xholdamp vdda vssa ip_hold in_hold op_hold on_hold ibs_holdm pd pd_b ctl_hold vbn_hold ota_fc_amp
-xholdcmfb vdda vssa op_hold on_hold vcm vbn_hold sns_hold pd lo hi lo hi hi lo ota_fc_cmfb
+xholdcmfb vdda vssa op_hold on_hold vcm vbn_hold sns_hold pd lo hi cma cma_b cmb cmb_b ota_fc_cmfb
 xholdrep vdda vssa rip_hold rin_hold rop_hold ron_hold ibs_holdr pd pd_b sns_hold rvbn_hold ota_fc_amp
 eholdsrv srv_hold 0 value={0.2+0.8*(1+tanh(500*((v(op_hold)+v(on_hold))/2-0.9)))/2}
 rholdsrv srv_hold sns_hold 1e8
@@ -176,29 +182,34 @@ eholdvicm vicm_hold 0 vicm_holdm 0 1
 
 .control
 set num_threads=1
-ac dec 40 10k 10g
 let pm_min = 360
 let cm_min = 360
-foreach c p1 p2 p4 hold
-  let tdm = -(v(gn_$c) - v(gp_$c))/(v(ip_$c) - v(in_$c))
-  let tcm = -v(sns_$c)/v(ctl_$c)
-  let mag = db(tdm)
-  let ph = 180/pi*cph(tdm)
-  meas ac fu when mag=0 fall=1
-  meas ac phu find ph at=$&fu
-  let pm = 180 + phu - 360*ceil(phu/360)
-  let a0 = mag[0]
-  let mcm = db(tcm)
-  let pcm = 180/pi*cph(tcm)
-  meas ac fcu when mcm=0 fall=1
-  meas ac pcu find pcm at=$&fcu
-  let cpm = 180 + pcu - 360*ceil(pcu/360)
-  echo "$c loop $&a0 dB, unity $&fu Hz, pm $&pm; cmfb unity $&fcu Hz, pm $&cpm"
-  if pm < pm_min
-    let pm_min = pm
-  end
-  if cpm < cm_min
-    let cm_min = cpm
+
+* both halves of each phase, with the refresh capacitors on the outputs (0) and off them (1)
+foreach state 0 1
+  alter vrefresh dc = $state
+  ac dec 40 10k 10g
+  foreach c p1 p2 p4 hold
+    let tdm = -(v(gn_$c) - v(gp_$c))/(v(ip_$c) - v(in_$c))
+    let tcm = -v(sns_$c)/v(ctl_$c)
+    let mag = db(tdm)
+    let ph = 180/pi*cph(tdm)
+    meas ac fu when mag=0 fall=1
+    meas ac phu find ph at=$&fu
+    let pm = 180 + phu - 360*ceil(phu/360)
+    let a0 = mag[0]
+    let mcm = db(tcm)
+    let pcm = 180/pi*cph(tcm)
+    meas ac fcu when mcm=0 fall=1
+    meas ac pcu find pcm at=$&fcu
+    let cpm = 180 + pcu - 360*ceil(pcu/360)
+    echo "$c, refresh capacitors off $state: loop $&a0 dB, unity $&fu Hz, pm $&pm; cmfb unity $&fcu Hz, pm $&cpm"
+    if pm < pm_min
+      let pm_min = pm
+    end
+    if cpm < cm_min
+      let cm_min = cpm
+    end
   end
 end
 echo "pm_deg = $&pm_min"
