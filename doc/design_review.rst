@@ -86,7 +86,7 @@ exist yet.
      - CI time did not add up (260 core-minutes).
      - medium
      - Sweep of five conversions; CPU table per bench; planted circuit faults aimed at block benches.
-     - CPU table in the README. ``bash .ci/run`` on a clean clone took 38 minutes on 8 cores (197 CPU-minutes), against an aim of 30; the README gives each bench's run times. The sweep is five conversions.
+     - CPU table in the README. ``bash .ci/run`` on a clean clone took 38 minutes on 8 cores (197 CPU-minutes), against an aim of 30; the README gives each bench's run times. The sweep is five conversions. After the second round of cuts (``ota_gain``, ``noise``, ``offset``, ``wake``, ``cmp_th``, ``x2gain``) the clean-clone run of commit 42bc251, with the extracted core's configuration added, took 49.9 minutes and 252 CPU-minutes on a machine 2.6 to 3.65 times slower, about 86 to 97 minutes of the first machine.
 
 After the first build
 ---------------------
@@ -106,8 +106,10 @@ the part that fixes it.
      - The P2 error capacitor Cer of 4 units a side, across both summing nodes in P1 and returned on
        its own node in P2, with its own lines; correction off turns it off (the switching reference,
        section Charge addition).
-     - ``x2gain`` with 5 mV forced into the x2 OTA: ``offset_ratio`` row at 10 or more; ``offset``
-       row with 8 samples at every corner. Figures under Results.
+     - ``x2gain`` with 5 mV forced into the x2 OTA: ``offset_ratio`` 20.7 to 658 over the corners and
+       temperatures (row: 10 or more), 3.1 without Cer; ``offset`` with 8 samples -2.15 to 1.18 LSB
+       at ff_hot, -1.63 to 1.04 at tt, -1.31 to 0.90 at ss_cold (limit 4). Schematic, clean-clone
+       run of commit 42bc251.
    * - R15
      - A request that changes after the non-overlap gap reopens the old phase; the benches' 1 ns
        co-simulation delay could not show it and the slack rows do not bound it.
@@ -116,9 +118,10 @@ the part that fixes it.
        the benches delay the sequencer's requests by the slow figure at every corner;
        ``phasegen_tb`` takes its requests from the sequencer and measures the window from ``rck`` to
        the end of the gap and the requests' slack in it.
-     - ``request_delay`` row (at most the 5.4 ns that the benches apply) and ``request_slack`` row
-       (1 ns or more at every corner); ``convert`` meets at every corner with the delay. Figures
-       under Results.
+     - ``request_delay`` 5.37 ns at the slow Liberty corner (1.71 ns fast; row: at most the 5.4 ns
+       that the benches apply); window from ``rck`` to the end of the gap 12.5 ns at ss_cold, 8.1 ns
+       at ff_hot; ``request_slack`` 2.37 ns or more (row: 1 ns); ``convert`` within 1 LSB at every
+       corner with the delay. Schematic and routed logic, clean-clone run of commit 42bc251.
 
 Review of the P2 error capacitor
 --------------------------------
@@ -140,8 +143,11 @@ commit 45856a3), and reported three faults.
      - medium
      - P1 settles faster (the OTA, section ota_fc of the design notes); the ``gain_ratio`` row holds
        the corrected gain closer to 2 than the uncorrected.
-     - ``x2gain`` at every corner at -20 and 85 C, rows ``residue_gain`` and ``gain_ratio``. Figures
-       under Results.
+     - ``x2gain`` at every corner at -20 and 85 C: smaller CMFB capacitors and faster boosters in
+       the OTA bring the gain to 2.0004 and 2.0013 at ss_cold (schematic, 2.0023 before); it meets
+       ``residue_gain`` everywhere on the schematic, but ``gain_ratio`` stays under 1 at ss_cold
+       (0.35, 0.34) and the extracted core misses at ss_cold and 85 C (2.0026); both listed as
+       pending (clean-clone run of commit 42bc251). Open.
    * - R17
      - The switching reference put Cer's load on P1 at 8 units a side; a capacitor across both
        nodes loads each node with twice its value from each side, 16 units, so P1's feedback factor
@@ -156,4 +162,5 @@ commit 45856a3), and reported three faults.
      - medium
      - ``x2gain`` blanks every phase for 15 ns at every corner, the longest gap that ``phasegen_tb``
        measures.
-     - ``x2gain`` at every corner. Figures under Results.
+     - ``x2gain`` at every corner; with the 15 ns gap the gain at ss_cold and 85 C read 2.0023
+       before the OTA's settling work (schematic, commit cc58929 with the OTA of 203247b).
