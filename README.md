@@ -94,6 +94,10 @@ but the patch of the planted logic fault `swapped_reference_step` no longer appl
 sequencer, whose decode had moved with Cer's lines. A later commit renews the patch's context; with
 it the sequencer's bench reports 226 failures in 240 conversions.
 
+The input-referred offset over the 8 mismatch samples of each corner is 0.98 LSB rms at tt, 0.82 at
+ss_cold and 1.25 at ff_hot, so three standard deviations stay within 4 LSB at each corner; before Cer
+the same samples spread about 3 LSB rms.
+
 Three commits after that run change the circuit or a bench, and the benches they touch were run
 again on their own (schematic): the OTA's n cascode boosters run at 6 uA and the p boosters at 2 uA
 (`stability` 69.4, 73.3 and 62.96 deg at tt, ss_cold and ff_hot, `startup` 797 ns at each, `power`
