@@ -281,3 +281,21 @@ with the extracted core in `signoff/arrcyc.toml`.
   and 85 C; limit 1.998 to 2.002), and the offset ratio 9.92 and 8.57 at ff_hot (the models
   configuration asks 10). The layout carries the summing node's wiring that the error capacitors
   must now be sized for.
+
+## Benches
+
+- Cause: `phasegen_tb`, its requests now from the sequencer, raised en before the first request
+  clock, so the sequencer's state stayed unknown and no phase ever opened. Fix: en is seen low at one
+  request clock first, as in the whole-converter benches, which start from the sleep state.
+- Cause: the planted logic fault's patch kept the context of the decode before Cer's lines, and in
+  the clean-clone run of commit 42bc251 it no longer applied, which failed the sign-off's fault
+  check. Fix: the patch renewed on the present decode; the sequencer's bench then reports 226
+  failures in 240 conversions with it.
+- Cause: `stability` held the CMFB refresh capacitors on the OTA outputs, the state of the first half
+  of each phase only; with them off the outputs the S&H hold loop had 58.3 deg at ff_hot with 4 uA
+  boosters, which no row saw. Fix: the bench measures both states, and the n boosters run at 6 uA
+  (62.96 deg at ff_hot, schematic).
+- Cause: `offset` read the whole conversion's code, in quarter-LSB steps, over 10.6 us a sample.
+  Fix: it reads the decisions and the S&H residue after two bit cycles and adds the later cycles'
+  share from the last cycle's offset (the estimate and its tail are printed); `wake` reads its first
+  and third conversions the same way.
