@@ -3,16 +3,21 @@
 The converter's switched-capacitor loop is two fully differential blocks, the x2 block and the
 sample-and-hold (S&H), each around one `ota_fc`. The sequencer decodes its one-hot phase requests into
 the switch lines below, one request a line. The phase generator blanks every line for the non-overlap
-gap after each rising clock edge (10.1 ns at tt, 7.7 ns at ff_hot, 13.8 ns at ss_cold in `phasegen_tb`), set by a kit resistor and capacitor, and then opens the
-requested ones. Summing-side lines (nMOS switches at vicm, one polarity) open at least 1 ns before
-signal-side lines (transmission gates, both polarities, the complement named with a trailing `_b`).
+gap after each rising clock edge (11.5 ns at tt, 9.1 ns at ff_hot, 14.9 ns at ss_cold), set by a kit
+resistor and capacitor, and then opens the requested ones. Summing-side lines (nMOS switches at vicm,
+one polarity) open at least 1 ns before signal-side lines (transmission gates, both polarities, the
+complement named with a trailing `_b`).
 
 A request must change inside the gap, after the signal-side blank has risen, or a new signal-side line
-can close while the old one is still closed. The sequencer is therefore clocked by the phase
-generator's request clock `rck`, the clock delayed past both blanks (3.9 ns at tt, 2.8 ns at ff_hot, 5.8 ns at ss_cold in `phasegen_tb`). `rck` is taken
-ahead of the pd gate, so the sequencer sees `en` in sleep. The sequencer's flow holds its requests to
-6 ns after `rck`. The times above are schematic figures of `phasegen_tb` in the sign-off run named in
-the README.
+can close while the old one is still closed, and it must change before the gap ends, or the old phase
+opens again. The sequencer is therefore clocked by the phase generator's request clock `rck`, the
+clock delayed past both blanks (4.1 ns at tt, 2.9 ns at ff_hot, 5.9 ns at ss_cold); the window from
+`rck` to the end of the gap is 9.8, 8.1 and 12.5 ns. `rck` is taken ahead of the pd gate, so the
+sequencer sees `en` in sleep. The sequencer's flow holds its requests to 6 ns after `rck`, and the
+routed sequencer's latest request change is 5.37 ns after `rck` at the slow Liberty corner and 1.71 ns
+at the fast one. The benches delay every request by 5.4 ns, so the requests change 2.4 ns or more
+before the gap ends at every corner. The times are schematic figures of `phasegen_tb`, whose requests
+come from the sequencer, and of `seq_flow`, in the clean-clone run of commit 42bc251.
 
 ## Phases
 
