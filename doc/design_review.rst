@@ -123,6 +123,31 @@ the part that fixes it.
        at ff_hot; ``request_slack`` 2.37 ns or more (row: 1 ns); ``convert`` within 1 LSB at every
        corner with the delay. Schematic and routed logic, clean-clone run of commit 42bc251.
 
+   * - R19
+     - The loop-gain estimate needs tens to hundreds of conversions, not a few, to reach 0.02 % with
+       G, R and c free and 0.5 to 0.63 mV of noise (about 0.1 % from three conversions).
+     - medium
+     - The routine must state the number of conversions that "a few" means, tie R to G through the
+       shared Cr where the circuit allows, and hold its error with the worst corner's noise at
+       0.02 % as a row; a shortfall stays listed with its figure.
+     - Loop-gain routine: not yet built (listed as pending).
+   * - R20
+     - With correction off an ordinary 3 mV x2 OTA offset adds about 12 mV a cycle, beyond the
+       corrected offset limit, and a 0.99 VR input saturates the loop, so the estimator refuses good
+       parts or fits a saturated loop.
+     - medium
+     - Correction-off frames get their own offset limit from the uncorrected OTA mismatch, and the
+       known inputs stay inside VR by that offset.
+     - Loop-gain routine and test mode: not yet built (listed as pending). ``x2gain`` shows the
+       uncorrected bit cycles' offset: 22.1 mV for 5 mV forced.
+   * - R21
+     - en low clears the code register, so a column read during the sleep between rows gets the reset
+       value, and neither the sequencer's bench nor its reset test reads the code after en falls.
+     - medium
+     - Hold the code while en is low and clear it on the first clock after en is seen high; the pin
+       table says so, ``seq_tb`` reads the code in sleep and ``seq_reset`` checks after that clock.
+     - Not yet built (listed as pending).
+
 Review of the P2 error capacitor
 --------------------------------
 
