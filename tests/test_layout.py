@@ -34,11 +34,9 @@ class LayoutPlanTest(unittest.TestCase):
         self.assertEqual(len(ring), 2 * (rows + cols) - 4)
         self.assertTrue(all(units[rc] == (None, ("vssa", "vssa")) for rc in ring))
 
-    def test_unit_count_unlike_table_fails(self):
+    def assert_netlist_refused(self, old, new):
         with open(NETLIST) as f:
-            text = f.read()
-        text = text.replace(
-            "xcx_p3 cxp_t cxp_b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03\n", "")
+            text = f.read().replace(old, new)
         with tempfile.TemporaryDirectory() as folder:
             path = os.path.join(folder, "x2_core.spice")
             with open(path, "w") as f:
@@ -46,16 +44,11 @@ class LayoutPlanTest(unittest.TestCase):
             with self.assertRaises(SystemExit):
                 layout.read_netlist(path)
 
+    def test_unit_count_unlike_table_fails(self):
+        self.assert_netlist_refused("xcx_p3 cxp_t cxp_b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03\n", "")
+
     def test_other_unit_size_fails(self):
-        with open(NETLIST) as f:
-            text = f.read()
-        text = text.replace("w=11.03 l=11.03", "w=12 l=12")
-        with tempfile.TemporaryDirectory() as folder:
-            path = os.path.join(folder, "x2_core.spice")
-            with open(path, "w") as f:
-                f.write(text)
-            with self.assertRaises(SystemExit):
-                layout.read_netlist(path)
+        self.assert_netlist_refused("w=11.03 l=11.03", "w=12 l=12")
 
 
 if __name__ == "__main__":
