@@ -242,12 +242,13 @@ SNDR row belongs to the model, which is not built.
 
 | estimate (uV rms, input-referred) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| `noise.input_uv`, the whole | 460 | 390 | 592 |
-| `noise.t1_uv`, T1: Cex takes the x2 OTA's input error | 139 | 116 | 175 |
-| `noise.p1_uv`, P1: Cx samples X, Cz, Cex and Cer take the input error | 207 | 168 | 280 |
-| `noise.rest_uv`, every other configuration | 387 | 332 | 492 |
+| `noise.input_uv`, the whole | 457 | 392 | 574 |
+| `noise.t1_uv`, T1: Cex takes the x2 OTA's input error | 138 | 116 | 171 |
+| `noise.p1_uv`, P1: Cx samples X, Cz, Cex and Cer take the input error | 203 | 166 | 263 |
+| `noise.rest_uv`, every other configuration | 386 | 336 | 481 |
 
-Schematic, `noise` bench of this branch, with Cer.
+Schematic, `noise` bench with Cer, clean-clone run of commit 42bc251 (the OTA with 4 uA boosters); with
+the final boosters the bench gave 454, 391 and 566 uV.
 
 The OTA's own excess noise was the lever. In this kit an nMOS makes about three times the channel
 noise of a pMOS for the same gm, and the folded cascode's nMOS bottom sources and booster mirrors made
@@ -262,13 +263,14 @@ saturation at ff_hot. The trade, with the unit capacitor and the x2 OTA's curren
 | bottom sources at half the W/L | 0.25 pF | as above | 613 | not run | not run |
 | poly under the bottom sources and booster mirrors | 0.25 pF | as above, bottom diode 5 uA | 489 | 719 | not run |
 | and bottoms at L = 1 um, fold node 10 % higher | 0.25 pF | as above | 446 | 566 | not run |
-| and tail 180 uA, with Cer (this design) | 0.25 pF | tail 180 uA, bottoms 2 x 60 uA | 460 | 592 | 0.94 |
+| and tail 180 uA, with Cer | 0.25 pF | tail 180 uA, bottoms 2 x 60 uA | 460 | 592 | 0.94 |
+| and CMFB capacitors 0.15 pF, boosters 6 and 2 uA (this design) | 0.25 pF | as above | 454 | 566 | 0.97 |
 | this design, larger units | 0.30 pF | as above | 419 | 541 | same bias |
 | this design, smaller units | 0.20 pF | as above | 516 | 661 | same bias |
 
-The first row is the sign-off run named under Results; the others are schematic runs of this branch.
-Rows two to five run each configuration as its own deck, the last three are the `noise` bench (the
-two with other units on copies of the cores). The unit stays at 0.25 pF: it meets 650 uV at every
+The first row is the sign-off run of commit 0ab4d80; the others are schematic runs made while the
+OTA was reworked (commits 203247b and 0eb3d00). Rows two to five run each configuration as its own
+deck, the last four are the `noise` bench (the two with other units on copies of the cores). The unit stays at 0.25 pF: it meets 650 uV at every
 corner with Cer, while larger units cost P1 settling, which already needed the tail at 180 uA for the
 power that is left, and smaller ones miss 650 uV at ff_hot.
 
