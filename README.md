@@ -156,7 +156,7 @@ converter as from any sleep.
 
 | block | file | content |
 |---|---|---|
-| `ota_fc` | `cells/ota_fc.spice` | folded cascode, low-Vt pMOS input pair at vicm, four boosted cascodes, switched-capacitor CMFB with a precharge in `ph_rst` |
+| `ota_fc` | `cells/ota_fc.spice` | folded cascode with a 180 uA tail, low-Vt pMOS input pair at vicm, kit poly under the nMOS bottom sources and booster mirrors against their noise, four boosted cascodes, switched-capacitor CMFB (0.15 pF sense and refresh capacitors) with a precharge in `ph_rst` |
 | `bias` | `cells/bias.spice` | mirrors of the bench current into both OTAs (S&H at 5/8), buffered vicm, kit-resistor ladder from vrefp to vrefn for the 1.0 and 0.8 V thresholds; all off in sleep |
 | `x2_core` | `cells/x2_core.spice`, drawn by `layout/x2_core.py` | per side Cr, Cx, Cz (0.75 pF each), Cex = 2Cx, the P2 error capacitor Cer (1 pF, about Cr + Cp), the dummies Cf, Cdx, Cd1, Cd2; rvt nMOS switches at the summing nodes, low-Vt transmission gates at the signal side |
 | `sh_core` | `cells/sh_core.spice` | flip-around Cs = 0.75 pF a side, Cey = Cs, dummy Csd |
