@@ -211,16 +211,16 @@ fails on any difference.
 ![one conversion at 0.7 V](doc/conversion_tt.png)
 
 The plot is one conversion of 0.7 V from the `convert` bench at tt (whole converter on transistors,
-schematic, from the sign-off run named under Results; `make plot` draws it from a run). The x2 output
-settles at 0.7001 V at the end of T3. The residue then runs 0.6007, 0.4023 and 0.0057 V at the ends
-of the first three P4 phases (d = +1 three times) and doubles each cycle from there (0.0113, 0.0227,
-... 0.3625 V) until the decisions take it back, as the RSD recursion X(k+1) = 2 X(k) - d VR gives. The
-S&H output holds each residue through P1 and P2 and is shorted in its sample phases. Every line is
-blanked for the gap after each rising clock edge, also where it is requested in both phases (the
-notches in `s_csg`); both plates of the held capacitors float there, so their charge is kept. The x2
-summing nodes' differential voltage is below 30 uV at every phase end. Their common mode stays within
--15 to +31 mV of vicm inside the phases and below 1 mV of it at the phase ends, and dips by up to
-89 mV in the gaps, when the summing-side switches open before the signal side.
+schematic, clean-clone run of commit 42bc251; `make plot` draws it from a run). The x2 output
+settles at 0.7000 V at the end of T3. The residue then runs 0.6009, 0.4028 and 0.0068 V at the ends
+of the first three P4 phases (d = +1 three times) and doubles each cycle from there (0.0136, 0.0273,
+... 0.4366 V) until the decision takes it back (0.0741 V), as the RSD recursion X(k+1) = 2 X(k) - d VR
+gives. The S&H output holds each residue through P1 and P2 and is shorted in its sample phases. Every
+line is blanked for the gap after each rising clock edge, also where it is requested in both phases
+(the notches in `s_csg`); both plates of the held capacitors float there, so their charge is kept.
+The x2 summing nodes' differential voltage is below 16 uV at every phase end. Their common mode stays
+within -13 to +34 mV of vicm inside the phases and within 3 mV of it at the phase ends, and dips by
+up to 190 mV in the gaps, when the summing-side switches open before the signal side.
 
 ## Noise
 
