@@ -94,7 +94,7 @@ schematic while the block was built, at the corner named; the sign-off figures a
   degenerated bottom sources; the S&H output common mode was the last node to settle. A control half
   with half the resistance, and the replica's alike, made it worse (1397 ns, the x2 output common
   mode). Fix: with the CMFB capacitors of 0.15 pF and the faster boosters, `startup` gives 797 ns at
-  tt, ss_cold and ff_hot (schematic, this branch); the change that moved it was not isolated.
+  tt, ss_cold and ff_hot (schematic, commit 0eb3d00); the change that moved it was not isolated.
 
 ## x2 and S&H
 
@@ -117,7 +117,7 @@ schematic while the block was built, at the corner named; the sign-off figures a
   was within 0.15 mV of its end value 60 ns before the end of P1. The CMFB capacitors, 0.25 pF of sense
   and 0.2 pF of refresh a side, were about a third of the x2 output's load. Fix: sense and refresh
   capacitors of 0.15 pF in both OTAs, and n boosters at 6 uA for the hold phase margin (ota_fc and
-  bias). `x2gain` (schematic, this branch) then gives 1.9999 and 2.0002 at tt, 2.0004 and 2.0013 at
+  bias). `x2gain` (schematic, commit 0eb3d00) then gives 1.9999 and 2.0002 at tt, 2.0004 and 2.0013 at
   ss_cold, 1.9997 and 1.9998 at ff_hot (-20 and 85 C), with `settle_p1` 0.07 % at tt, 0.06 and
   0.21 % at ss_cold, 0.11 and 0.16 % at ff_hot. `power` is 0.970 mW at tt, `noise.input_uv`
   391 uV at ss_cold, 454 uV at tt and 566 uV at ff_hot. Attempts, loop gain at ss_cold and 85 C
@@ -146,7 +146,7 @@ schematic while the block was built, at the corner named; the sign-off figures a
   without Cer the same bench gives 7.1 mV against 22.1 mV (ratio 3.1). The `offset` bench with 8
   samples gives -1.31 to 1.06 LSB at tt (sigma 0.91 LSB), against -3.37 to 3.90 LSB (sigma 3.0 LSB)
   on commit 0945b34 without Cer, -2.11 to 1.29 LSB at ff_hot and -0.92 to 0.85 LSB at ss_cold
-  (schematic, this branch).
+  (schematic, commit a684331).
 - Open: Cer over-corrects the loop gain where P1 has not settled. At the end of P1 the x2 output is
   still about 0.4 % short of its final value and the summing node some 50 uV beyond its own
   (tt, 85 C, third bit cycle of `x2gain`, a 0.36 to 0.72 V step), and each error capacitor keeps that
@@ -156,7 +156,7 @@ schematic while the block was built, at the corner named; the sign-off figures a
   Any Cer that cancels the offset costs the same weight, so the fix is a P1 that settles (P1
   settling, above). With it the corrected gain is closer to 2 than the uncorrected at tt and ff_hot
   (`gain_error_ratio` 1.7 to 3.6), but not at ss_cold, where the uncorrected gain is within 0.0005 of
-  2 (ratio 0.42 and 0.35 at -20 and 85 C, schematic, this branch).
+  2 (ratio 0.42 and 0.35 at -20 and 85 C, schematic, commit 0eb3d00).
 - Open: `x2gain`'s CMFB refresh lines end 2 ns before its summing-side lines open, and the refresh
   switches kick the S&H output by about 0.14 mV (tt, 85 C) just before Cx samples it; in the phase
   generator both edges follow the rising clock edge within a gate delay. The bench's gain figure
@@ -227,7 +227,7 @@ schematic while the block was built, at the corner named; the sign-off figures a
 ## x2_core layout
 
 The layout is drawn by `layout/x2_core.py` (`make layout`); the figures below are `signoff extract`
-and `signoff run signoff/x2_core.toml --only drc,lvs,pex` results on this branch, and `convert` at tt
+and `signoff run signoff/x2_core.toml --only drc,lvs,pex` results on commit 236c139, and `convert` at tt
 with the extracted core in `signoff/arrcyc.toml`.
 
 - Cause: the MOS function drew the diffusion and contacts but no gate poly, so Magic found no
@@ -270,7 +270,7 @@ with the extracted core in `signoff/arrcyc.toml`.
   With it the extracted core over-corrects the loop gain and corrects less of the OTA's offset.
   `x2gain` on the first layout with Cer gave 2.00134 and 2.00321 at tt (-20 and 85 C), 2.00374 and
   2.00762 at ss_cold, and an offset ratio of 9.92 and 8.64 at tt, against 2.00013, 2.00112 and
-  73.0, 32.7 on the schematic at tt (this branch, without estimated wire loads). The summing node
+  73.0, 32.7 on the schematic at tt (commit 236c139, without estimated wire loads). The summing node
   carried 289 fF of wiring in P2 (gp with the top plates of Cx, Cr, Cz and Cer, to every other net),
   where the schematic estimated 23 fF; 213 fF of it was coupling to other top plates along
   neighbouring tracks and trunks. Fix in part: top-plate tracks 1.2 um apart and their

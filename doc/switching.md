@@ -159,7 +159,7 @@ Cex = 2Cx cancels the shares of Cx and Cz, and Cer = Cr + Cp the share of Cr, wh
 that of Cp, which the reset in P3 leaves to P4. Without Cer the error of each bit cycle is
 (Cr + Cp)·Ue, about (Cr + Cp)/Cx of the OTA offset in each residue. Cer is 4 units against Cr + Cp of
 about 4.3 units: with correction off, `x2gain` finds 22.1 mV of offset in the bit cycles for 5 mV
-forced into the x2 OTA (tt, -20 C, schematic, this branch), which is (2·Cx + Cr + Cz + Cp)/Cx = 4.42
+forced into the x2 OTA (tt, -20 C, schematic, commit 14c4cea), which is (2·Cx + Cr + Cz + Cp)/Cx = 4.42
 and puts Cp at 1.3 units, 0.32 pF. Cer's plate a goes to vicm outside P1 and P2 rather than floating
 as Cex's does: Cer has no charge to keep beyond P2, and a plate held at vicm does not leak and starts
 every P1 from zero charge.
