@@ -86,7 +86,7 @@ exist yet.
      - CI time did not add up (260 core-minutes).
      - medium
      - Sweep of five conversions; CPU table per bench; planted circuit faults aimed at block benches.
-     - CPU table in the README. ``bash .ci/run`` on a clean clone took 38 minutes on 8 cores (197 CPU-minutes), against an aim of 30; the README gives each bench's run times. The sweep is five conversions. After the second round of cuts (``ota_gain``, ``noise``, ``offset``, ``wake``, ``cmp_th``, ``x2gain``) the clean-clone run of commit 42bc251, with the extracted core's configuration added, took 49.9 minutes and 252 CPU-minutes on a machine 2.6 to 3.65 times slower, about 86 to 97 minutes of the first machine.
+     - CPU table in the README. ``bash .ci/run`` on a clean clone took 38 minutes on 8 cores (197 CPU-minutes), against an aim of 30; the README gives each bench's run times. The sweep is five conversions. After the second round of cuts (``ota_gain``, ``noise``, ``offset``, ``wake``, ``cmp_th``, ``x2gain``) the clean-clone run of commit dc25d89, with the extracted core's configuration added, took 38.1 minutes and 223 CPU-minutes on a machine 2.6 times slower by CPU time, about 86 CPU-minutes of the first machine.
 
 After the first build
 ---------------------
