@@ -292,7 +292,7 @@ resistors and capacitors low, and fast and hot with them high. Every row met at 
 | `offset_ratio`, -20 and 85 C | at least 10 | 20.9 | 24.0 | 43.7 |
 
 The loop gain is worst where the capacitors are high: with them low, ss at 85 C gives 2.0000, where
-the ss_cold corner (capacitors high) gives 2.0013 (see Results). `gain_ratio` passes by a hair with
+the ss_cold corner (capacitors high) gives 2.0011 (see Results). `gain_ratio` passes by a hair with
 the capacitors high at 85 C.
 
 ## Layout
