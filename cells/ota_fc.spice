@@ -34,7 +34,7 @@ xmin1 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=200 l=0.5 nf=20 ad=29 as
 xmin2 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=200 l=0.5 nf=20 ad=29 as=31.9 pd=105.8 ps=116.38
 
 * bottom sources, part on the cmfb control
-xmbotp foldp vbd sbp vssa sky130_fd_pr__nfet_01v8 w=40 l=1 nf=10 ad=5.8 as=6.96 pd=22.9 ps=27.48
+xmbotp foldp vbd sbp vssa sky130_fd_pr__nfet_01v8 w=40 l=1 nf=10 ad=5.8 as=6.96 pd=22.9 ps=27.48 $ l = 1 um keeps them saturated above the 0.1 V of poly at ff_hot
 xmbotcp foldp vctl sbcp vssa sky130_fd_pr__nfet_01v8 w=40 l=1 nf=10 ad=5.8 as=6.96 pd=22.9 ps=27.48
 xmbotn foldn vbd sbn vssa sky130_fd_pr__nfet_01v8 w=40 l=1 nf=10 ad=5.8 as=6.96 pd=22.9 ps=27.48
 xmbotcn foldn vctl sbcn vssa sky130_fd_pr__nfet_01v8 w=40 l=1 nf=10 ad=5.8 as=6.96 pd=22.9 ps=27.48
@@ -87,7 +87,7 @@ xmrinp rfold inp rtail rtail sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=2 ad=3.4
 xmrinn rfold inn rtail rtail sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=2 ad=3.48 as=6.96 pd=12.58 ps=25.16
 xmrbot rfold vbd srb vssa sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16 $ two fingers of each bottom half
 xmrbotc rfold vctlref srbc vssa sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16
-xrrb srb vssa vssa sky130_fd_pr__res_high_po w=1.41 l=35
+xrrb srb vssa vssa sky130_fd_pr__res_high_po w=1.41 l=35 $ the bottom halves' degeneration at a fifth of their current
 xrrbc srbc vssa vssa sky130_fd_pr__res_high_po w=1.41 l=35
 xmrcasn vctlref gnp rfold vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16
 xmrcasp vctlref gpn rtop rtop sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=10.58 ps=21.16
