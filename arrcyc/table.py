@@ -7,8 +7,8 @@ import tomllib
 from datetime import date
 
 RUNS = {
-    "arrcyc": "Transistor rows are schematic figures of every block; x2_core lost its estimated wire loads when "
-              "it was drawn, and its extracted figures are in the x2_core table. Seq rows are logic. Rows after "
+    "arrcyc": "Transistor rows are schematic figures, except that a bench holding x2_core simulates its extracted "
+              "netlist (the sign-off's own values call those rows schematic). Seq rows are logic. Rows after "
               "the stretch rows are the project's own.",
     "x2_core": "Figures of the drawn x2_core, extracted (capacitance), with the other blocks as schematics.",
 }
@@ -79,7 +79,23 @@ def limit_text(row):
     return "reported"
 
 
-def table(rows, values, pending):
+def extracted_cells(spec_dir, bench):
+    folder = os.path.join(spec_dir, bench)
+    if not os.path.isdir(folder):
+        raise TableError(f"{folder}: no run folder of bench {bench}")
+    cells = set()
+    for corner in sorted(os.listdir(folder)):
+        path = os.path.join(folder, corner, "cells.spice")
+        if os.path.isfile(path):
+            with open(path) as handle:
+                for line in handle:
+                    if line.startswith("* ") and line.rstrip().endswith(", extracted by Magic"):
+                        cells.add(line[2:].rsplit(",", 1)[0])
+    return sorted(cells)
+
+
+def table(rows, values, pending, drawn=None):
+    drawn = drawn or {}
     lines = ["| row | limit | worst | where | from | status |", "|---|---|---|---|---|---|"]
     for row in rows:
         mine = [item for item in values if item["row"] == row["name"]]
@@ -96,6 +112,8 @@ def table(rows, values, pending):
         else:
             status = "missed, stretch" if row.get("stretch") else "missed, pending"
         source = SOURCES.get(item["netlist"], item["netlist"] or "schematic")
+        if source == "schematic" and drawn.get(row["name"]):
+            source = f"schematic, {', '.join(drawn[row['name']])} extracted"
         lines.append(f"| {name} | {limit_text(row)} | {number(item['value'])} | {item['where']} | {source} | {status} |")
     return lines
 
@@ -113,9 +131,9 @@ def read_pending(path, name):
     return reasons
 
 
-def render(name, rows, values, pending, run):
+def render(name, rows, values, pending, run, drawn=None):
     begin, end = markers(name)
-    return "\n".join([begin, "", run, ""] + table(rows, values, pending) + ["", end])
+    return "\n".join([begin, "", run, ""] + table(rows, values, pending, drawn) + ["", end])
 
 
 def main(argv):
@@ -129,11 +147,18 @@ def main(argv):
         print(f"table: {error}", file=sys.stderr)
         return 1
     rows = read_rows(f"signoff/{name}.limits.toml", f"signoff/{name}.toml")
+    measured = {item["row"] for item in values}
+    try:
+        drawn = {row["name"]: extracted_cells(os.path.dirname(argv[2]), row["figure"].split(".")[0])
+                 for row in rows if row["name"] in measured}
+    except TableError as error:
+        print(f"table: {error}", file=sys.stderr)
+        return 1
     # the run's commit, where the tables are written on a later one
     commit = os.environ.get("RUN_COMMIT") or subprocess.run(["git", "rev-parse", "--short", "HEAD"],
                                                            capture_output=True, text=True).stdout.strip()
     run = f"Run: `signoff run signoff/{name}.toml` of commit {commit or 'unknown'}, {date.today().isoformat()}. {RUNS[name]}"
-    text = render(name, rows, values, read_pending("signoff/pending", name), run)
+    text = render(name, rows, values, read_pending("signoff/pending", name), run, drawn)
     if len(argv) == 3:
         print(text)
         return 0

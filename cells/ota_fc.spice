@@ -29,7 +29,7 @@ xmoffgpp gpp pd_b vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 xmoffgpn gpn pd_b vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tail and input pair, pair in its own well
-xmtail tail vtp vdda vdda sky130_fd_pr__pfet_01v8 w=360 l=1 nf=36 ad=52.2 as=55.1 pd=190.44 ps=201.02 $ 180 uA, p1 settles at a feedback factor of 0.076
+xmtail tail vtp vdda vdda sky130_fd_pr__pfet_01v8 w=360 l=1 nf=36 ad=52.2 as=55.1 pd=190.44 ps=201.02 $ 180 uA, p1 settles at a feedback factor of 0.053
 xmin1 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=200 l=0.5 nf=20 ad=29 as=31.9 pd=105.8 ps=116.38 $ moderate inversion, gm near 1.2 mS
 xmin2 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=200 l=0.5 nf=20 ad=29 as=31.9 pd=105.8 ps=116.38
 

@@ -55,7 +55,7 @@ xcer_n2 cern_a cern_b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcer_n3 cern_a cern_b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcer_n4 cern_a cern_b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
-* dummy feedback
+* dummy feedback, holds the t3 and p4 output into p1
 xcf_p1 dfp_t cfp_b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcf_p2 dfp_t cfp_b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcf_p3 dfp_t cfp_b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
@@ -79,19 +79,13 @@ xcd2_n1 dxn_t cd2n_b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcd2_n2 dxn_t cd2n_b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcd2_n3 dxn_t cd2n_b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
-* dummy for the -2x step of cx
+* dummy for one -x of the -2x step, cf holding x gives the other
 xcdx_p1 dxp_t cdxp_b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcdx_p2 dxp_t cdxp_b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcdx_p3 dxp_t cdxp_b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcdx_p4 dxp_t cdxp_b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcdx_p5 dxp_t cdxp_b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcdx_p6 dxp_t cdxp_b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcdx_n1 dxn_t cdxn_b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcdx_n2 dxn_t cdxn_b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcdx_n3 dxn_t cdxn_b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcdx_n4 dxn_t cdxn_b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcdx_n5 dxn_t cdxn_b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcdx_n6 dxn_t cdxn_b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
 * summing-side switches, side p
 xmrst_p gp x_rst vicm vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small for injection at vicm, about 5 kohm at ss_cold

@@ -149,7 +149,7 @@ module arrcyc_seq (
   assign x_cr_l_r  = (ph_xp & rp) | (ph_db & rn);
   assign x_cz_o_r  = ph_db;
   assign x_cz_c_r  = ph_rst | ph_trk | ph_xi | ph_hi | ph_in | ph_xp | ph_rt;
-  assign x_df_o_r  = ph_xi | ph_xp;
+  assign x_df_o_r  = ph_xi | ph_in | ph_xp | ph_rt;
   assign x_df_c_r  = !x_df_o_r;
   assign x_dx_c_r  = !ph_xp;
   assign x_dr_h_r  = ph_xp & rp;

@@ -74,13 +74,13 @@ eh_p31 h_p31 0 xx_p3.cxp_t xx_p3.cxp_b 1
 eh_p32 h_p32 h_p31 xx_p3.cxn_b xx_p3.cxn_t 1
 eh_p33 h_p3 h_p32 gp_p3 gn_p3 0.7
 
-* t3, cr to cx with cex, the s&h samples the x2 output on cs
+* t3, cr to cx with cex, the s&h samples the x2 output on cs, cf holds it for p1 as a load
 icp_t3 sgn_t3 sgp_t3 dc 0 ac 1 $ ac probe of the node capacitance, open at dc and silent
 ib_t3 vdda ibias_t3 10u
 xb_t3 vdda vssa vrefp vrefn ibias_t3 lo ibx_t3 ibs_t3 vicm_t3 vth_hi_t3 vth_lo_t3 bias
 xx_t3 vdda vssa vcm vcm sop_t3 son_t3 gp_t3 gn_t3 op_t3 on_t3 vrefp vrefn vcm vicm_t3 lo hi lo hi lo
 + lo hi hi lo lo hi lo hi lo hi lo hi lo hi lo hi lo hi hi lo lo hi lo hi hi lo lo hi lo hi lo hi hi
-+ lo lo hi hi lo hi lo lo hi lo hi hi lo hi lo lo hi x2_core
++ lo hi lo lo hi hi lo lo hi lo hi hi lo hi lo lo hi x2_core
 rg_t3p gp_t3 vicm_t3 1g noisy=0
 rg_t3n gn_t3 vicm_t3 1g noisy=0
 rf_t3p op_t3 gp_t3 1g noisy=0
@@ -96,12 +96,12 @@ eh_t31 h_t31 0 xs_t3.csp_t xs_t3.csp_b 1
 eh_t32 h_t32 h_t31 xs_t3.csn_b xs_t3.csn_t 1
 eh_t33 h_t3 h_t32 sgp_t3 sgn_t3 0.7
 
-* p4, cx in feedback with cz and cex, the s&h samples the x2 output on cs
+* p4, cx in feedback with cz and cex, the s&h samples the x2 output on cs, cf holds it for p1 as a load
 ib_p4 vdda ibias_p4 10u
 xb_p4 vdda vssa vrefp vrefn ibias_p4 lo ibx_p4 ibs_p4 vicm_p4 vth_hi_p4 vth_lo_p4 bias
 xx_p4 vdda vssa vcm vcm sop_p4 son_p4 gp_p4 gn_p4 op_p4 on_p4 vrefp vrefn vcm vicm_p4 lo hi lo lo hi
 + hi lo hi lo lo hi lo hi lo hi lo hi lo hi lo hi lo hi hi lo lo hi lo hi hi lo lo hi lo hi lo hi hi
-+ lo lo hi hi lo hi lo lo hi lo hi hi lo hi lo lo hi x2_core
++ lo hi lo lo hi hi lo lo hi lo hi hi lo hi lo lo hi x2_core
 rg_p4p gp_p4 vicm_p4 1g noisy=0
 rg_p4n gn_p4 vicm_p4 1g noisy=0
 rf_p4p op_p4 gp_p4 1g noisy=0

@@ -6,7 +6,7 @@
 * 1 GH inductor with the test signal through 1 F, the control node kept at its operating point by a
 * 100 Mohm servo, and a replica amplifier keeping the gate load of the control node
 * node loads a side: p1 holds cd1, cd2, cdx, cz and twice cex and cer (across the nodes), p2 holds cx,
-* cr and cer
+* cr and cer; in p4 cf (0.75 pF) holds the output for p1 beside the s&h load
 vdd vdda 0 {vdd}
 vss vssa 0 0
 vrp rp 0 1.1
@@ -48,23 +48,23 @@ lp1ctl sns_p1 ctl_p1 1g
 cp1ctl cc ctl_p1 1
 * gp feeds inn, gn feeds inp
 cp1fp op_p1 gp_p1 0.75p
-cp1gp gp_p1 0 8.25p
+cp1gp gp_p1 0 7.5p
 cp1lp op_p1 0 1.02p
 rp1gp gp_p1 vicm_p1 1e12
 lp1gp gp_p1 in_p1 1g
 cp1ip dn in_p1 1
 cp1rfp rop_p1 rin_p1 0.75p
-cp1rgp rin_p1 0 8.25p
+cp1rgp rin_p1 0 7.5p
 cp1rlp rop_p1 0 1.02p
 rp1rgp rin_p1 vicm_p1 1e12
 cp1fn on_p1 gn_p1 0.75p
-cp1gn gn_p1 0 8.25p
+cp1gn gn_p1 0 7.5p
 cp1ln on_p1 0 1.02p
 rp1gn gn_p1 vicm_p1 1e12
 lp1gn gn_p1 ip_p1 1g
 cp1in dp ip_p1 1
 cp1rfn ron_p1 rip_p1 0.75p
-cp1rgn rip_p1 0 8.25p
+cp1rgn rip_p1 0 7.5p
 cp1rln ron_p1 0 1.02p
 rp1rgn rip_p1 vicm_p1 1e12
 ep1vicm vicm_p1 0 vicm_p1m 0 1
@@ -123,23 +123,23 @@ cp4ctl cc ctl_p4 1
 * gp feeds inn, gn feeds inp
 cp4fp op_p4 gp_p4 0.75p
 cp4gp gp_p4 0 2.35p
-cp4lp op_p4 0 0.77p
+cp4lp op_p4 0 1.52p
 rp4gp gp_p4 vicm_p4 1e12
 lp4gp gp_p4 in_p4 1g
 cp4ip dn in_p4 1
 cp4rfp rop_p4 rin_p4 0.75p
 cp4rgp rin_p4 0 2.35p
-cp4rlp rop_p4 0 0.77p
+cp4rlp rop_p4 0 1.52p
 rp4rgp rin_p4 vicm_p4 1e12
 cp4fn on_p4 gn_p4 0.75p
 cp4gn gn_p4 0 2.35p
-cp4ln on_p4 0 0.77p
+cp4ln on_p4 0 1.52p
 rp4gn gn_p4 vicm_p4 1e12
 lp4gn gn_p4 ip_p4 1g
 cp4in dp ip_p4 1
 cp4rfn ron_p4 rip_p4 0.75p
 cp4rgn rip_p4 0 2.35p
-cp4rln ron_p4 0 0.77p
+cp4rln ron_p4 0 1.52p
 rp4rgn rip_p4 vicm_p4 1e12
 ep4vicm vicm_p4 0 vicm_p4m 0 1
 

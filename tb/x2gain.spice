@@ -135,13 +135,13 @@ bx_cz_c x_cz_c_d 0 v = {vdd}*v(la)*(v(r)+v(t0)+v(t1)+v(t2)+v(t3)+v(p1)+v(p4))
 rx_cz_c x_cz_c_d x_cz_c 1k
 bx_cz_c_b x_cz_c_b_d 0 v = {vdd}*(1-v(la)*(v(r)+v(t0)+v(t1)+v(t2)+v(t3)+v(p1)+v(p4)))
 rx_cz_c_b x_cz_c_b_d x_cz_c_b 1k
-bx_df_o x_df_o_d 0 v = {vdd}*v(la)*(v(t1)+v(p1))
+bx_df_o x_df_o_d 0 v = {vdd}*v(la)*(v(t1)+v(t3)+v(p1)+v(p4))
 rx_df_o x_df_o_d x_df_o 1k
-bx_df_o_b x_df_o_b_d 0 v = {vdd}*(1-v(la)*(v(t1)+v(p1)))
+bx_df_o_b x_df_o_b_d 0 v = {vdd}*(1-v(la)*(v(t1)+v(t3)+v(p1)+v(p4)))
 rx_df_o_b x_df_o_b_d x_df_o_b 1k
-bx_df_c x_df_c_d 0 v = {vdd}*v(la)*(1-v(t1)-v(p1))
+bx_df_c x_df_c_d 0 v = {vdd}*v(la)*(1-v(t1)-v(t3)-v(p1)-v(p4))
 rx_df_c x_df_c_d x_df_c 1k
-bx_df_c_b x_df_c_b_d 0 v = {vdd}*(1-v(la)*(1-v(t1)-v(p1)))
+bx_df_c_b x_df_c_b_d 0 v = {vdd}*(1-v(la)*(1-v(t1)-v(t3)-v(p1)-v(p4)))
 rx_df_c_b x_df_c_b_d x_df_c_b 1k
 bx_dx_c x_dx_c_d 0 v = {vdd}*v(la)*(1-v(p1))
 rx_dx_c x_dx_c_d x_dx_c 1k
@@ -377,7 +377,8 @@ while j < 2
   let j = j+1
 end
 
-* p1 settling, remaining error by the exponential through three late samples
+* p1 settling, remaining error by the exponential through three late samples, over the output it
+* settles to: cf starts p1 at the last output, so the step itself can be small
 let settle = 0
 let k = 0
 while k < 3
@@ -385,7 +386,6 @@ while k < 3
   let t3s = t0s+tph-3n
   let t2s = t3s-20n
   let t1s = t3s-40n
-  meas tran v0 find vo at=$&t0s > /dev/null
   meas tran v1 find vo at=$&t1s > /dev/null
   meas tran v2 find vo at=$&t2s > /dev/null
   meas tran v3 find vo at=$&t3s > /dev/null
@@ -394,8 +394,8 @@ while k < 3
   if ratio > 0 & ratio < 0.9
     let rest = abs(v3-v2)*ratio/(1-ratio)
   end
-  if rest/abs(v3-v0) > settle
-    let settle = rest/abs(v3-v0)
+  if rest/abs(v3) > settle
+    let settle = rest/abs(v3)
   end
   let k = k+1
 end

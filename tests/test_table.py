@@ -71,6 +71,30 @@ class TableTest(unittest.TestCase):
         self.assertTrue(text.startswith(table.markers("x2_core")[0]))
         self.assertNotIn(table.markers("arrcyc")[0], text)
 
+    def run_folder(self, header):
+        spec = tempfile.mkdtemp()
+        os.makedirs(os.path.join(spec, "x2gain", "tt_temp_85"))
+        with open(os.path.join(spec, "x2gain", "tt_temp_85", "cells.spice"), "w") as handle:
+            handle.write(header + ".subckt x2_core a b\n.ends x2_core\n")
+        return spec
+
+    def test_extracted_cell_named_in_source(self):
+        spec = self.run_folder("* x2_core, extracted by Magic\n")
+        self.assertEqual(table.extracted_cells(spec, "x2gain"), ["x2_core"])
+        values = [dict(item(2.0001), row="residue_gain")]
+        line = table.table([GAIN], values, {}, {"residue_gain": ["x2_core"]})[-1]
+        self.assertIn("| schematic, x2_core extracted |", line)
+
+    def test_schematic_stays_schematic(self):
+        spec = self.run_folder("* x2_core schematic\n")
+        self.assertEqual(table.extracted_cells(spec, "x2gain"), [])
+        values = [dict(item(2.0001), row="residue_gain")]
+        self.assertIn("| schematic |", table.table([GAIN], values, {}, {"residue_gain": []})[-1])
+
+    def test_missing_run_folder_fails(self):
+        with self.assertRaises(table.TableError):
+            table.extracted_cells(tempfile.mkdtemp(), "x2gain")
+
     def test_wrong_columns_fail(self):
         self.assert_rejected("name,figure\npower,1\n")
 
