@@ -171,8 +171,11 @@ commit 45856a3), and reported three faults.
      - ``x2gain`` at every corner at -20 and 85 C: smaller CMFB capacitors and faster boosters in
        the OTA bring the gain to 2.0004 and 2.0013 at ss_cold (schematic, 2.0023 before); it meets
        ``residue_gain`` everywhere on the schematic, but ``gain_ratio`` stays under 1 at ss_cold
-       (0.35, 0.34) and the extracted core misses at ss_cold and 85 C (2.0026); both listed as
-       pending (clean-clone run of commit 42bc251). Open.
+       (0.35, 0.34) and the extracted core misses at ss_cold and 85 C (2.0026) (clean-clone run of
+       commit 42bc251). Then Cf holds the output from T3 and P4 into P1 (R22 below): ``x2gain``
+       gives 2.0000 and 1.99981 at ss_cold (``gain_ratio`` 5.3 and 2.3, schematic), and the extracted
+       core 1.99942 to 1.99967 at every corner and temperature, ``gain_ratio`` 1.13 or more
+       (``signoff sim`` and ``signoff run signoff/x2_core.toml`` of commit 57038e7).
    * - R17
      - The switching reference put Cer's load on P1 at 8 units a side; a capacitor across both
        nodes loads each node with twice its value from each side, 16 units, so P1's feedback factor
@@ -189,3 +192,47 @@ commit 45856a3), and reported three faults.
        measures.
      - ``x2gain`` at every corner; with the 15 ns gap the gain at ss_cold and 85 C read 2.0023
        before the OTA's settling work (schematic, commit cc58929 with the OTA of 203247b).
+
+Review of the dry run with Cf holding the output
+------------------------------------------------
+
+The P1 dry run changed: Cf keeps its bottom plate on the x2 output in T3 and P4 and carries that
+output into P1, and Cdx is 3 units instead of 6. A reviewer with the specification, the switching
+reference and the changed netlists worked the change through T0 to P4, the first and last bit cycles,
+a conversion after wake and correction off, at ss_cold and ff_hot, by hand and with short simulations
+of its own decks (schematic, the netlists of commit 57038e7). It found no fault in the switching
+itself and reported four items; the last three are text only (severity low).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - R22
+     - A bench that writes the switch lines itself and still closes ``x_df_o`` only in T1 and P1
+       would run the 3-unit Cdx with an empty Cf: the dry-run output then misses o2 by X, and the
+       residue error grows with X (about -3.2e-4 of X at ss, -20 C), so the bench would judge a
+       circuit that the sequencer does not make.
+     - medium
+     - ``x2gain`` and the noise bench close ``x_df_o`` in T1, T3, P1 and P4 as the sequencer does;
+       ``phasegen_tb`` and the whole-converter benches take their lines from the sequencer.
+     - ``convert`` at tt: the x2 output at the end of P1 is within 0.8 mV of that at the end of P2
+       in every bit cycle of the 0.7 V conversion, and the summing node within 3.4 uV (extracted
+       core, ``signoff sim`` of commit 57038e7).
+   * - R23
+     - The switching reference said that Cf holding the output makes the P1 step smaller; the step
+       X - d·VR can be larger than 2X - d·VR (-0.59 V against -0.38 V at X = 0.21 V, d = +1).
+     - low
+     - Reworded: the part of the step that grows with X, which sets the gain error, is halved.
+     - Reading.
+   * - R24
+     - Feedback factors out of date: 0.076 in the OTA's comment and 0.054 in the switching
+       reference for P1 (3/56.3 = 0.053), and 0.23 for P4 and T3 holds only with correction on.
+     - low
+     - Corrected in both, with 0.41 for correction off.
+     - Reading.
+   * - R25
+     - The new comments in the x2 core joined their parts with semicolons.
+     - low
+     - Rephrased as labels.
+     - Reading.
+

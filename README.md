@@ -301,19 +301,19 @@ the capacitors high at 85 C.
 
 `x2_core` is drawn by `layout/x2_core.py`, a klayout.db script that reads the core's netlist for its
 devices and nets and places them by a fixed plan (`make layout`, `make layout_plot`). Every unit of
-every capacitor, both sides, sits in one common-centroid array of 7 by 11 units inside a ring of
+every capacitor, both sides, sits in one common-centroid array of 7 by 9 units inside a ring of
 dummy units whose plates are tied to vssa; each differential pair shares its centroid. The summing-side
 switches lie in a row above the array with their own bus and side n is the mirror image of side p,
 so each switch line loads gp and gn alike; the signal-side transmission gates lie in a row below. The
-core measures 288.6 by 227.3 um.
+core measures 251.0 by 227.3 um.
 
 `signoff run signoff/x2_core.toml` checks the drawn core alone: DRC (KLayout's deck and Magic's full
 rules), LVS against `cells/x2_core.spice`, extraction of capacitance, and the residue-gain row on the
 extracted netlist. The planted layout fault `misplaced_cx_stub` (one Cx unit's top plate on the vssa
-track) fails LVS. The extracted summing node carries about 0.23 pF of wiring in P2, most of it
-coupling between neighbouring top-plate tracks, against 23 fF that the schematic estimated; with Cer
-the extracted core over-corrects the loop gain at ss_cold and at 85 C, so the whole-converter benches
-still simulate the schematic of `x2_core` (see Not built yet).
+track) fails LVS. The extracted summing node carries about 0.4 pF of wiring a side, most of it
+coupling between neighbouring top-plate tracks. The models configuration simulates the extracted
+core too (its `layout` key), so every whole-converter bench and `x2gain` there run the drawn x2
+block; its planted fault `uncrossed_cx_p2` redraws the layout from the patched netlist.
 
 ## Run times
 
@@ -383,10 +383,4 @@ reltol 1e-4, where the present options stay within 1e-4.
 
 `signoff/pending` is the list, with reasons: the Python model and its rows (SNDR, INL, missing codes,
 agreement with the transistors), the loop-gain routine, the test-mode frame on `tdo`, and the planted
-fault that must move a figure of the model. Two parts of the drawn core stay open. On the extracted
-core the loop gain misses the residue-gain row at ss_cold and at 85 C: the top-plate tracks couple
-about 0.2 pF onto each summing node, and with Cer the error capacitors keep what P1 leaves unsettled,
-so the core over-corrects. Until it meets the row, the models configuration and its whole-converter
-benches simulate the schematic of `x2_core`. On the schematic the corrected loop gain meets the row
-everywhere but ends farther from 2 than the uncorrected one at ss_cold (the project's `gain_ratio`
-row), for the same reason.
+fault that must move a figure of the model.

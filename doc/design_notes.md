@@ -147,7 +147,7 @@ schematic while the block was built, at the corner named; the sign-off figures a
   samples gives -1.31 to 1.06 LSB at tt (sigma 0.91 LSB), against -3.37 to 3.90 LSB (sigma 3.0 LSB)
   on commit 0945b34 without Cer, -2.11 to 1.29 LSB at ff_hot and -0.92 to 0.85 LSB at ss_cold
   (schematic, commit a684331).
-- Open: Cer over-corrects the loop gain where P1 has not settled. At the end of P1 the x2 output is
+- Cause: Cer over-corrected the loop gain where P1 had not settled. At the end of P1 the x2 output is
   still about 0.4 % short of its final value and the summing node some 50 uV beyond its own
   (tt, 85 C, third bit cycle of `x2gain`, a 0.36 to 0.72 V step), and each error capacitor keeps that
   excess: it weighs 2(Cex + Cer) + Cz + Cp, 24 units with Cer against 16 without, and Cer loads P1
@@ -157,6 +157,30 @@ schematic while the block was built, at the corner named; the sign-off figures a
   settling, above). With it the corrected gain is closer to 2 than the uncorrected at tt and ff_hot
   (`gain_error_ratio` 1.7 to 3.6), but not at ss_cold, where the uncorrected gain is within 0.0005 of
   2 (ratio 0.42 and 0.35 at -20 and 85 C, schematic, commit 0eb3d00).
+  Fix: Cf keeps its bottom plate on the x2 output in T3 and P4, with its top at vicm, and carries
+  that output into P1; Cdx drops from 6 to 3 units, since Cf holding X gives the other -X of the
+  dry run. Before, Cf came into P1 empty, pulled the output towards zero, and left about
+  2X - d·VR to settle; now the output starts P1 where P4 left it and moves by X - d·VR, and the P1
+  node loses 3 units. `x2gain` at ss_cold then gives 2.0000 and 1.99981 at -20 and 85 C against
+  1.99984 and 1.99955 uncorrected (`gain_error_ratio` 5.3 and 2.3, schematic, `signoff sim` of commit
+  57038e7), and the extracted core 1.99942 to 1.99967 over the three corners and both temperatures
+  (`signoff run signoff/x2_core.toml` of that commit), where it gave 2.00248 at ss_cold and 85 C
+  before. Runs of the `x2gain` deck of commit 19a473f at ss_cold and 85 C, on copies changed one
+  way at a time, gave the loop gain below (uncorrected 1.99955 on the schematic, 1.99973 extracted):
+
+  | change | schematic | extracted |
+  |---|---|---|
+  | none | 2.00107 | 2.00248 |
+  | x2 OTA currents 10 % higher (0.5 uA more into its reference) | 2.00073 | |
+  | CMFB sense and refresh capacitors of 0.1 pF | 2.00078 | 2.00197 |
+  | same, 0.075 pF | 2.00064 | 2.00172 |
+  | S&H OTA currents 30 % higher | 2.00097 | |
+  | x2 OTA on 9 bias fingers, S&H OTA on 4, CMFB capacitors 0.1 pF | | 2.00151 |
+  | input pair 300 um wide (offset ratio 20.9 against 58.2) | 2.00051 | |
+  | Cf holds the output into P1, Cdx of 3 units (this design) | 1.99981 | 1.99978 |
+
+  Every other change costs power at tt, hold phase margin at ff_hot (above) or offset correction.
+
 - Open: `x2gain`'s CMFB refresh lines end 2 ns before its summing-side lines open, and the refresh
   switches kick the S&H output by about 0.14 mV (tt, 85 C) just before Cx samples it; in the phase
   generator both edges follow the rising clock edge within a gate delay. The bench's gain figure
@@ -164,6 +188,9 @@ schematic while the block was built, at the corner named; the sign-off figures a
 - The hold droop of `x2gain` is printed in two parts: `droop_settle_lsb`, five times the S&H output's
   motion over the last 40 ns of P2, is settling (0.5 to 1.1 LSB), and `droop_leak_lsb`, the floating
   plates of Cz, Cex and Cey, is below 1e-4 LSB at every corner, at the simulator's voltage tolerance.
+  On the extracted core the same figure is 0.4 to 1.4 LSB. There the voltage across a floating plate
+  moves when neighbouring tracks switch while its charge stays, so the figure reads that coupling and
+  not leakage; the schematic, without the coupling, shows no loss of charge.
 
 ## cmp_sa and phasegen
 
@@ -276,11 +303,14 @@ with the extracted core in `signoff/arrcyc.toml`.
   neighbouring tracks and trunks. Fix in part: top-plate tracks 1.2 um apart and their
   trunks 1.6 um apart (232 fF): 2.00121 and an offset ratio of 12.3 at tt and -20 C, 2.00306 and
   10.35 at tt and 85 C. `convert` at tt with this core gave 960, 159 and 524 (1 LSB).
-- Open: in `signoff run signoff/x2_core.toml` of commit 236c139 the extracted loop gain with Cer is
+- Cause: in `signoff run signoff/x2_core.toml` of commit 236c139 the extracted loop gain with Cer is
   2.00121 and 2.00306 at tt, 2.00351 and 2.00736 at ss_cold, 2.00038 and 2.0011 at ff_hot (-20
   and 85 C; limit 1.998 to 2.002), and the offset ratio 9.92 and 8.57 at ff_hot (the models
   configuration asks 10). The layout carries the summing node's wiring that the error capacitors
   must now be sized for.
+  Fix: P1 made to settle, the layout unchanged (Cf holds the output into P1, see x2 and S&H); the
+  extracted loop gain is then 1.99942 to 1.99967 and the offset ratio 11.3 or more (`signoff run
+  signoff/x2_core.toml` of commit 57038e7), and the models configuration simulates the extracted core.
 
 ## Benches
 

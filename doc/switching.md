@@ -27,11 +27,11 @@ come from the sequencer, and of `seq_flow`, in the clean-clone run of commit 42b
 | `ph_trk` | T0 | Cr and the dummy Cd1 track vin; node reset | reset |
 | `ph_xi` | T1 | dry run of Cr to Cx on Cd1 and Cf; Cex take Ue1 | dummy Csd samples the x2 output |
 | `ph_hi` | T2 | node reset; Cr, Cex hold | dry run of hold on Csd; Cey take Ue1 |
-| `ph_in` | T3 | Cr to Cx in feedback, Cex add their charge | Cs samples the x2 output |
-| `ph_xp` | P1 | dry run of P2 on Cdx, Cd1, Cd2 and Cf; Cex and Cer take Ue1; Cz takes Ue1; Cx samples +X | holds X, Cey add their charge |
+| `ph_in` | T3 | Cr to Cx in feedback, Cex add their charge; Cf takes the output | Cs samples the x2 output |
+| `ph_xp` | P1 | dry run of P2 on Cdx, Cd1, Cd2 and Cf, which starts from the output it took; Cex and Cer take Ue1; Cz takes Ue1; Cx samples +X | holds X, Cey add their charge |
 | `ph_db` | P2 | Cx bottom from +X to -X, Cr steps by -d VR, charge into Cz, Cer adds its charge | holds X; Csd samples the x2 output |
 | `ph_hp` | P3 | node and Cx reset; Cz and Cex float; Cer reset | dry run of hold on Csd; Cey take Ue1 |
-| `ph_rt` | P4 | Cx in feedback, Cz returns its charge, Cex add theirs | Cs samples the x2 output |
+| `ph_rt` | P4 | Cx in feedback, Cz returns its charge, Cex add theirs; Cf takes the output | Cs samples the x2 output |
 
 ## Capacitors (each side)
 
@@ -42,8 +42,8 @@ come from the sequencer, and of `seq_flow`, in the clean-clone run of commit 42b
 | Cz | 3 | P2 feedback, charge store |
 | Cex | 6 | x2 error capacitor, plate a on the own node, plate b on the other node in T1 and P1 |
 | Cer | 4 | P2 error capacitor for Cr and the summing-node parasitic Cp, plate a on the own node in P1 and P2, plate b on the other node in P1 |
-| Cf | 3 | dummy feedback in T1 and P1 |
-| Cdx | 6 | dummy for the -2X step of Cx in P1 |
+| Cf | 3 | dummy feedback in T1 and P1; takes the output in T3 and P4 and keeps it into P1 |
+| Cdx | 3 | dummy for the -X step of Cx in P1; Cf, holding X, gives the other -X |
 | Cd1, Cd2 | 3 each | dummies for the reference step of Cr in P1 (Cd1 also holds vin for T1) |
 | Cs | 3 | S&H sampling and flip-around |
 | Cey | 3 | S&H error capacitor |
@@ -86,7 +86,7 @@ swapped for vinn, shn, vrefn and gn.
 | `x_cr_l` | signal | P1·rp P2·rn | Cr bottom to vrefn |
 | `x_cz_o` | signal | P2 | Cz bottom to op |
 | `x_cz_c` | signal | R T0 T1 T2 T3 P1 P4 | Cz bottom to vcm |
-| `x_df_o` | signal | T1 P1 | Cf bottom to op |
+| `x_df_o` | signal | T1 T3 P1 P4 | Cf bottom to op |
 | `x_df_c` | signal | not `x_df_o` | Cf bottom to vcm |
 | `x_dx_c` | signal | not P1 | Cdx bottom to vcm |
 | `x_dr_h` | signal | P1·rp | Cd1, Cd2 bottoms to vrefp |
@@ -135,8 +135,18 @@ are on gp in the later phase, which stays what it was at the end of the earlier 
 
 In P1 Cx samples X with its top at vicm, Cr's top is at vicm, Cz has its top on gp and its bottom at vcm,
 and Cex and Cer are across gp and gn, so that each takes twice the node error. The dummies run P2 on
-the OTA, so that u1 is close to the u of P2. Cer's plate a stays on gp into P2 while its plate b goes
-to vicm; P2 is then
+the OTA, so that u1 is close to the u of P2. Cf took the output o4 in P4 (o3 in T3) with its top at
+vicm and keeps its bottom on op into P1; Cdx goes from vcm to -X and Cd1, Cd2 from vcm to rd, the
+level that Cr takes in P2. Leaving out the terms in u,
+
+    Cf·o1 = Cf·o4 + Cdx·X - (Cd1 + Cd2)·rd
+
+and with o4 = X (the S&H took o4 as X), Cdx = Cf = Cz, Cd1 + Cd2 = 2·Cr and rd = (r2 - r1)/2 this is
+the o2 of P2 below. The output starts P1 at o4 and moves by X - d·VR, where an empty Cf would first pull
+it towards zero and leave about 2X - d·VR to settle, so the part of the P1 step that grows with X,
+which sets the loop gain's error, is halved. The dry run needs o1 close to o2 only through
+the finite gain: a difference of 1 % in o1 moves u1 by 1 % of o2/A. Cer's plate a stays on gp into P2
+while its plate b goes to vicm; P2 is then
 
     Cx·(u2 + X) + Cr·(u2 - r2) + Cz·(u2 - o2) + Cer·u2 + Cp·u2
         = -Cx·X - Cr·r1 + Cz·u1 + 2·Cer·u1 + Cp·u1
@@ -170,7 +180,10 @@ against Cx + Cr + Cer + Cp on u2 and Cx + Cz + Cex + Cp on u4, so it over-correc
 raises that weight from 16 to 24 units. A capacitor across both nodes loads each node with twice its
 value for a differential step, and each node carries one plate of each side's capacitor, so Cer loads
 P1 with 4·Cer = 16 more units a side. The P1 node then holds Cf, Cz, Cd1, Cd2, Cdx, Cp and 4·Cex +
-4·Cer, about 59 units, and runs at a feedback factor of 3/59 = 0.051 against 0.069 without Cer.
+4·Cer, about 56.3 units with Cp of 1.3, and runs at a feedback factor of 3/56.3 = 0.053. What is
+left unsettled at the end of P1 is in proportion to the step that the output takes there. In P4 and T3
+Cf adds 0.75 pF to the output load, where the feedback factor is about 0.23 with correction on and
+0.41 with it off.
 
 With correction off Cz's top is at vicm in P1 and Cex and Cer stay at vicm on both plates; the error of
 each bit cycle is then (2·Cx + Cr + Cz + Cp)·Ue, about 4.4 times the offset for Cp of 1.3 units.
