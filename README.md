@@ -215,6 +215,13 @@ The x2 summing nodes' differential voltage is below 16 uV at every phase end. Th
 within -13 to +34 mV of vicm inside the phases and within 3 mV of it at the phase ends, and dips by
 up to 190 mV in the gaps, when the summing-side switches open before the signal side.
 
+Start-up at ff_hot (the `startup` deck of commit 9bb13ba, schematic, with its waveforms written): after
+en rises both bias nodes reach their levels within 300 ns, vicm rises to 0.558 V and falls back to
+0.551 V, within 1 mV of its final level from 600 ns. The output common modes are held near 0.9 V
+by the precharge and dip once, by 78 mV at 353 ns (x2) and 53 mV at 515 ns (S&H), each back within
+1 mV in under 60 ns. The row's 797 ns is the
+sample at which vicm is last more than 5 mV from its final level.
+
 ## Noise
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the converter's
