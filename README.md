@@ -84,6 +84,10 @@ Run: `signoff run signoff/x2_core.toml` of commit dc25d89 in a clean clone, 2026
 
 <!-- end of the results of x2_core -->
 
+The tables above and this paragraph are from the clean-clone run of commit dc25d89, before the P1
+dry run changed (Cf holds the x2 output into P1, commit 57038e7). No clean-clone run of the changed
+design has been made yet; its single-bench figures are in the last paragraph of this section.
+
 The run was `bash .ci/run` on a clean clone of commit dc25d89 with an empty HOME; its exit status
 was 0. `make test` gave 39 passed, 0 failed. Both configurations ended SIGNOFF OPEN: every item that
 failed stands in `signoff/pending`. In `x2_core` DRC, LVS and extraction pass, the planted layout
@@ -99,6 +103,19 @@ fault's patch no longer applied to the decode that Cer's lines had moved.
 The input-referred offset over the 8 mismatch samples of each corner is 0.98 LSB rms at tt, 0.81 at
 ss_cold and 1.24 at ff_hot, so three standard deviations stay within 4 LSB at each corner; before Cer
 the same samples spread about 3 LSB rms.
+
+With the changed P1 dry run and the extracted x2_core in the models configuration (`signoff sim`
+of commit 57038e7, one bench at one corner): the extracted loop gain is 1.99942 to 1.99967 at every
+corner and both temperatures (`signoff run signoff/x2_core.toml`, the row met and off the pending
+list), the schematic one 2.0000 and 1.99981 at ss_cold, `gain_ratio` 1.13 or more extracted and 2.3
+or more on the schematic at ss_cold (met, off the pending list), the offset ratio 11.3 or more
+extracted. `offset` at ff_hot with 8 samples gives -2.29 to 2.59 LSB, 1.76 LSB rms, so three standard
+deviations no longer stay within 4 LSB there: the extracted summing node's parasitic leaves more of
+the OTA offset uncorrected (Cer of 5 units raised the offset ratio to 23 or more but ended the
+corrected gain farther from 2 than the uncorrected at three of the four points of ss_cold and ff_hot,
+extracted, on a copy of commit 9bb13ba). `convert` gives 1 LSB at
+tt and ss_cold, `wake` -0.014 LSB at ff_hot, the noise estimate 533 uV at ff_hot, and `stability`
+62.96 deg at ff_hot and 69.4 deg at tt with Cf on the x2 output in P4.
 
 ## Use
 
