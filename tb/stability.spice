@@ -6,7 +6,8 @@
 * 1 GH inductor with the test signal through 1 F, the control node kept at its operating point by a
 * 100 Mohm servo, and a replica amplifier keeping the gate load of the control node
 * node loads a side: p1 holds cd1, cd2, cdx, cz and twice cex and cer (across the nodes), p2 holds cx,
-* cr and cer; in p4 cf (0.75 pF) holds the output for p1 beside the s&h load
+* cr and cer
+* in p4 cf (0.75 pF) holds the output for p1, beside the s&h load
 vdd vdda 0 {vdd}
 vss vssa 0 0
 vrp rp 0 1.1
