@@ -334,7 +334,7 @@ core measures 251.0 by 227.3 um.
 `signoff run signoff/x2_core.toml` checks the drawn core alone: DRC (KLayout's deck and Magic's full
 rules), LVS against `cells/x2_core.spice`, extraction of capacitance, and the residue-gain row on the
 extracted netlist. The planted layout fault `misplaced_cx_stub` (one Cx unit's top plate on the vssa
-track) fails LVS. The extracted summing node carries about 0.4 pF a side of input pair and wiring
+track) fails LVS. The extracted summing node carries about 0.4 pF a side of input pair, switches and wiring
 (389 fF from the `noise` bench's probe at ff_hot, extracted, commit 57038e7), most of the wiring
 coupling between neighbouring top-plate tracks. The models configuration simulates the extracted
 core too (its `layout` key), so every whole-converter bench and `x2gain` there run the drawn x2
