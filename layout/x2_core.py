@@ -399,9 +399,10 @@ def switches(mos, cap_nets):
     for m in mos:
         if m["b"] not in ("vssa", "vdda"):
             sys.exit(f"{m['name']}: body on {m['b']}")
-        by_terms.setdefault((m["model"].endswith("lvt"), frozenset((m["d"], m["s"]))), []).append(m)
+        line = m["g"].removesuffix("_b") if "pfet" in m["model"] else m["g"]
+        by_terms.setdefault((m["model"].endswith("lvt"), frozenset((m["d"], m["s"])), line), []).append(m)
     summing, gates = [], []
-    for (lvt, terms), devices in by_terms.items():
+    for (lvt, terms, line), devices in by_terms.items():
         nd = [m for m in devices if "nfet" in m["model"]]
         pd = [m for m in devices if "pfet" in m["model"]]
         if len(nd) != 1 or len(pd) > 1:
@@ -433,7 +434,11 @@ def pair(row, mirror, side_p):
         if image == {sw["a_net"], sw["b_net"]}:
             centre.append(sw)
             continue
-        other = [o for o in rest if {o["a_net"], o["b_net"]} == image and o["n"]["g"] == sw["n"]["g"]]
+        same_line = [o for o in rest if o["n"]["g"] == sw["n"]["g"]]
+        other = [o for o in same_line if {o["a_net"], o["b_net"]} == image]
+        if not other and sw["up"]:
+            # a plate switch whose far end is not mirrored still faces its image across the axis
+            other = [o for o in same_line if o["up"] and o["a_net"] == mirror(sw["a_net"])]
         if len(other) != 1:
             sys.exit(f"{sw['n']['name']}: no mirror image on the other side")
         rest.remove(other[0])

@@ -311,6 +311,14 @@ with the extracted core in `signoff/arrcyc.toml`.
   Fix: P1 made to settle, the layout unchanged (Cf holds the output into P1, see x2 and S&H); the
   extracted loop gain is then 1.99942 to 1.99967 and the offset ratio 11.3 or more (`signoff run
   signoff/x2_core.toml` of commit 57038e7), and the models configuration simulates the extracted core.
+- Cause: the planted fault `uncrossed_cx_p2`, with the models configuration simulating the extracted
+  core, is built by `make layout`, and the script refused its netlist ("switch between cxp_b and shp
+  is not one nMOS or one gate"): it grouped a switch's devices by their two terminals, so Cx's P2
+  switch wired to shp fell together with Cx's P1 switch to shp, and it paired each side-p switch only with one whose
+  both terminals mirror its own. The landing CI of commit a915a87 failed on it. Fix: devices are
+  grouped by terminals and control line, and a plate switch whose far end is not mirrored faces the
+  switch of the mirrored plate on the same line. The clean netlist draws the same shapes (KLayout's
+  LayoutDiff), and `signoff run signoff/arrcyc.toml --only faults` catches the fault at 0.99736.
 
 ## Benches
 
