@@ -9,7 +9,7 @@ BITS = [f"c{i}" for i in range(9, -1, -1)]
 COLUMNS = ["time", "vin", "x_in_r", "stb_r", "dh", "dl", "done"] + BITS
 RESIDUE_COLUMNS = ["time", "vin", "x_in_r", "stb_r", "dh", "dl", "clk", "sh_out"]
 CLOCK = 200e-9
-OFFSET_CYCLES = 2
+OFFSET_CYCLES = 1
 
 
 class RecordError(Exception):

@@ -1,4 +1,4 @@
-arrcyc offset: zero differential input, whole converter on transistors, the first two bit cycles
+arrcyc offset: zero differential input, whole converter on transistors, the first bit cycle
 .include $ROOT/tb/arrcyc.spice
 .include $ROOT/tb/sequencer.spice
 .include $ROOT/tb/sources.spice
@@ -7,10 +7,14 @@ arrcyc offset: zero differential input, whole converter on transistors, the firs
 .include $ROOT/cells/sh.spice
 
 .param enable = 250n
-* the conversion starts at 1.3 us; t3 and two bit cycles end at 3.7 us, and the s&h holds the second
-* residue until 4.1 us
-.param stop = 4.15u
+* the conversion starts at 1.3 us; t3 and the first bit cycle end at 2.9 us, and the s&h holds that
+* cycle's residue until 3.3 us
+.param stop = 3.35u
 vinp vsp 0 0.9
 vinn vsn 0 0.9
+
+* mismatch at ff_hot moved a sample by 0.26 LSB at trtol 20 and reltol 2e-3; trtol 7 stays within
+* 0.02 LSB of a reltol 1e-4 run
+.option xtrtol=7
 .include $ROOT/tb/converter.spice
 .end

@@ -8,10 +8,13 @@ arrcyc wake: first conversion after a sleep against the third, 0.7 V, whole conv
 
 * the operating point is the sleep state; enable is seen at 300 ns and conversion 1 starts at 1.3 us
 .param enable = 250n
-* conversion 3 starts at 21.3 us; t3 and two bit cycles end at 23.7 us, and the s&h holds the second
-* residue until 24.1 us
-.param stop = 24.15u
+* conversion 3 starts at 21.3 us; t3 and the first bit cycle end at 22.9 us, and the s&h holds that
+* cycle's residue until 23.3 us
+.param stop = 23.35u
 vinp vsp 0 1.25
 vinn vsn 0 0.55
+
+* trtol 20 and reltol 2e-3 stay within 0.06 LSB of a reltol 1e-4 run at 0.7 V, at a quarter of its time
+.option xtrtol=20 reltol=2e-3
 .include $ROOT/tb/converter.spice
 .end

@@ -95,6 +95,22 @@ class TableTest(unittest.TestCase):
         with self.assertRaises(table.TableError):
             table.extracted_cells(tempfile.mkdtemp(), "x2gain")
 
+    def test_configured_deck_is_schematic_and_command_is_logic(self):
+        ron = {"name": "switch_ron", "max": 10.0, "figure": "switch.ron_kohm"}
+        delay = {"name": "request_delay", "max": 5.4, "figure": "seq_flow.request_delay_ns"}
+        values = [dict(item(3.74), row="switch_ron", netlist="configured"),
+                  dict(item(5.37), row="request_delay", netlist="configured")]
+        lines = table.table([ron, delay], values, {}, {"switch_ron": ["x2_core"]}, {"seq_flow"})
+        self.assertIn("| schematic |", lines[-2])
+        self.assertIn("| logic (RTL) |", lines[-1])
+
+    def test_commands_read_from_configuration(self):
+        path = os.path.join(tempfile.mkdtemp(), "a.toml")
+        with open(path, "w") as handle:
+            handle.write('[[bench]]\nname = "switch"\ndeck = "tb/switch.spice"\n'
+                         '[[bench]]\nname = "seq_flow"\ncommand = "bash flow/run.sh"\n')
+        self.assertEqual(table.read_commands(path), {"seq_flow"})
+
     def test_wrong_columns_fail(self):
         self.assert_rejected("name,figure\npower,1\n")
 
