@@ -11,8 +11,5 @@ arrcyc convert: three dc inputs, whole converter on transistors
 .param stop = 30.6u
 vinp vsp 0 pwl(0 1.25 10.6u 1.25 10.7u 0.625 20.6u 0.625 20.7u 0.91)
 vinn vsn 0 pwl(0 0.55 10.6u 0.55 10.7u 1.175 20.6u 1.175 20.7u 0.89)
-
-* trtol 20 and reltol 2e-3 stay within 0.06 LSB of a reltol 1e-4 run at 0.7 V, at a quarter of its time
-.option xtrtol=20 reltol=2e-3
 .include $ROOT/tb/converter.spice
 .end

@@ -34,9 +34,9 @@ xloadtdo tdo 0 0 vddd vddd loadtdo sky130_fd_sc_hd__inv_1
 + v(xdut.xanalog.xx2.gp) v(xdut.xanalog.xx2.gn) v(xdut.xanalog.xsh.gp) v(xdut.xanalog.xsh.gn)
 + v(xdut.xanalog.vicm) v(xdut.xanalog.x_cxg) v(xdut.xanalog.x_cx_o) v(xdut.xanalog.x_cz_o)
 + v(xdut.xanalog.s_csg) v(xdut.xanalog.stb) v(clk)
-* gear, as trapezoidal at the trtol of 1 that ngspice sets for xspice devices gave 0.5 % excess
-* input-transfer gain; each deck sets its own trtol and reltol
-.option klu method=gear
+* gear with trtol 7 matches a reltol 1e-4 run within 0.05 LSB at half its cost; trapezoidal at the
+* trtol of 1 that ngspice sets for xspice devices gave 0.5 % excess input-transfer gain
+.option klu method=gear xtrtol=7
 .tran 2n {stop}
 
 .control

@@ -12,9 +12,5 @@ arrcyc offset: zero differential input, whole converter on transistors, the firs
 .param stop = 3.35u
 vinp vsp 0 0.9
 vinn vsn 0 0.9
-
-* mismatch at ff_hot moved a sample by 0.26 LSB at trtol 20 and reltol 2e-3; trtol 7 stays within
-* 0.02 LSB of a reltol 1e-4 run
-.option xtrtol=7
 .include $ROOT/tb/converter.spice
 .end

@@ -10,9 +10,6 @@ arrcyc power: analog and phase-generator supply over one conversion, whole conve
 .param stop = 11.4u
 vinp vsp 0 1.25
 vinn vsn 0 0.55
-
-* trtol 20 and reltol 2e-3 stay within 0.06 LSB of a reltol 1e-4 run at 0.7 V, at a quarter of its time
-.option xtrtol=20 reltol=2e-3
 .include $ROOT/tb/converter.spice
 
 .control

@@ -10,9 +10,6 @@ arrcyc sleep: analog supply current with enable low and the clock running, whole
 .param stop = 3u
 vinp vsp 0 1.25
 vinn vsn 0 0.55
-
-* trtol 20 and reltol 2e-3 stay within 0.06 LSB of a reltol 1e-4 run at 0.7 V, at a quarter of its time
-.option xtrtol=20 reltol=2e-3
 .include $ROOT/tb/converter.spice
 
 .control

@@ -13,8 +13,5 @@ arrcyc wake: first conversion after a sleep against the third, 0.7 V, whole conv
 .param stop = 23.35u
 vinp vsp 0 1.25
 vinn vsn 0 0.55
-
-* trtol 20 and reltol 2e-3 stay within 0.06 LSB of a reltol 1e-4 run at 0.7 V, at a quarter of its time
-.option xtrtol=20 reltol=2e-3
 .include $ROOT/tb/converter.spice
 .end

@@ -356,11 +356,10 @@ the weighted sum of its configurations with a source-stepping operating point (3
 `offset` and `wake` stop after the first bit cycle of the conversions they read (within 0.006 LSB of
 reading two), `cmp_th` ramps over 150 to 250 mV at 4 mV a strobe, and `x2gain` runs at reltol 1e-4,
 checked against a 1e-5 run. The loop-gain row of `signoff/x2_core.toml` and the typical row run
-`x2gain_core`, the first two conversions of `x2gain`. The code, wake, power and sleep benches run
-at trtol 20 and reltol 2e-3, within 0.06 LSB of a reltol 1e-4 run at 0.7 V (`wake` at tt);
-`offset` keeps trtol 7 and reltol 1e-3, because with mismatch at ff_hot the looser options moved a
-sample by 0.26 LSB, where these stay within 0.02 LSB. Device bypass halved the load time but moved
-`x2gain`'s loop gain by 1.7e-4, and was left off.
+`x2gain_core`, the first two conversions of `x2gain`. The whole-converter options were left as
+they are: trtol 20 with reltol 2e-3 halved the time of `wake` at tt within 0.06 LSB of a reltol
+1e-4 run, but gave wrong codes at ff_hot, and device bypass moved `x2gain`'s loop gain by 1.7e-4
+(see the design notes, Benches).
 
 | bench | corner | runs | longest run (min) | all runs (min) |
 |---|---|---|---|---|

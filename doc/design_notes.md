@@ -340,15 +340,18 @@ with the extracted core in `signoff/arrcyc.toml`.
 - Cause: the clean-clone run of commit a390556 took 162 CPU-minutes, 76 % of the 212 that the run of
   commit 8bd1004 took on the same machine (`/usr/bin/time`, both from clean clones on the same day),
   against the aim of half. `x2gain` ran in full in both configurations (44 minutes of runs against
-  12), and the whole-converter benches took 1.2 to 1.7 times their earlier time. Fix:
+  12), and the whole-converter benches took 1.2 to 1.7 times their earlier time. Fix in part:
   `signoff/x2_core.toml` and the typical row run `x2gain_core`, which stops after the two
-  conversions that the loop-gain fit reads (1.99963 at tt, as `x2gain` gives); `offset` and `wake`
-  stop after the first bit cycle, which moves no estimate of the 24 offset samples and 3 wake runs of
-  commit a390556 by more than 0.006 LSB; the code, wake, power and sleep benches run at trtol 20 and
-  reltol 2e-3. Against a reltol 1e-4 run, `wake` at tt then moved the 0.7 V estimate by 0.06 LSB and
-  the wake error by 0.005 LSB, while `offset` at ff_hot moved samples 1 and 8 by 0.26 and 0.17 LSB
-  (trtol 7 and reltol 1e-3: 0.02 LSB), so `offset` keeps trtol 7. Device bypass halved the load time
-  but moved `x2gain`'s loop gain by 1.7e-4 and an offset sample by 0.12 LSB, so it was left off.
-  The extracted core costs no time against the schematic one (`offset` at tt, sample 1, run side by
-  side: 88 and 87 s), and the same deck took 69 to 107 s at other times of the day, so CPU-minutes
+  conversions that the loop-gain fit reads (1.99963 at tt, as `x2gain` gives), and `offset` and
+  `wake` stop after the first bit cycle, which moves no estimate of the 24 offset samples and 3 wake
+  runs of commit a390556 by more than 0.006 LSB.
+- Cause: looser tolerances for the whole-converter benches (trtol 20 and reltol 2e-3) stayed within
+  0.06 LSB of a reltol 1e-4 run in `wake` at tt and cut its time by half, but in the clean-clone run
+  of commit 62802fc `convert` at ff_hot gave 766 and 256 for 0.7 V and -0.55 V (960 and 160 ideal),
+  `wake` at ff_hot moved by 0.13 LSB, `power` by 0.35 % and `sleep` by 4 %. With mismatch at ff_hot
+  they had also moved `offset` samples by 0.26 LSB, against 0.02 LSB at trtol 7. Device bypass
+  halved the load time but moved `x2gain`'s loop gain by 1.7e-4. Fix: the whole-converter benches
+  keep gear at trtol 7 and the default reltol, and bypass stays off.
+- The extracted core costs no time against the schematic one (`offset` at tt, sample 1, run side by
+  side: 88 and 87 s), while the same deck took 69 to 107 s at other times of the day, so CPU-minutes
   compared across runs carry about a quarter of uncertainty.
