@@ -36,8 +36,9 @@ xloadtdo tdo 0 0 vddd vddd loadtdo sky130_fd_sc_hd__inv_1
 + v(xdut.xanalog.s_csg) v(xdut.xanalog.stb) v(clk)
 * gear with trtol 7 matches a reltol 1e-4 run within 0.05 LSB at half its cost; trapezoidal at the
 * trtol of 1 that ngspice sets for xspice devices gave 0.5 % excess input-transfer gain
+* steps of up to 10 ns between the edges move no residue by more than 0.015 LSB
 .option klu method=gear xtrtol=7
-.tran 2n {stop}
+.tran 2n {stop} 0 10n
 
 .control
 set wr_singlescale

@@ -11,5 +11,7 @@ arrcyc sweep: five dc inputs across +-0.75 V, whole converter on transistors
 .param stop = 50.6u
 vinp vsp 0 pwl(0 0.53 10.6u 0.53 10.7u 0.715 20.6u 0.715 20.7u 0.9015 30.6u 0.9015 30.7u 1.09 40.6u 1.09 40.7u 1.2725)
 vinn vsn 0 pwl(0 1.27 10.6u 1.27 10.7u 1.085 20.6u 1.085 20.7u 0.8985 30.6u 0.8985 30.7u 0.71 40.6u 0.71 40.7u 0.5275)
+* codes alone are read here: reltol 2e-3 keeps them, and the first residues within 0.04 LSB
+.option reltol=2e-3
 .include $ROOT/tb/converter.spice
 .end
