@@ -23,69 +23,89 @@ module arrcyc_seq (
 
   localparam int WakeClocks = 5;
   localparam int ConversionClocks = 50;
+  localparam int TestConversionClocks = 90;
   localparam int BitCycles = 10;
+  localparam int TestBitCycles = 20;
   localparam int SumClock = 4 + 4 * BitCycles;
+  localparam int TestCyclesEnd = 4 + 4 * TestBitCycles;
+  localparam int PairBits = 2 * (TestBitCycles + 1);
+  localparam int StartClock = 43;
 
   typedef enum logic [1:0] {Sleep, Wake, Convert} state_t;
 
-  state_t      state;
-  logic [5:0]  count;
+  state_t      state, next_state;
+  logic [6:0]  count, next_count;
+  logic        test, next_test;
+  logic        test_session;
   logic        corr;
   logic        rp, rn;
   logic [11:0] sum;
 
-  // phase of the current clock
+  // phase of the current clock, registered to keep the decode after the clock short
   logic ph_rst, ph_trk, ph_xi, ph_hi, ph_in, ph_xp, ph_db, ph_hp, ph_rt;
-  logic in_cycles;
 
-  assign in_cycles = state == Convert && count >= 4 && count < SumClock;
-  assign ph_rst = state == Wake || (state == Convert && count >= SumClock);
-  assign ph_trk = state == Convert && count == 0;
-  assign ph_xi  = state == Convert && count == 1;
-  assign ph_hi  = state == Convert && count == 2;
-  assign ph_in  = state == Convert && count == 3;
-  assign ph_xp  = in_cycles && count[1:0] == 2'd0;
-  assign ph_db  = in_cycles && count[1:0] == 2'd1;
-  assign ph_hp  = in_cycles && count[1:0] == 2'd2;
-  assign ph_rt  = in_cycles && count[1:0] == 2'd3;
+  // next step of the timeline
+  logic [6:0] last_clock;
+  assign last_clock = test ? 7'(TestConversionClocks - 1) : 7'(ConversionClocks - 1);
 
-  // state and timeline
-  always_ff @(posedge clk) begin
+  always_comb begin
+    next_state = state;
+    next_count = count + 1'b1;
+    next_test  = test;
     if (!en) begin
-      state <= Sleep;
-      count <= '0;
-    end else begin
-      case (state)
-        Sleep: begin
-          state <= Wake;
-          count <= '0;
-        end
-        Wake: begin
-          if (count == WakeClocks - 1) begin
-            state <= Convert;
-            count <= '0;
-          end else begin
-            count <= count + 1'b1;
-          end
-        end
-        default: count <= (count == ConversionClocks - 1) ? '0 : count + 1'b1;
-      endcase
+      next_state = Sleep;
+      next_count = '0;
+      next_test  = 1'b0;
+    end else if (state == Sleep) begin
+      next_state = Wake;
+      next_count = '0;
+    end else if (state == Wake && count == WakeClocks - 1) begin
+      next_state = Convert;
+      next_count = '0;
+      next_test  = tmode;
+    end else if (state == Convert && count == last_clock) begin
+      next_count = '0;
+      next_test  = tmode;
     end
   end
 
-  // correction is off for a session that starts in test mode
+  // phase decode one clock ahead
+  logic [6:0] next_cycles_end;
+  logic       next_converting, next_cycles;
+  assign next_cycles_end = next_test ? 7'(TestCyclesEnd) : 7'(SumClock);
+  assign next_converting = next_state == Convert;
+  assign next_cycles     = next_converting && next_count >= 4 && next_count < next_cycles_end;
+
   always_ff @(posedge clk) begin
-    if (!en) corr <= 1'b1;
-    else if (state == Sleep) corr <= !tmode;
+    state  <= next_state;
+    count  <= next_count;
+    test   <= next_test;
+    ph_rst <= next_state == Wake || (next_converting && next_count >= next_cycles_end);
+    ph_trk <= next_converting && next_count == 0;
+    ph_xi  <= next_converting && next_count == 1;
+    ph_hi  <= next_converting && next_count == 2;
+    ph_in  <= next_converting && next_count == 3;
+    ph_xp  <= next_cycles && next_count[1:0] == 2'd0;
+    ph_db  <= next_cycles && next_count[1:0] == 2'd1;
+    ph_hp  <= next_cycles && next_count[1:0] == 2'd2;
+    ph_rt  <= next_cycles && next_count[1:0] == 2'd3;
+  end
+
+  // correction is off in the test conversions of a session that starts in test mode
+  always_ff @(posedge clk) begin
+    if (!en) begin
+      test_session <= 1'b0;
+      corr <= 1'b1;
+    end else if (state == Sleep) begin
+      test_session <= tmode;
+    end else if (next_converting && next_count == 0) begin
+      corr <= !(tmode && test_session);
+    end
   end
 
   // decision capture and rsd sum
   always_ff @(posedge clk) begin
-    if (!en || state != Convert) begin
-      rp  <= 1'b0;
-      rn  <= 1'b0;
-      sum <= '0;
-    end else if (count == 0) begin
+    if (!en || state != Convert || count == 0) begin
       rp  <= 1'b0;
       rn  <= 1'b0;
       sum <= '0;
@@ -96,28 +116,54 @@ module arrcyc_seq (
     end
   end
 
-  // code and done
+  // code and done, code held in sleep
   logic signed [12:0] offset_sum;
   logic signed [12:0] shifted;
   assign offset_sum = $signed({sum[11], sum}) + 13'sd2048;
   assign shifted = offset_sum >>> 2;
 
   always_ff @(posedge clk) begin
-    if (!en) begin
+    done <= en && state == Convert && count == SumClock;
+    if (en && state == Sleep) begin
       code <= '0;
-      done <= 1'b0;
+    end else if (en && state == Convert && count == SumClock) begin
+      if (shifted < 0) code <= 10'd0;
+      else if (shifted > 1023) code <= 10'd1023;
+      else code <= shifted[9:0];
+    end
+  end
+
+  // test-mode frame, each bit chosen one clock ahead
+  logic [PairBits-1:0] pairs;
+  logic        framing, frame_bit, parity;
+  assign framing = state == Convert && test;
+
+  // decisions wait in pairs until their turn, since they come at half the rate that tdo sends them
+  always_ff @(posedge clk)
+    if (test && (ph_in || ph_rt)) pairs[2 * count[6:2] +: 2] <= {dl, dh};
+
+  always_comb begin
+    frame_bit = 1'b0;
+    if (framing) begin
+      if (count == StartClock - 1) frame_bit = 1'b1;
+      else if (count == StartClock) frame_bit = corr;
+      else if (count > StartClock && count <= StartClock + PairBits)
+        frame_bit = pairs[count - StartClock - 1];
+      else if (count == StartClock + PairBits + 1) frame_bit = parity;
+    end
+  end
+
+  always_ff @(posedge clk) begin
+    if (!en) begin
+      tdo    <= 1'b0;
+      parity <= 1'b0;
     end else begin
-      done <= state == Convert && count == SumClock;
-      if (state == Convert && count == SumClock) begin
-        if (shifted < 0) code <= 10'd0;
-        else if (shifted > 1023) code <= 10'd1023;
-        else code <= shifted[9:0];
-      end
+      tdo    <= frame_bit;
+      parity <= count == 0 ? 1'b0 : parity ^ frame_bit;
     end
   end
 
   assign pd = state == Sleep;
-  assign tdo = 1'b0;
 
   // x2 switch requests
   assign x_rst_r   = ph_rst | ph_trk | ph_hi | ph_hp;

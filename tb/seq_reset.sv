@@ -36,7 +36,7 @@ module seq_reset;
 
   integer unknown = 0;
 
-  task automatic look(input string when);
+  task automatic look(input string when, input logic with_code);
     logic [57:0] outputs;
     outputs = {pd, requests, pre_r, stb_r, done, tdo};
     for (int bit_index = 0; bit_index < $bits(outputs); bit_index++)
@@ -45,20 +45,34 @@ module seq_reset;
         $display("unknown output bit %0d %s", bit_index, when);
       end
     for (int bit_index = 0; bit_index < 10; bit_index++)
-      if (code[bit_index] === 1'bx || code[bit_index] === 1'bz) begin
+      if (with_code && (code[bit_index] === 1'bx || code[bit_index] === 1'bz)) begin
         unknown++;
         $display("unknown code bit %0d %s", bit_index, when);
       end
   endtask
 
+  // the code register is held while en is low, so it is known from the first clock with en high
+  task automatic session(input logic test_at_enable, input int clocks);
+    tmode = test_at_enable;
+    #10 en = 1'b1;
+    @(posedge clk);
+    #10 look("after the first clock with en high", 1'b1);
+    repeat (clocks) begin
+      @(posedge clk);
+      #10 look(test_at_enable ? "while converting in test mode" : "while converting", 1'b1);
+    end
+    en = 1'b0;
+    repeat (3) begin
+      @(posedge clk);
+      #10 look("in sleep", 1'b1);
+    end
+  endtask
+
   initial begin
     repeat (2) @(posedge clk);
-    #10 look("after reset");
-    en = 1'b1;
-    repeat (70) begin
-      @(posedge clk);
-      #10 look("while converting");
-    end
+    #10 look("after reset", 1'b0);
+    session(1'b0, 70);
+    session(1'b1, 200);
     $display("unknown_outputs = %0d", unknown);
     $finish;
   end

@@ -32,6 +32,8 @@ module seq_tb;
   real vin, sampled, residue, high_offset, low_offset;
   integer seed = 20261221;
   integer model_sum;
+  integer decisions;
+  logic [31:0] model_high, model_low;
 
   always @(posedge clk) begin
     #1;
@@ -39,6 +41,7 @@ module seq_tb;
     if (x_cx_o_r && x_crg_r) begin
       residue = sampled;
       model_sum = 0;
+      decisions = 0;
     end
     if (x_cz_o_r) residue = 2.0 * residue - (x_cr_h_r ? Vr : 0.0) + (x_cr_l_r ? Vr : 0.0);
   end
@@ -47,15 +50,21 @@ module seq_tb;
     if (stb_r) begin
       dh = residue > Vr / 4 + high_offset;
       dl = residue > -Vr / 4 + low_offset;
-      model_sum = 2 * model_sum + ((dh && dl) ? 1 : (!dh && !dl) ? -1 : 0);
+      if (decisions < 11) model_sum = 2 * model_sum + ((dh && dl) ? 1 : (!dh && !dl) ? -1 : 0);
+      if (decisions < 32) begin
+        model_high[decisions] = dh;
+        model_low[decisions] = dl;
+      end
+      decisions++;
     end
   end
 
   // checks
   integer failures = 0;
   integer checked = 0;
-  integer clocks_since_track = 0;
-  logic aborted = 1'b0;
+  integer frames = 0;
+  integer uncorrected_frames = 0;
+  integer sleep_reads = 0;
 
   function automatic integer clamp_code(input integer value);
     return value < 0 ? 0 : value > 1023 ? 1023 : value;
@@ -65,39 +74,92 @@ module seq_tb;
     return value >= 0 ? value / 4 : -((-value + 3) / 4);
   endfunction
 
-  // the session after the aborted conversion runs in test mode, correction off
+  // mode of each conversion as the pins set it: tmode at its first clock, and at the rise of en
+  logic session_test = 1'b0;
+  logic conversion_open = 1'b0;
+  logic conversion_test = 1'b0;
   logic correction_off = 1'b0;
+  integer clocks_since_track = 0;
+  integer dones = 0;
+  logic [127:0] received;
+
+  task automatic fail(input string message);
+    failures++;
+    $display("fail: %s", message);
+  endtask
+
+  task automatic check_frame(input integer length);
+    integer bit_cycles;
+    logic frame_parity;
+    bit_cycles = conversion_test ? 20 : 10;
+    if (length != (conversion_test ? 90 : 50))
+      fail($sformatf("conversion of %0d clocks, test mode %0d", length, conversion_test));
+    if (decisions != bit_cycles + 1)
+      fail($sformatf("%0d decisions in a conversion, test mode %0d", decisions, conversion_test));
+    if (dones != 1) fail($sformatf("%0d done strobes in a conversion", dones));
+    if (!conversion_test) begin
+      if (received !== '0) fail("tdo high in a normal conversion");
+      return;
+    end
+
+    // frame as a tester reads it
+    frames++;
+    if (correction_off) uncorrected_frames++;
+    for (int clock = 0; clock < 43; clock++)
+      if (received[clock] !== 1'b0) fail($sformatf("tdo high at clock %0d before the start bit", clock));
+    if (received[43] !== 1'b1) fail("no start bit");
+    if (received[44] !== !correction_off) fail($sformatf("correction flag %b", received[44]));
+    for (int k = 0; k <= bit_cycles; k++)
+      if (received[2 * k + 45] !== model_high[k] || received[2 * k + 46] !== model_low[k])
+        fail($sformatf("decision %0d sent as %b%b, made as %b%b", k, received[2 * k + 45],
+                       received[2 * k + 46], model_high[k], model_low[k]));
+    frame_parity = ^received[87:43];
+    if (frame_parity !== 1'b0) fail("odd parity over the frame");
+    for (int clock = 88; clock < length; clock++)
+      if (received[clock] !== 1'b0) fail($sformatf("tdo high at clock %0d after the parity bit", clock));
+  endtask
+
+  // conversion bookkeeping and the frame on tdo
+  always @(posedge clk) begin
+    #1;
+    if (x_in_r) begin
+      if (conversion_open) check_frame(clocks_since_track + 1);
+      conversion_open = 1'b1;
+      conversion_test = tmode;
+      correction_off = tmode && session_test;
+      clocks_since_track = 0;
+      dones = 0;
+      received = '0;
+    end else begin
+      clocks_since_track++;
+    end
+    if (conversion_open && clocks_since_track < 128) received[clocks_since_track] = tdo;
+    if (!conversion_open && tdo !== 1'b0) fail("tdo high outside a conversion");
+  end
 
   // error capacitor plates: never on two nodes, cer and the plate b of cex never floating,
   // cer plate a on the summing node only in p1 and p2
   always @(posedge clk) begin
     #2;
-    if ((x_cea_r && x_ceai_r) || (x_cex_r && x_cebi_r) || (x_cera_r && x_cerai_r) || (x_cerx_r && x_cerbi_r)) begin
-      failures++;
-      $display("fail: an error capacitor plate on two nodes");
-    end
-    if (!(x_cex_r || x_cebi_r) || !(x_cera_r || x_cerai_r) || !(x_cerx_r || x_cerbi_r)) begin
-      failures++;
-      $display("fail: an error capacitor plate floating");
-    end
-    if (x_cera_r && !(x_cx_s_r || x_cx_n_r)) begin
-      failures++;
-      $display("fail: cer plate a on the summing node outside p1 and p2");
-    end
-    if (!correction_off && (x_cx_s_r || x_cx_n_r) && !x_cera_r) begin
-      failures++;
-      $display("fail: cer plate a off the summing node in p1 or p2 with correction on");
-    end
-    if (correction_off && (x_cea_r || x_cex_r || x_cera_r || x_cerx_r)) begin
-      failures++;
-      $display("fail: an error capacitor on a summing node with correction off");
-    end
+    if ((x_cea_r && x_ceai_r) || (x_cex_r && x_cebi_r) || (x_cera_r && x_cerai_r) || (x_cerx_r && x_cerbi_r))
+      fail("an error capacitor plate on two nodes");
+    if (!(x_cex_r || x_cebi_r) || !(x_cera_r || x_cerai_r) || !(x_cerx_r || x_cerbi_r))
+      fail("an error capacitor plate floating");
+    if (x_cera_r && !(x_cx_s_r || x_cx_n_r))
+      fail("cer plate a on the summing node outside p1 and p2");
+    if (!correction_off && (x_cx_s_r || x_cx_n_r) && !x_cera_r)
+      fail("cer plate a off the summing node in p1 or p2 with correction on");
+    if (correction_off && (x_cea_r || x_cex_r || x_cera_r || x_cerx_r))
+      fail("an error capacitor on a summing node with correction off");
   end
+
+  // code and done
+  logic [9:0] last_code;
+  logic have_code = 1'b0;
+  logic en_before = 1'b0;
 
   always @(posedge clk) begin
     #2;
-    if (x_in_r) clocks_since_track = 0;
-    else clocks_since_track++;
     if (done) begin
       integer expected;
       integer ideal;
@@ -106,23 +168,26 @@ module seq_tb;
       expected = clamp_code(floor_div4(model_sum + 2048));
       ideal = clamp_code($floor(sampled / Lsb + 512.0));
       checked++;
-      if (aborted) begin
-        failures++;
-        $display("fail: done after an aborted conversion");
-      end
-      if (clocks_since_track != 45) begin
-        failures++;
-        $display("fail: done %0d clocks after tracking, not 45", clocks_since_track);
-      end
-      if (code !== expected[9:0]) begin
-        failures++;
-        $display("fail: code %0d for decisions giving %0d (vin %f)", code, expected, sampled);
-      end
-      if (given - ideal > 1 || ideal - given > 1) begin
-        failures++;
-        $display("fail: code %0d, ideal %0d (vin %f)", code, ideal, sampled);
-      end
+      dones++;
+      last_code = code;
+      have_code = 1'b1;
+      if (clocks_since_track != 45)
+        fail($sformatf("done %0d clocks after tracking, not 45", clocks_since_track));
+      if (code !== expected[9:0])
+        fail($sformatf("code %0d for decisions giving %0d (vin %f)", code, expected, sampled));
+      if (given - ideal > 1 || ideal - given > 1)
+        fail($sformatf("code %0d, ideal %0d (vin %f)", code, ideal, sampled));
     end
+
+    // code held in sleep, cleared by the first clock that sees en high
+    if (en && !en_before && code !== 10'd0) fail($sformatf("code %b not cleared as en rose", code));
+    if (!en && have_code) begin
+      sleep_reads++;
+      if (code !== last_code) fail($sformatf("code %0d in sleep, %0d before", code, last_code));
+    end
+    if (!en && done) fail("done in sleep");
+    if (!en && !pd) fail("no sleep with enable low");
+    en_before = en;
   end
 
   // stimulus
@@ -132,56 +197,68 @@ module seq_tb;
     low_offset = ($random(seed) % 1000) / 1000.0 * 0.09;
   endtask
 
-  integer track_edges = 0;
-  integer wake_clocks;
-
   always @(posedge clk) if (x_in_r) begin
-    #5 track_edges++;
-    new_input();
+    #5 new_input();
   end
 
-  initial begin
-    vin = 0.3;
-    high_offset = 0.0;
-    low_offset = 0.0;
-    repeat (3) @(posedge clk);
+  // first conversion starts 1 us after enable
+  task automatic wake(input logic test_at_enable);
+    integer wake_clocks;
+    tmode = test_at_enable;
+    session_test = test_at_enable;
     #10 en = 1'b1;
-
-    // first conversion starts 1 us after enable
     wake_clocks = 0;
     @(posedge clk);
     while (!x_in_r) begin
       @(posedge clk);
       #3 wake_clocks++;
     end
-    if (wake_clocks != 5) begin
-      failures++;
-      $display("fail: first conversion %0d clocks after enable, not 5", wake_clocks);
-    end
+    if (wake_clocks != 5)
+      fail($sformatf("first conversion %0d clocks after enable, not 5", wake_clocks));
+  endtask
 
-    // a conversion ended by enable going low gives no done
-    repeat (120 * 50) @(posedge clk);
-    repeat (20) @(posedge clk);
+  // tmode changes in the middle of a conversion, which keeps its own mode
+  task automatic run_until(input integer conversions, input logic test_next);
+    while (checked < conversions) @(posedge clk);
+    repeat (17) @(posedge clk);
+    #10 tmode = test_next;
+  endtask
+
+  initial begin
+    vin = 0.3;
+    high_offset = 0.0;
+    low_offset = 0.0;
+    repeat (3) @(posedge clk);
+
+    // session in normal mode, test conversions with correction on
+    wake(1'b0);
+    run_until(40, 1'b1);
+    run_until(80, 1'b0);
+    run_until(100, 1'b0);
+
+    // a conversion ended by enable going low gives no done, and sleep holds the code
     #10 en = 1'b0;
-    aborted = 1'b1;
+    conversion_open = 1'b0;
     repeat (60) @(posedge clk);
-    if (!pd) begin
-      failures++;
-      $display("fail: no sleep after enable fell");
-    end
-    aborted = 1'b0;
-    tmode = 1'b1;
-    #10 en = 1'b1;
-    correction_off = 1'b1;
 
+    // session that starts in test mode: correction off in its test conversions alone
+    wake(1'b1);
+    run_until(160, 1'b0);
+    run_until(190, 1'b1);
     while (checked < Conversions) @(posedge clk);
+    do begin
+      @(posedge clk);
+      #3;
+    end while (!x_in_r);
+    $display("frames checked: %0d, %0d of them with correction off", frames, uncorrected_frames);
+    $display("codes read in sleep: %0d", sleep_reads);
     $display("failures = %0d", failures);
     $display("checked = %0d", checked);
     $finish;
   end
 
   initial begin
-    #(Clock * 50 * (Conversions + 30));
+    #(Clock * 90 * (Conversions + 30));
     $display("fail: time-out");
     $display("failures = %0d", failures + 1);
     $display("checked = %0d", checked);

@@ -146,14 +146,52 @@ residue-gain row on the extracted netlist.
 | ibias | in | 10 uA sunk by the IP |
 | clk | in | 5 MHz |
 | en | in | high to convert; low is sleep and sequencer reset, sampled on the sequencer's clock |
-| tmode | in | test mode; for now it only selects correction off when high at the rise of en |
-| code[9:0], done | out | offset binary, valid from the one-clock `done` strobe until the next |
-| tdo | out | test-mode serial decisions; not built yet, held low |
+| tmode | in | test mode, sampled at the first clock of each conversion; high at the first clock that sees en high, it also turns correction off in that session's test conversions |
+| code[9:0], done | out | offset binary, valid from the one-clock `done` strobe until the next; held while en is low; in a test conversion, the code of its first ten bit cycles, with `done` at clock 45 as in a normal conversion |
+| tdo | out | in a test conversion, its frame of raw decisions, one bit a clock; low otherwise |
 
 A conversion takes 50 clocks (10 us), and conversions follow each other while en is high. The first
 starts 5 clocks (1 us) after en is first seen high. An input beyond +-0.8 V gives code 0 or 1023.
 When en falls during a conversion, the conversion ends without `done`, and the next rise of en wakes the
 converter as from any sleep.
+
+The code register is held while en is low, so the last code can be read while the converter sleeps
+between rows. The first rising clock edge that sees en high clears it to 0, and `done` stays low in
+sleep. Because en low does not reset the code register, the code is unknown from power-up until that
+first edge.
+
+### Test mode
+
+A conversion that starts while tmode is high is a test conversion. It runs twenty bit cycles instead
+of ten, 90 clocks in all, and sends the raw decision of each cycle on tdo. tmode is sampled at the
+clock edge that starts T0, so a change during a conversion takes effect with the next one. Correction
+is off in the test conversions of a session in which tmode was already high at the first clock that
+sees en high, and on in those of any other session. Conversions with tmode low always correct and keep
+tdo low. The code and `done` of a test conversion are those of a normal conversion, taken from d0 to
+d10; the decisions of bit cycles 11 to 20 appear on tdo alone.
+
+Clocks are counted from T0 (clock 0) of each conversion. tdo changes shortly after the rising edge of
+clk that starts the clock given, since the sequencer runs on the request clock `rck`, and it can be
+sampled at the falling edge of clk within that clock. Each decision is sent as the raw outputs of its
+two comparators, cH of the +VR/4 comparator and then cL of the -VR/4 one, in thermometer code: 11 is +1,
+01 is 0, 00 is -1, and 10 cannot come from a working pair. d0 is made in T3 and d_k (k = 1 to 20) in
+the P4 of bit cycle k. The decisions are stored as they come and sent in one unbroken frame of 45
+bits from clock 43 to clock 87. Clock 43 is the earliest start at which every pair is stored before its
+turn, d20 being stored at the start of clock 84 and sent from clock 85.
+
+| clock of a test conversion | tdo |
+|---|---|
+| 0 to 42 | 0 |
+| 43 | 1, start bit |
+| 44 | correction flag, 1 when correction is on |
+| 45 + 2k, k = 0 to 20 | cH of d_k |
+| 46 + 2k, k = 0 to 20 | cL of d_k |
+| 87 | parity, which makes the number of ones from clock 43 to clock 87 even |
+| 88, 89 | 0 |
+
+The frame ends inside its own conversion, and tdo read at every clock through a run of test
+conversions gives one frame each, separated by 45 clocks of 0.
+
 
 ## Design
 
