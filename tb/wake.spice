@@ -13,5 +13,7 @@ arrcyc wake: first conversion after a sleep against the third, 0.7 V, whole conv
 .param stop = 23.35u
 vinp vsp 0 1.25
 vinn vsn 0 0.55
+* reltol 2e-3 keeps the difference of the two conversions within 0.002 LSB of a reltol 1e-4 run
+.option reltol=2e-3
 .include $ROOT/tb/converter.spice
 .end

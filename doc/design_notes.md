@@ -355,10 +355,11 @@ with the extracted core in `signoff/arrcyc.toml`.
 - Cause: the whole-converter benches ran at the 2 ns largest step that `.tran 2n` implies, which
   set two thirds of the 36,900 time points of `convert` at tt; the rest fall within 5 ns of a clock
   edge. Fix: steps of up to 10 ns (28,100 points), which moved no first-cycle residue by more than
-  0.015 LSB, and reltol 2e-3 in `convert` and `sweep` alone, which read only codes (19,100 points at
-  ff_hot, the same codes at every corner). `offset` keeps the default reltol: at ff_hot reltol 2e-3
-  moved samples by up to 0.076 LSB from a reltol 1e-4 run, against 0.017 LSB at the default. Steps of
-  10 ns moved `x2gain`'s loop gain by 4e-5, so that bench keeps 2 ns.
+  0.015 LSB, and reltol 2e-3 where a reltol 1e-4 run showed it harmless: `convert` and `sweep`, which
+  read only codes (19,100 points at ff_hot, the same codes at every corner), `wake` (within 0.002 LSB
+  of the reltol 1e-4 run at ff_hot) and `power` (0.01 %). `offset` keeps the default reltol: at ff_hot
+  reltol 2e-3 moved samples by up to 0.076 LSB from a reltol 1e-4 run, against 0.017 LSB at the
+  default. Steps of 10 ns moved `x2gain`'s loop gain by 4e-5, so that bench keeps 2 ns.
 - The extracted core costs no time against the schematic one (`offset` at tt, sample 1, run side by
   side: 88 and 87 s), while the same deck took 69 to 107 s at other times of the day, so CPU-minutes
   compared across runs carry about a quarter of uncertainty.
