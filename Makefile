@@ -5,7 +5,7 @@ BENCHES := $(shell sed -n 's/^name = "\(.*\)"/\1/p' $(CONFIG))
 PYTHON_EXE ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl test seq_tb seq_reset seq_flow bench crossings table plot layout layout_plot clean
+.PHONY: all rtl test seq_tb seq_reset seq_flow bench crossings testmode table plot layout layout_plot clean
 
 all: rtl layout
 	@$(SIGNOFF) sim $(CONFIG) convert --corner tt > build/convert_tt.log || { cat build/convert_tt.log; exit 1; }
@@ -43,6 +43,12 @@ bench: rtl layout
 
 crossings: rtl
 	bash crossings/run.sh
+
+testmode: rtl layout
+	$(SIGNOFF) sim testmode/testmode.toml testmode --corner tt --out build/testmode > build/testmode.log
+	$(SIGNOFF) sim $(CONFIG) x2gain_core --corner tt --out build/testmode_x2gain > build/testmode_x2gain.log
+	python3 -m arrcyc.tdo compare build/testmode/spec/testmode/tt/post.log \
+	  build/testmode_x2gain/spec/x2gain_core/tt/run.log
 
 table:
 	python3 -m arrcyc.table arrcyc build/signoff/arrcyc/spec/values.csv README.md

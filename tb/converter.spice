@@ -9,7 +9,11 @@ rinn vsn vinn 1k
 * enable after a sleep; the operating point is the sleep state
 venable enable_s 0 pwl(0 0 {enable} 0 {enable + 2n} {vddd})
 renable enable_s en 1k
-vtmode tmode 0 0
+
+* test mode from test_from on; a deck that tests sets test_from after including this file
+.param test_from = 1
+vtmode tmode_s 0 pwl(0 0 {test_from} 0 {test_from + 2n} {vddd})
+rtmode tmode_s tmode 1k
 
 xdut vdda 0 vddd 0 vinp vinn vrefp vrefn vcm ibias clk en tmode
 + c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 done tdo arrcyc
@@ -28,7 +32,7 @@ xload0 c0 0 0 vddd vddd load0 sky130_fd_sc_hd__inv_1
 xloaddone done 0 0 vddd vddd loaddone sky130_fd_sc_hd__inv_1
 xloadtdo tdo 0 0 vddd vddd loadtdo sky130_fd_sc_hd__inv_1
 
-.save v(vsp) v(vsn) v(xdut.x_in_r) v(xdut.stb_r) v(xdut.dh) v(xdut.dl) v(done)
+.save v(vsp) v(vsn) v(xdut.x_in_r) v(xdut.stb_r) v(xdut.dh) v(xdut.dl) v(done) v(tdo)
 + v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(vdda) i(vdda)
 + v(xdut.xanalog.xop) v(xdut.xanalog.xon) v(xdut.xanalog.shp) v(xdut.xanalog.shn)
 + v(xdut.xanalog.xx2.gp) v(xdut.xanalog.xx2.gn) v(xdut.xanalog.xsh.gp) v(xdut.xanalog.xsh.gn)
@@ -61,8 +65,9 @@ let c2 = v(c2)
 let c1 = v(c1)
 let c0 = v(c0)
 let clk = v(clk)
+let tdo = v(tdo)
 let sh_out = v(xdut.xanalog.shp) - v(xdut.xanalog.shn)
-wrdata record.dat vin x_in_r stb_r dh dl done c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 clk sh_out
+wrdata record.dat vin x_in_r stb_r dh dl done c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 clk sh_out tdo
 let x2_out = v(xdut.xanalog.xop) - v(xdut.xanalog.xon)
 let sh_out = v(xdut.xanalog.shp) - v(xdut.xanalog.shn)
 let x2_node_cm = (v(xdut.xanalog.xx2.gp) + v(xdut.xanalog.xx2.gn)) / 2
