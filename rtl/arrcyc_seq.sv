@@ -29,6 +29,7 @@ module arrcyc_seq (
   localparam int SumClock = 4 + 4 * BitCycles;
   localparam int TestCyclesEnd = 4 + 4 * TestBitCycles;
   localparam int PairBits = 2 * (TestBitCycles + 1);
+  localparam int Slots = 11;
   localparam int StartClock = 43;
 
   typedef enum logic [1:0] {Sleep, Wake, Convert} state_t;
@@ -43,6 +44,10 @@ module arrcyc_seq (
 
   // phase of the current clock, registered to keep the decode after the clock short
   logic ph_rst, ph_trk, ph_xi, ph_hi, ph_in, ph_xp, ph_db, ph_hp, ph_rt;
+
+  // decisions are taken at the end of t3 and p4; a flip-flop of its own keeps the decision
+  // registers' load off the request decode
+  logic decide;
 
   // next step of the timeline
   logic [6:0] last_clock;
@@ -89,6 +94,7 @@ module arrcyc_seq (
     ph_db  <= next_cycles && next_count[1:0] == 2'd1;
     ph_hp  <= next_cycles && next_count[1:0] == 2'd2;
     ph_rt  <= next_cycles && next_count[1:0] == 2'd3;
+    decide <= next_converting && (next_count == 3 || (next_cycles && next_count[1:0] == 2'd3));
   end
 
   // correction is off in the test conversions of a session that starts in test mode
@@ -109,7 +115,7 @@ module arrcyc_seq (
       rp  <= 1'b0;
       rn  <= 1'b0;
       sum <= '0;
-    end else if (ph_in || ph_rt) begin
+    end else if (decide) begin
       rp  <= dh && dl;
       rn  <= !dh && !dl;
       sum <= {sum[10:0], 1'b0} + ((dh && dl) ? 12'd1 : (!dh && !dl) ? 12'hfff : 12'd0);
@@ -134,13 +140,20 @@ module arrcyc_seq (
   end
 
   // test-mode frame, each bit chosen one clock ahead
-  logic [PairBits-1:0] pairs;
-  logic        framing, frame_bit, parity;
-  assign framing = state == Convert && test;
+  logic [2*Slots-1:0] pairs;
+  logic [6:0]         frame_index;
+  logic [4:0]         made_slot, sent_slot, sent_bit;
+  logic               framing, frame_bit, parity;
+  assign framing     = state == Convert && test;
+  assign frame_index = count - 7'(StartClock + 1);
+  assign made_slot   = count[6:2] < Slots ? count[6:2] : count[6:2] - 5'(Slots);
+  assign sent_slot   = frame_index[5:1] < Slots ? frame_index[5:1] : frame_index[5:1] - 5'(Slots);
+  assign sent_bit    = 5'(2 * sent_slot) + frame_index[0];
 
-  // decisions wait in pairs until their turn, since they come at half the rate that tdo sends them
+  // decisions wait in slots because they come at half the rate that tdo sends them; a slot is
+  // taken again eleven decisions later, which is always after its pair has gone out
   always_ff @(posedge clk)
-    if (test && (ph_in || ph_rt)) pairs[2 * count[6:2] +: 2] <= {dl, dh};
+    if (test && decide) pairs[2 * made_slot +: 2] <= {dl, dh};
 
   always_comb begin
     frame_bit = 1'b0;
@@ -148,7 +161,7 @@ module arrcyc_seq (
       if (count == StartClock - 1) frame_bit = 1'b1;
       else if (count == StartClock) frame_bit = corr;
       else if (count > StartClock && count <= StartClock + PairBits)
-        frame_bit = pairs[count - StartClock - 1];
+        frame_bit = pairs[sent_bit];
       else if (count == StartClock + PairBits + 1) frame_bit = parity;
     end
   end
