@@ -34,9 +34,12 @@ def read_rows(*paths):
 
 
 def read_commands(path):
-    # benches that run a command of the project's own, which here are the sequencer's logic runs
+    # benches that run a command of the project's own: the sequencer's logic runs, which simulate no
+    # corner, and the model's benches, which simulate blocks
     with open(path, "rb") as handle:
-        return {bench["name"] for bench in tomllib.load(handle).get("bench", []) if "command" in bench}
+        benches = tomllib.load(handle).get("bench", [])
+    return {bench["name"]: "logic (RTL)" if "no_corners" in bench else "model"
+            for bench in benches if "command" in bench}
 
 
 def read_values(path):
@@ -102,13 +105,25 @@ def extracted_cells(spec_dir, bench):
 
 def source_of(row, item, commands):
     # the sign-off calls a bench with no cell of its own "configured": a deck of kit devices or a command
+    kind = commands.get(row.get("figure", "").split(".")[0])
+    if kind == "model":
+        return "model"
     if item["netlist"] == "configured":
-        return "logic (RTL)" if row.get("figure", "").split(".")[0] in commands else "schematic"
+        return kind or "schematic"
     return SOURCES.get(item["netlist"], item["netlist"] or "schematic")
 
 
-def table(rows, values, pending, drawn=None, commands=frozenset()):
+def source_text(row, item, commands, drawn):
+    source = source_of(row, item, commands)
+    cells = drawn.get(row["name"])
+    if cells and (source == "model" or item["netlist"] == "schematic"):
+        source = f"{source}, {', '.join(cells)} extracted"
+    return source
+
+
+def table(rows, values, pending, drawn=None, commands=None):
     drawn = drawn or {}
+    commands = commands or {}
     lines = ["| row | limit | worst | where | from | status |", "|---|---|---|---|---|---|"]
     for row in rows:
         mine = [item for item in values if item["row"] == row["name"]]
@@ -124,9 +139,7 @@ def table(rows, values, pending, drawn=None, commands=frozenset()):
             status = "met"
         else:
             status = "missed, stretch" if row.get("stretch") else "missed, pending"
-        source = source_of(row, item, commands)
-        if item["netlist"] == "schematic" and drawn.get(row["name"]):
-            source = f"schematic, {', '.join(drawn[row['name']])} extracted"
+        source = source_text(row, item, commands, drawn)
         lines.append(f"| {name} | {limit_text(row)} | {number(item['value'])} | {item['where']} | {source} | {status} |")
     return lines
 
@@ -144,7 +157,7 @@ def read_pending(path, name):
     return reasons
 
 
-def render(name, rows, values, pending, run, drawn=None, commands=frozenset()):
+def render(name, rows, values, pending, run, drawn=None, commands=None):
     begin, end = markers(name)
     return "\n".join([begin, "", run, ""] + table(rows, values, pending, drawn, commands) + ["", end])
 

@@ -100,16 +100,23 @@ class TableTest(unittest.TestCase):
         delay = {"name": "request_delay", "max": 5.4, "figure": "seq_flow.request_delay_ns"}
         values = [dict(item(3.74), row="switch_ron", netlist="configured"),
                   dict(item(5.37), row="request_delay", netlist="configured")]
-        lines = table.table([ron, delay], values, {}, {"switch_ron": ["x2_core"]}, {"seq_flow"})
+        lines = table.table([ron, delay], values, {}, {"switch_ron": ["x2_core"]}, {"seq_flow": "logic (RTL)"})
         self.assertIn("| schematic |", lines[-2])
         self.assertIn("| logic (RTL) |", lines[-1])
+
+    def test_model_command_is_model(self):
+        sndr = {"name": "sndr", "min": 56.0, "figure": "model.sndr_db"}
+        values = [dict(item(57.2), row="sndr", netlist="schematic")]
+        line = table.table([sndr], values, {}, {"sndr": ["x2_core"]}, {"model": "model"})[-1]
+        self.assertIn("| model, x2_core extracted |", line)
 
     def test_commands_read_from_configuration(self):
         path = os.path.join(tempfile.mkdtemp(), "a.toml")
         with open(path, "w") as handle:
             handle.write('[[bench]]\nname = "switch"\ndeck = "tb/switch.spice"\n'
-                         '[[bench]]\nname = "seq_flow"\ncommand = "bash flow/run.sh"\n')
-        self.assertEqual(table.read_commands(path), {"seq_flow"})
+                         '[[bench]]\nname = "seq_flow"\ncommand = "bash flow/run.sh"\nno_corners = "one run"\n'
+                         '[[bench]]\nname = "model"\ncommand = "python3 -m arrcyc.bench model"\n')
+        self.assertEqual(table.read_commands(path), {"seq_flow": "logic (RTL)", "model": "model"})
 
     def test_wrong_columns_fail(self):
         self.assert_rejected("name,figure\npower,1\n")
