@@ -1,0 +1,51 @@
+model_loop: residues of the bit cycles and the input transfer, for the model's loop parameters
+.include tb/x2gain_circuit.spice
+
+* conversions 0 and 1 correct, conversion 2 does not and is left out where only the corrected loop is needed
+.csparam conversions = {conversions}
+
+* reltol 1e-3 moved the gain by 1.4e-5, the input gain by 1.2e-4 and the offsets by 20 uV from
+* x2gain's 1e-4, at about 0.6 of its cost (tt)
+.options reltol=1e-3 vntol=1e-6
+
+.control
+set num_threads=1
+set numdgt=12
+save v(shp) v(shn) v(xop) v(xon) v(vinp) v(vinn)
+let stop = 4.8u*conversions
+tran 2n $&stop
+let vx = v(shp)-v(shn)
+let vo = v(xop)-v(xon)
+let vi = v(vinp)-v(vinn)
+let tph = 200n
+
+* residues x0 to x3 of each conversion as the s&h holds them, the mean of the ends of p1 and p2
+let j = 0
+while j < conversions
+  let k = 0
+  while k < 4
+    let slot = 24*j+8+4*k
+    let ta = (slot+1)*tph-3n
+    let tb = (slot+2)*tph-3n
+    meas tran ma find vx at=$&ta > /dev/null
+    meas tran mb find vx at=$&tb > /dev/null
+    let residue$&j$&k = (ma+mb)/2
+    print residue$&j$&k
+    let k = k+1
+  end
+
+* the x2 output at the end of the fourth cycle, which steps the reference by d = +1, -1, +1
+  let ta = (24*j+24)*tph-3n
+  meas tran mo find vo at=$&ta > /dev/null
+  let output$&j = mo
+  print output$&j
+  let ta = (24*j+5)*tph
+  meas tran mi find vi at=$&ta > /dev/null
+  let input$&j = mi
+  print input$&j
+  let j = j+1
+end
+
+wrdata loop.dat vx vo
+.endc
+.end

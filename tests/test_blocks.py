@@ -1,0 +1,122 @@
+import os
+import tempfile
+import unittest
+
+from arrcyc import bench, blocks, model
+from arrcyc.codes import LSB, VR
+from arrcyc.measure import MeasureError
+
+KNOWN = {"gain": 1.9993, "offset": 0.3e-3, "reference": 0.998, "input_gain": 0.9995, "input_offset": -0.4e-3,
+         "gain_uncorrected": 1.996, "offset_uncorrected": 1.2e-3}
+INPUTS = (0.09, -0.09, 0.09)
+
+
+def printed_figures(known=KNOWN):
+    figures = {}
+    for conversion, vin in enumerate(INPUTS):
+        corrected = conversion in blocks.CORRECTED
+        gain = known["gain"] if corrected else known["gain_uncorrected"]
+        offset = known["offset"] if corrected else known["offset_uncorrected"]
+        residue = known["input_gain"] * vin + known["input_offset"]
+        for cycle in range(blocks.CYCLES):
+            figures[f"residue{conversion}{cycle}"] = residue
+            step = blocks.STEPS[conversion] if cycle == blocks.CYCLES - 1 else 0
+            residue = gain * residue - step * known["reference"] * VR + offset
+        figures[f"output{conversion}"] = residue
+        figures[f"input{conversion}"] = vin
+    return figures
+
+
+class LoopParametersTest(unittest.TestCase):
+    def test_known_loop(self):
+        found = blocks.loop_parameters(printed_figures())
+        for name, value in KNOWN.items():
+            self.assertAlmostEqual(found[name], value, delta=1e-9, msg=name)
+
+    def test_reference_sign(self):
+        figures = printed_figures(dict(KNOWN, reference=-0.998))
+        self.assertAlmostEqual(blocks.loop_parameters(figures)["reference"], -0.998, delta=1e-9)
+
+    def test_equal_inputs_fail(self):
+        figures = printed_figures()
+        figures["input1"] = figures["input0"]
+        with self.assertRaises(MeasureError):
+            blocks.loop_parameters(figures)
+
+    def test_flat_residues_fail(self):
+        figures = printed_figures()
+        for cycle in range(blocks.CYCLES):
+            figures[f"residue2{cycle}"] = 0.1
+        with self.assertRaises(MeasureError):
+            blocks.loop_parameters(figures)
+
+    def test_missing_residue_fails(self):
+        figures = printed_figures()
+        del figures["residue13"]
+        with self.assertRaises(KeyError):
+            blocks.loop_parameters(figures)
+
+    def test_corrected_only(self):
+        figures = {name: value for name, value in printed_figures().items()
+                   if name not in ("input2", "output2") and not name.startswith("residue2")}
+        found = blocks.loop_parameters(figures)
+        self.assertNotIn("gain_uncorrected", found)
+        self.assertAlmostEqual(found["gain"], KNOWN["gain"], delta=1e-9)
+
+    def test_loops(self):
+        corrected = blocks.corrected_loop(KNOWN, (0.21, -0.19), (4e-4, 3e-4))
+        uncorrected = blocks.uncorrected_loop(corrected, KNOWN)
+        self.assertEqual(corrected.gain, KNOWN["gain"])
+        self.assertEqual(corrected.threshold_low, -0.19)
+        self.assertEqual(uncorrected.gain, KNOWN["gain_uncorrected"])
+        self.assertEqual(uncorrected.offset, KNOWN["offset_uncorrected"])
+        self.assertEqual(uncorrected.reference, KNOWN["reference"])
+
+
+class DeckTest(unittest.TestCase):
+    def test_cells_dropped_and_levels_kept(self):
+        folder = tempfile.mkdtemp()
+        with open(os.path.join(folder, "part.spice"), "w") as handle:
+            handle.write(".subckt leaf a b\nr1 a b 1k\n.ends\n.subckt level a b\nxleaf a b leaf\n.ends\n")
+        deck = os.path.join(folder, "deck.spice")
+        with open(deck, "w") as handle:
+            handle.write("title line\n.include part.spice\nxtop 1 0 level\n.end\n")
+        lines = [line for line in blocks.deck_lines(deck, {"leaf"}) if line]
+        self.assertEqual(lines, ["title line", ".subckt level a b", "xleaf a b leaf", ".ends", "xtop 1 0 level"])
+
+    def test_missing_include_fails(self):
+        folder = tempfile.mkdtemp()
+        deck = os.path.join(folder, "deck.spice")
+        with open(deck, "w") as handle:
+            handle.write("title line\n.include nowhere.spice\n")
+        with self.assertRaises(blocks.BlockError):
+            list(blocks.deck_lines(deck, set()))
+
+
+class AgreeInputsTest(unittest.TestCase):
+    def test_inputs_in_the_middle_of_codes(self):
+        loop = model.Loop(gain=1.999, input_offset=0.6e-3, threshold_high=0.21)
+        for vin in bench.agree_inputs(loop):
+            low = bench.edge(vin, loop, -1)
+            high = bench.edge(vin, loop, 1)
+            self.assertAlmostEqual(vin - low, high - vin, delta=1e-9)
+            self.assertGreater(high - low, 0.5 * LSB)
+            self.assertEqual(model.code(vin - 0.4 * (high - low), loop), model.code(vin, loop))
+
+    def test_inputs_near_the_ends_and_threshold(self):
+        inputs = bench.agree_inputs(model.IDEAL)
+        self.assertAlmostEqual(inputs[0], 0.75, delta=LSB)
+        self.assertAlmostEqual(inputs[1], VR / 4, delta=LSB)
+        self.assertAlmostEqual(inputs[2], -0.75, delta=LSB)
+
+    def test_ideal_figures(self):
+        figures = bench.figures_of(model.IDEAL)
+        self.assertAlmostEqual(figures["sndr_db"], 61.96 - 0.5, delta=0.1)
+        self.assertLess(figures["inl_lsb"], 0.05)
+        self.assertEqual(figures["missing_codes"], 0)
+
+    def test_low_gain_misses_codes(self):
+        # a loop gain of 1.99 leaves the last codes of each major step unreached
+        figures = bench.figures_of(model.Loop(gain=1.99))
+        self.assertGreater(figures["missing_codes"], 0)
+        self.assertGreater(figures["inl_lsb"], 1.0)
