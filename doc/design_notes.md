@@ -221,6 +221,26 @@ schematic while the block was built, at the corner named; the sign-off figures a
   gave the whole converter 0.5 % excess input-transfer gain (codes 2 to 3 LSB high near full scale).
   Fix: the whole-converter benches use gear integration with `xtrtol=7`, which matches a run at
   reltol 1e-4 within 0.05 LSB at half its cost.
+- Cause: in a routed build with the test mode, the decision registers' enable (`ph_in | ph_rt`)
+  shared a buffered net of fanout 19 with the request decode, and the latest request change at the
+  slow Liberty corner rose to 5.13 ns. Fix: the decision registers take their enable from a flip-flop
+  of their own, and the phases are flip-flops decoded one clock ahead (4.26 ns).
+- Cause: the three test-mode frames of `make testmode` at tt give a loop gain of 2.00034, 0.035 %
+  above `x2gain_core`'s 1.99963. A least-squares fit to the converter's own S&H residues in the same
+  run gives 1.99995, so the block bench's behavioural line drivers account for 0.016 % and the
+  estimator for the rest: with G, R and c free, three noise-free frames fix the three unknowns
+  exactly, and the loop's departure from the linear recursion (the d = 0 cycles fit 1.99992, the
+  d = ±1 cycles 2.00000) goes whole into G. Not mended: the estimate stays listed.
+
+## Loop-gain routine
+
+- Cause: a fit of each conversion on its own let G trade against the spread that the noise leaves
+  (+0.0095 % of bias at 30 conversions an input, +0.026 % at 1 mV). Fix: the fit takes the mean of each
+  input's block.
+- Cause: a residue bound of 3 sigma a conversion rejected 8 of 200 good streams of the model. Fix: the
+  bound is 6 sigma times G^k.
+- Cause: a 0.99 VR input leaves no room for the offset with correction off (about 4.4 times the x2
+  OTA offset). Fix: the known inputs stay within 0.98 VR less the offset limit.
 
 ## Noise estimate
 
