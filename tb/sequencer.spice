@@ -7,9 +7,9 @@
 + code1 code0 done tdo
 
 * sequencer rtl in co-simulation, clocked by the phase generator's request clock
-* the delay is the routed sequencer's latest request change after its clock at the slow liberty
-* corner (seq_flow request_delay_slow_ns), applied at every corner so that requests come as late
-* as the logic can make them
+* the delay bounds the routed sequencer's latest request change after its clock at the slow liberty
+* corner (seq_flow request_delay_slow_ns, a row holds it at 5.4 ns or less), applied at every corner so
+* that requests come at least as late as the logic can make them
 aclk_in [rck en tmode dh dl] [clk_d en_d tmode_d dh_d dl_d] logic_in
 .model logic_in adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=50p fall_delay=50p
 aseq [clk_d en_d tmode_d dh_d dl_d] [~pd_d ~x_rst_r_d ~x_cxg_r_d ~x_cxi_r_d ~x_crg_r_d ~x_cri_r_d

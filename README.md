@@ -205,14 +205,15 @@ conversions gives one frame each, separated by 45 clocks of 0.
 | `cmp_sa` | `cells/cmp_sa.spice` | StrongARM with a signal pair and an equal threshold pair at the residue common mode, NOR latch; two instances at +VR/4 and -VR/4 |
 | `phasegen` | `cells/phasegen.spice` | clock gated by pd at its first gate, RC-timed non-overlap gap and early/late blanks, one NAND and inverter per line, comparator strobe, CMFB phases, the sequencer's request clock |
 | `arrcyc_analog` | `cells/arrcyc_analog.spice` | the analog level that the whole-converter benches include |
-| `arrcyc_seq` | `rtl/arrcyc_seq.sv` | timeline, decode of the switch requests, decision capture, RSD sum and code, sleep and wake |
+| `arrcyc_seq` | `rtl/arrcyc_seq.sv` | timeline, decode of the switch requests one clock ahead, decision capture, RSD sum and code held through sleep, sleep and wake, test mode with its frame on tdo |
 
 Every capacitor is built of 0.25 pF `cap_mim_m3_1` units. The switching scheme, the phase table, every
 switch line and the charge-addition equations are in `doc/switching.md`. The sequencer runs on the
 request clock `rck` from the phase generator, the clock delayed past both blanks, so that its requests
 always change inside the non-overlap gap. In the transistor benches it runs as RTL in ngspice through
-`d_cosim` with Icarus (`tb/sequencer.spice`), its requests delayed by 5.4 ns, the latest change after
-`rck` that the routed sequencer shows at the slow Liberty corner, and its outputs pass through kit
+`d_cosim` with Icarus (`tb/sequencer.spice`), its requests delayed by 5.4 ns, a bound on the latest
+change after `rck` that the routed sequencer shows at the slow Liberty corner (row `request_delay`),
+and its outputs pass through kit
 `sky130_fd_sc_hd__inv_1` cells into the phase generator. `phasegen_tb` and the whole-converter benches
 take their requests from it, so that the decode is written once, in the RTL.
 

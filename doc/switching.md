@@ -14,10 +14,11 @@ opens again. The sequencer is therefore clocked by the phase generator's request
 clock delayed past both blanks (4.1 ns at tt, 2.9 ns at ff_hot, 5.9 ns at ss_cold); the window from
 `rck` to the end of the gap is 9.8, 8.1 and 12.5 ns. `rck` is taken ahead of the pd gate, so the
 sequencer sees `en` in sleep. The sequencer's flow holds its requests to 6 ns after `rck`, and the
-routed sequencer's latest request change is 5.37 ns after `rck` at the slow Liberty corner and 1.71 ns
-at the fast one. The benches delay every request by 5.4 ns, so the requests change 2.4 ns or more
-before the gap ends at every corner. The times are schematic figures of `phasegen_tb`, whose requests
-come from the sequencer, and of `seq_flow`, in the clean-clone run of commit 42bc251.
+routed sequencer's latest request change is 4.26 ns after `rck` at the slow Liberty corner and 1.21 ns
+at the fast one (`make seq_flow` on the sequencer with the test mode, commit 2e0bbe7; 5.37 and 1.71 ns
+before it). The benches delay every request by 5.4 ns, a bound on that figure, so the requests change
+2.4 ns or more before the gap ends at every corner. The other times are schematic figures of
+`phasegen_tb`, whose requests come from the sequencer, in the clean-clone run of commit 42bc251.
 
 ## Phases
 
