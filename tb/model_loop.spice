@@ -8,10 +8,19 @@ model_loop: residues of the bit cycles and the input transfer, for the model's l
 * x2gain's 1e-4, at about 0.6 of its cost (tt)
 .options reltol=1e-3 vntol=1e-6
 
+* references and common mode decoupled as the converter's bench feeds them, 100 Ohm (altered below)
+* and 10 nF: the reference step then holds the drop of the ladder current and the droop of the step
+crefp_bench vrefp 0 10n
+crefn_bench vrefn 0 10n
+ccm_bench vcm 0 10n
+
 .control
 set num_threads=1
 set numdgt=12
-save v(shp) v(shn) v(xop) v(xon) v(vinp) v(vinn)
+alter rrp = 100
+alter rrn = 100
+alter rcm = 100
+save v(shp) v(shn) v(xop) v(xon) v(vinp) v(vinn) v(vrefp) v(vrefn)
 let stop = 4.8u*conversions
 tran 2n $&stop
 let vx = v(shp)-v(shn)
@@ -19,17 +28,15 @@ let vo = v(xop)-v(xon)
 let vi = v(vinp)-v(vinn)
 let tph = 200n
 
-* residues x0 to x3 of each conversion as the s&h holds them, the mean of the ends of p1 and p2
+* residues x0 to x3 of each conversion as the comparators see them and the s&h takes them, the
+* x2 output at the end of t3 and of each p4
 let j = 0
 while j < conversions
   let k = 0
   while k < 4
-    let slot = 24*j+8+4*k
-    let ta = (slot+1)*tph-3n
-    let tb = (slot+2)*tph-3n
-    meas tran ma find vx at=$&ta > /dev/null
-    meas tran mb find vx at=$&tb > /dev/null
-    let residue$&j$&k = (ma+mb)/2
+    let ta = (24*j+8+4*k)*tph-3n
+    meas tran mx find vo at=$&ta > /dev/null
+    let residue$&j$&k = mx
     print residue$&j$&k
     let k = k+1
   end
@@ -46,6 +53,7 @@ while j < conversions
   let j = j+1
 end
 
-wrdata loop.dat vx vo
+let vr = 2*(v(vrefp)-v(vrefn))
+wrdata loop.dat vx vo vr
 .endc
 .end
