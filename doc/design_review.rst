@@ -138,15 +138,20 @@ the part that fixes it.
      - medium
      - Correction-off frames get their own offset limit from the uncorrected OTA mismatch, and the
        known inputs stay inside VR by that offset.
-     - Loop-gain routine and test mode: not yet built (listed as pending). ``x2gain`` shows the
-       uncorrected bit cycles' offset: 22.1 mV for 5 mV forced.
+     - ``arrcyc/loopgain.py`` limits the offset to 6.25 mV with correction on and 50 mV with it off
+       (``x2gain`` shows 22.1 mV of uncorrected bit-cycle offset for 5 mV forced), and refuses known
+       inputs beyond 0.98 VR less that limit; its tests accept correction-off frames of the model with
+       about 30 mV of offset and reject the same frames flagged as corrected (``make test``).
    * - R21
      - en low clears the code register, so a column read during the sleep between rows gets the reset
        value, and neither the sequencer's bench nor its reset test reads the code after en falls.
      - medium
      - Hold the code while en is low and clear it on the first clock after en is seen high; the pin
        table says so, ``seq_tb`` reads the code in sleep and ``seq_reset`` checks after that clock.
-     - Not yet built (listed as pending).
+     - ``seq_tb`` reads the code 60 times in sleep (held) and after each rise of en (cleared): 0
+       failures in 240 conversions; ``seq_reset`` checks every output, the code from the first clock
+       with en high, 0 unknown outputs (logic, commit 2e0bbe7). The code is unknown from power-up to
+       that clock, as the pin table says.
 
 Review of the P2 error capacitor
 --------------------------------
