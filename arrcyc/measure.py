@@ -1,3 +1,4 @@
+import cmath
 import math
 import re
 
@@ -91,3 +92,27 @@ def read_figures(text, names):
     if missing:
         raise MeasureError(f"the run printed no {' '.join(missing)}")
     return found
+
+
+def spectrum_dbfs(codes):
+    # power of each bin up to half the rate, in dB against a full-scale sine, by a radix-2 fft
+    size = len(codes)
+    if size < 16 or size & (size - 1):
+        raise MeasureError(f"{size} samples is not a power of two of 16 or more")
+    mean = sum(codes) / size
+    bits = size.bit_length() - 1
+    values = [complex(codes[int(format(index, f"0{bits}b")[::-1], 2)] - mean) for index in range(size)]
+    width = 2
+    while width <= size:
+        turn = cmath.exp(-2j * math.pi / width)
+        for start in range(0, size, width):
+            factor = 1
+            for offset in range(width // 2):
+                top = values[start + offset]
+                bottom = values[start + offset + width // 2] * factor
+                values[start + offset] = top + bottom
+                values[start + offset + width // 2] = top - bottom
+                factor *= turn
+        width *= 2
+    full = CODES / 2 * size / 2
+    return [20 * math.log10(max(abs(value), 1e-12) / full) for value in values[:size // 2]]
