@@ -75,6 +75,7 @@ def print_parameters(parameters, thresholds, noise=None):
     print(f"offset_mv = {1000 * parameters['offset']:.4f}")
     print(f"input_gain = {parameters['input_gain']:.6f}")
     print(f"input_offset_mv = {1000 * parameters['input_offset']:.4f}")
+    print(f"input_bow_per_v = {parameters['input_bow']:.3e}")
     print(f"reference = {parameters['reference']:.6f}")
     if "gain_uncorrected" in parameters:
         print(f"gain_uncorrected = {parameters['gain_uncorrected']:.6f}")
@@ -88,6 +89,8 @@ def print_parameters(parameters, thresholds, noise=None):
 
 def run_model(folder, header, netlist):
     parameters, loop_seconds = blocks.simulate_loop(folder, header, netlist)
+    transfer, input_seconds = blocks.simulate_input(folder, header, netlist)
+    parameters.update(transfer)
     thresholds, cmp_seconds = blocks.simulate_thresholds(folder, header, netlist)
     noise, noise_seconds = blocks.simulate_noise(folder, header, netlist)
     loop = blocks.corrected_loop(parameters, thresholds, noise)
@@ -95,7 +98,7 @@ def run_model(folder, header, netlist):
     uncorrected = figures_of(blocks.uncorrected_loop(loop, parameters))
     print("noise is an estimate from .noise of each sampling configuration, since ngspice has no periodic noise analysis")
     print("inl is end-point, from the transitions of a noise-free ramp of 32 samples an lsb")
-    print(f"cpu seconds: loop {loop_seconds:.0f}, comparators {cmp_seconds:.0f}, noise {noise_seconds:.0f}")
+    print(f"cpu seconds: loop {loop_seconds:.0f}, input {input_seconds:.0f}, comparators {cmp_seconds:.0f}, noise {noise_seconds:.0f}")
     print_parameters(parameters, thresholds, noise)
     print(f"noise_uv = {1e6 * model.input_referred_noise(loop):.1f}")
     for name, value in figures.items():
@@ -106,6 +109,8 @@ def run_model(folder, header, netlist):
 
 def run_agree(folder, header, netlist, vdd):
     parameters, loop_seconds = blocks.simulate_loop(folder, header, netlist, len(blocks.CORRECTED))
+    transfer, input_seconds = blocks.simulate_input(folder, header, netlist)
+    parameters.update(transfer)
     thresholds, cmp_seconds = blocks.simulate_thresholds(folder, header, netlist)
     loop = blocks.corrected_loop(parameters, thresholds)
     inputs = agree_inputs(loop)
@@ -114,7 +119,7 @@ def run_agree(folder, header, netlist, vdd):
     results = conversions(read_table(os.path.join(folder, "record.dat")), vdd)
     if len(results) != len(inputs):
         raise RecordError(f"{len(results)} conversions recorded, {len(inputs)} expected")
-    print(f"cpu seconds: loop {loop_seconds:.0f}, comparators {cmp_seconds:.0f}, converter {converter_seconds:.0f}")
+    print(f"cpu seconds: loop {loop_seconds:.0f}, input {input_seconds:.0f}, comparators {cmp_seconds:.0f}, converter {converter_seconds:.0f}")
     print_parameters(parameters, thresholds)
     differences = []
     for index, (vin, result) in enumerate(zip(inputs, results), start=1):

@@ -14,6 +14,7 @@ CYCLES = 4
 STEPS = (1, -1, 1)
 CORRECTED = (0, 1)
 UNCORRECTED = 2
+LEVELS = 3
 ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|Timestep too small|"
                     r"Unable to open|no such vector|failed!|^Undefined parameter|"
                     r"^Too (few|many) parameters for subcircuit|is not a valid .* line", re.M)
@@ -81,11 +82,16 @@ def simulate(name, deck, folder, header, netlist, params=()):
     seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     with open(log) as handle:
         printed = handle.read()
-    problem = ERRORS.search(printed)
-    if done.returncode != 0 or problem:
-        cause = problem[0].strip() if problem else f"exit code {done.returncode}"
+    cause = failure(printed) or (f"exit code {done.returncode}" if done.returncode != 0 else None)
+    if cause:
         raise BlockError(f"the {name} run failed ({cause}); see {log}")
     return printed, seconds
+
+
+def failure(printed):
+    # a failed measure keeps its old value in a loop, so any failure voids the run
+    problem = ERRORS.search(printed)
+    return problem[0].strip() if problem else None
 
 
 def fit_line(pairs):
@@ -130,9 +136,23 @@ def loop_parameters(figures):
     return found
 
 
+def input_transfer(figures):
+    # x0 = gi vin + bi vin^2 + ci through the three levels
+    points = [(figures[f"level{j}"], figures[f"first{j}"]) for j in range(LEVELS)]
+    (v0, x0), (v1, x1), (v2, x2) = sorted(points)
+    if not v0 < v1 < v2:
+        raise MeasureError("the input transfer needs three different inputs")
+    slope01 = (x1 - x0) / (v1 - v0)
+    slope12 = (x2 - x1) / (v2 - v1)
+    bow = (slope12 - slope01) / (v2 - v0)
+    gain = slope01 - bow * (v0 + v1)
+    return {"input_gain": gain, "input_bow": bow, "input_offset": x1 - gain * v1 - bow * v1 ** 2}
+
+
 def corrected_loop(parameters, thresholds, noise=(0.0, 0.0)):
     return Loop(gain=parameters["gain"], reference=parameters["reference"], offset=parameters["offset"],
                 input_gain=parameters["input_gain"], input_offset=parameters["input_offset"],
+                input_bow=parameters["input_bow"],
                 threshold_high=thresholds[0], threshold_low=thresholds[1],
                 input_noise=noise[0], cycle_noise=noise[1])
 
@@ -146,6 +166,12 @@ def uncorrected_loop(corrected, parameters):
 def simulate_loop(folder, header, netlist, conversions=CONVERSIONS):
     printed, seconds = simulate("loop", "tb/model_loop.spice", folder, header, netlist, [("conversions", conversions)])
     return loop_parameters(read_figures(printed, loop_figure_names(conversions))), seconds
+
+
+def simulate_input(folder, header, netlist):
+    printed, seconds = simulate("input", "tb/model_input.spice", folder, header, netlist)
+    names = [f"{name}{j}" for j in range(LEVELS) for name in ("first", "level")]
+    return input_transfer(read_figures(printed, names)), seconds
 
 
 def simulate_thresholds(folder, header, netlist):

@@ -15,6 +15,7 @@ class Loop:
     offset: float = 0.0
     input_gain: float = 1.0
     input_offset: float = 0.0
+    input_bow: float = 0.0
     threshold_high: float = VR / 4
     threshold_low: float = -VR / 4
     input_noise: float = 0.0
@@ -33,8 +34,8 @@ def decide(residue, loop):
 
 
 def decisions(vin, loop, cycles=BIT_CYCLES, rng=None):
-    # x0 = gi vin + ci, then x(k+1) = G x(k) - d(k) R VR + c; noise is gaussian, an estimate from .noise
-    residue = loop.input_gain * vin + loop.input_offset
+    # x0 = gi vin + bi vin^2 + ci, then x(k+1) = G x(k) - d(k) R VR + c; noise is gaussian, an estimate from .noise
+    residue = loop.input_gain * vin + loop.input_bow * vin ** 2 + loop.input_offset
     if rng is not None and loop.input_noise:
         residue += rng.gauss(0.0, loop.input_noise)
     found = [decide(residue, loop)]

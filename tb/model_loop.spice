@@ -20,12 +20,13 @@ set numdgt=12
 alter rrp = 100
 alter rrn = 100
 alter rcm = 100
-save v(shp) v(shn) v(xop) v(xon) v(vinp) v(vinn) v(vrefp) v(vrefn)
+save v(shp) v(shn) v(xop) v(xon) v(vinp_s) v(vinn_s) v(vrefp) v(vrefn)
 let stop = 4.8u*conversions
 tran 2n $&stop
 let vx = v(shp)-v(shn)
 let vo = v(xop)-v(xon)
-let vi = v(vinp)-v(vinn)
+* inputs are the source's, ahead of the 1 kOhm, as the converter's bench states them
+let vi = v(vinp_s)-v(vinn_s)
 let tph = 200n
 
 * residues x0 to x3 of each conversion as the comparators see them and the s&h takes them, the

@@ -64,13 +64,36 @@ class LoopParametersTest(unittest.TestCase):
         self.assertAlmostEqual(found["gain"], KNOWN["gain"], delta=1e-9)
 
     def test_loops(self):
-        corrected = blocks.corrected_loop(KNOWN, (0.21, -0.19), (4e-4, 3e-4))
+        corrected = blocks.corrected_loop(dict(KNOWN, input_bow=6e-4), (0.21, -0.19), (4e-4, 3e-4))
         uncorrected = blocks.uncorrected_loop(corrected, KNOWN)
         self.assertEqual(corrected.gain, KNOWN["gain"])
         self.assertEqual(corrected.threshold_low, -0.19)
         self.assertEqual(uncorrected.gain, KNOWN["gain_uncorrected"])
         self.assertEqual(uncorrected.offset, KNOWN["offset_uncorrected"])
         self.assertEqual(uncorrected.reference, KNOWN["reference"])
+
+
+class InputTransferTest(unittest.TestCase):
+    def transfer(self, levels, gain, bow, offset):
+        figures = {}
+        for index, vin in enumerate(levels):
+            figures[f"level{index}"] = vin
+            figures[f"first{index}"] = gain * vin + bow * vin ** 2 + offset
+        return blocks.input_transfer(figures)
+
+    def test_known_bow_either_order(self):
+        for levels in ((-0.75, 0.0, 0.75), (0.75, -0.02, -0.7)):
+            found = self.transfer(levels, 1.0008, 1.1e-3, -1.5e-4)
+            self.assertAlmostEqual(found["input_gain"], 1.0008, delta=1e-9)
+            self.assertAlmostEqual(found["input_bow"], 1.1e-3, delta=1e-9)
+            self.assertAlmostEqual(found["input_offset"], -1.5e-4, delta=1e-12)
+
+    def test_bow_sign(self):
+        self.assertAlmostEqual(self.transfer((-0.75, 0.0, 0.75), 1.0, -2e-3, 0.0)["input_bow"], -2e-3, delta=1e-9)
+
+    def test_repeated_level_fails(self):
+        with self.assertRaises(MeasureError):
+            self.transfer((0.75, 0.75, -0.75), 1.0, 0.0, 0.0)
 
 
 class DeckTest(unittest.TestCase):
@@ -91,6 +114,27 @@ class DeckTest(unittest.TestCase):
             handle.write("title line\n.include nowhere.spice\n")
         with self.assertRaises(blocks.BlockError):
             list(blocks.deck_lines(deck, set()))
+
+
+class FailureTest(unittest.TestCase):
+    def test_clean_log(self):
+        self.assertIsNone(blocks.failure("No. of Data Rows : 12306\nresidue00 = 8.98e-02\n"))
+
+    def test_failed_logs(self):
+        for text in ("Error: measure  mx  find(AT) : out of interval\n",
+                     " meas tran mx find vo at=5e-05 failed!\n",
+                     "doAnalyses: TRAN:  Timestep too small; time = 1e-06\n",
+                     "Error on line 12 :\n"):
+            self.assertIsNotNone(blocks.failure(text), text)
+
+    def test_bench_needs_the_signoff_files(self):
+        saved = {name: os.environ.pop(name) for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+                 if name in os.environ}
+        try:
+            self.assertNotEqual(bench.main(["bench", "model"]), 0)
+            self.assertNotEqual(bench.main(["bench", "other"]), 0)
+        finally:
+            os.environ.update(saved)
 
 
 class AgreeInputsTest(unittest.TestCase):
