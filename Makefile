@@ -5,7 +5,7 @@ BENCHES := $(shell sed -n 's/^name = "\(.*\)"/\1/p' $(CONFIG))
 PYTHON_EXE ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl test seq_tb seq_reset seq_flow bench crossings testmode table plot layout layout_plot clean
+.PHONY: all rtl test seq_tb seq_reset seq_flow bench crossings testmode table datasheet plot layout layout_plot clean
 
 all: rtl layout
 	@$(SIGNOFF) sim $(CONFIG) convert --corner tt > build/convert_tt.log || { cat build/convert_tt.log; exit 1; }
@@ -53,6 +53,15 @@ testmode: rtl layout
 table:
 	python3 -m arrcyc.table arrcyc build/signoff/arrcyc/spec/values.csv README.md
 	python3 -m arrcyc.table x2_core build/signoff/x2_core/spec/values.csv README.md
+
+datasheet:
+	python3 -m arrcyc.datasheet build/signoff/arrcyc/spec/values.csv build/signoff/x2_core/spec/values.csv doc/datasheet.md
+	python3 -m arrcyc.figures spectrum build/signoff/arrcyc/spec/model/ff_hot \
+	  "model spectrum, -0.5 dBFS sine, 4096 samples, ff_hot parameters, from signoff run" doc/model_spectrum.png
+	python3 -m arrcyc.figures linearity build/signoff/arrcyc/spec/model/ss_cold \
+	  "model INL and DNL, end-point, noise-free ramp, ss_cold parameters, from signoff run" doc/model_linearity.png
+	python3 -m arrcyc.figures noise build/signoff/arrcyc/spec \
+	  "noise estimate from .noise by configuration, from signoff run" doc/noise.png
 
 clean:
 	rm -rf build

@@ -3,7 +3,7 @@ import os
 import sys
 from dataclasses import replace
 
-from arrcyc import blocks, model
+from arrcyc import blocks, loopgain, model
 from arrcyc.codes import LSB, VR, RecordError, conversions, read_table
 from arrcyc.measure import MeasureError, linearity, missing_codes, sndr_db, transitions, worst
 
@@ -15,6 +15,7 @@ RAMP_SPAN = 0.83
 HITS = 32
 ENDS = (0.75, -0.75)
 EDGE_SEARCH = 256
+LOOPGAIN_TRIALS = 1000
 
 
 def sine_inputs():
@@ -28,15 +29,30 @@ def ramp_inputs():
     return -RAMP_SPAN, step, [-RAMP_SPAN + step * index for index in range(count)]
 
 
-def figures_of(loop):
+def figures_of(loop, folder=None):
     # sine with the seeded noise estimate; the linearity ramp without noise, so that nothing hides a missing code
     found = model.codes(sine_inputs(), loop, seed=SEED)
     start, step, ramp = ramp_inputs()
     quiet = replace(loop, input_noise=0.0, cycle_noise=0.0)
     levels = model.codes(ramp, quiet)
     inl, dnl = linearity(transitions(levels, start, step))
+    if folder is not None:
+        write_records(folder, found, inl, dnl)
     return {"sndr_db": sndr_db(found, SINE_CYCLES), "inl_lsb": worst(inl), "dnl_lsb": worst(dnl),
             "missing_codes": missing_codes(levels)}
+
+
+def write_records(folder, sine, inl, dnl):
+    # for the datasheet's plots; code k, inl of its lower transition, dnl of its width
+    with open(os.path.join(folder, "sine.dat"), "w") as handle:
+        handle.writelines(f"{index} {code}\n" for index, code in enumerate(sine))
+    with open(os.path.join(folder, "linearity.dat"), "w") as handle:
+        handle.writelines(f"{code} {inl[code - 1]:.5f} {dnl[code - 1]:.5f}\n" for code in range(1, len(dnl) + 1))
+
+
+def loopgain_spread(loop):
+    # the estimate's spread at the routine's count of test conversions, with this corner's noise
+    return loopgain.spread(loopgain.INPUTS, loopgain.REPEATS, loop, LOOPGAIN_TRIALS, SEED)
 
 
 def edge(vin, loop, direction):
@@ -94,8 +110,9 @@ def run_model(folder, header, netlist):
     thresholds, cmp_seconds = blocks.simulate_thresholds(folder, header, netlist)
     noise, noise_seconds = blocks.simulate_noise(folder, header, netlist)
     loop = blocks.corrected_loop(parameters, thresholds, noise)
-    figures = figures_of(loop)
+    figures = figures_of(loop, folder)
     uncorrected = figures_of(blocks.uncorrected_loop(loop, parameters))
+    spread = loopgain_spread(loop)
     print("noise is an estimate from .noise of each sampling configuration, since ngspice has no periodic noise analysis")
     print("inl is end-point, from the transitions of a noise-free ramp of 32 samples an lsb")
     print(f"cpu seconds: loop {loop_seconds:.0f}, input {input_seconds:.0f}, comparators {cmp_seconds:.0f}, noise {noise_seconds:.0f}")
@@ -105,6 +122,9 @@ def run_model(folder, header, netlist):
         print(f"{name} = {value:.4g}")
     for name, value in uncorrected.items():
         print(f"uncorrected_{name} = {value:.4g}")
+    print(f"loopgain_conversions = {len(loopgain.INPUTS) * loopgain.REPEATS}")
+    print(f"loopgain_sigma_pct = {spread['sigma_gain_pct']:.4f}")
+    print(f"loopgain_bias_pct = {spread['bias_gain_pct']:.4f}")
 
 
 def run_agree(folder, header, netlist, vdd):
@@ -150,7 +170,7 @@ def main(argv):
         else:
             vdd = float(os.environ.get("SIGNOFF_VDDD", os.environ.get("SIGNOFF_VDD", "")))
             run_agree(folder, header, netlist, vdd)
-    except (blocks.BlockError, MeasureError, RecordError, ValueError) as error:
+    except (blocks.BlockError, MeasureError, RecordError, ValueError, loopgain.Rejected) as error:
         print(f"bench: {error}", file=sys.stderr)
         return 1
     return 0

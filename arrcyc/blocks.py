@@ -109,27 +109,21 @@ def fit_line(pairs):
 
 def loop_figure_names(conversions):
     names = [f"residue{j}{k}" for j in range(conversions) for k in range(CYCLES)]
-    return names + [f"output{j}" for j in range(conversions)] + [f"input{j}" for j in range(conversions)]
+    return names + [f"output{j}" for j in range(conversions)]
 
 
 def loop_parameters(figures):
-    # x(k+1) = G x(k) - d R VR + c over the d = 0 cycles, x0 = gi vin + ci from the two inputs, and
-    # the fourth cycle's output with d = +1 and -1, whose difference leaves c out
-    conversions = len([name for name in figures if name.startswith("input")])
+    # x(k+1) = G x(k) - d R VR + c over the d = 0 cycles, and the fourth cycle's output with d = +1
+    # and -1, whose difference leaves c out
+    conversions = len([name for name in figures if name.startswith("output")])
     residues = [[figures[f"residue{j}{k}"] for k in range(CYCLES)] for j in range(conversions)]
     outputs = [figures[f"output{j}"] for j in range(conversions)]
-    inputs = [figures[f"input{j}"] for j in range(conversions)]
     first, second = CORRECTED
     gain, offset = fit_line([(x[k], x[k + 1]) for x in (residues[first], residues[second]) for k in range(CYCLES - 1)])
-    if inputs[first] == inputs[second]:
-        raise MeasureError("the two corrected conversions have the same input")
-    input_gain = (residues[first][0] - residues[second][0]) / (inputs[first] - inputs[second])
-    input_offset = residues[first][0] - input_gain * inputs[first]
     last = CYCLES - 1
     reference = (gain * (residues[first][last] - residues[second][last]) - (outputs[first] - outputs[second])) / (
         (STEPS[first] - STEPS[second]) * VR)
-    found = {"gain": gain, "offset": offset, "input_gain": input_gain, "input_offset": input_offset,
-             "reference": reference}
+    found = {"gain": gain, "offset": offset, "reference": reference}
     if conversions > UNCORRECTED:
         found["gain_uncorrected"], found["offset_uncorrected"] = fit_line(
             [(residues[UNCORRECTED][k], residues[UNCORRECTED][k + 1]) for k in range(CYCLES - 1)])

@@ -1,11 +1,11 @@
-model_loop: residues of the bit cycles and the input transfer, for the model's loop parameters
+model_loop: residues of the bit cycles, for the model's loop gain, offset and reference step
 .include tb/x2gain_circuit.spice
 
 * conversions 0 and 1 correct, conversion 2 does not and is left out where only the corrected loop is needed
 .csparam conversions = {conversions}
 
-* reltol 1e-3 moved the gain by 1.4e-5, the input gain by 1.2e-4 and the offsets by 20 uV from
-* x2gain's 1e-4, at about 0.6 of its cost (tt)
+* reltol 1e-3 moved the gain by 1.4e-5 and the offsets by 20 uV from x2gain's 1e-4, at about 0.6
+* of its cost (tt)
 .options reltol=1e-3 vntol=1e-6
 
 * references and common mode decoupled as the converter's bench feeds them, 100 Ohm (altered below)
@@ -20,13 +20,11 @@ set numdgt=12
 alter rrp = 100
 alter rrn = 100
 alter rcm = 100
-save v(shp) v(shn) v(xop) v(xon) v(vinp_s) v(vinn_s) v(vrefp) v(vrefn)
+save v(shp) v(shn) v(xop) v(xon) v(vrefp) v(vrefn)
 let stop = 4.8u*conversions
 tran 2n $&stop
 let vx = v(shp)-v(shn)
 let vo = v(xop)-v(xon)
-* inputs are the source's, ahead of the 1 kOhm, as the converter's bench states them
-let vi = v(vinp_s)-v(vinn_s)
 let tph = 200n
 
 * residues x0 to x3 of each conversion as the comparators see them and the s&h takes them, the
@@ -47,10 +45,6 @@ while j < conversions
   meas tran mo find vo at=$&ta > /dev/null
   let output$&j = mo
   print output$&j
-  let ta = (24*j+5)*tph
-  meas tran mi find vi at=$&ta > /dev/null
-  let input$&j = mi
-  print input$&j
   let j = j+1
 end
 

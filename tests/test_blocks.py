@@ -23,25 +23,18 @@ def printed_figures(known=KNOWN):
             step = blocks.STEPS[conversion] if cycle == blocks.CYCLES - 1 else 0
             residue = gain * residue - step * known["reference"] * VR + offset
         figures[f"output{conversion}"] = residue
-        figures[f"input{conversion}"] = vin
     return figures
 
 
 class LoopParametersTest(unittest.TestCase):
     def test_known_loop(self):
         found = blocks.loop_parameters(printed_figures())
-        for name, value in KNOWN.items():
-            self.assertAlmostEqual(found[name], value, delta=1e-9, msg=name)
+        for name in ("gain", "offset", "reference", "gain_uncorrected", "offset_uncorrected"):
+            self.assertAlmostEqual(found[name], KNOWN[name], delta=1e-9, msg=name)
 
     def test_reference_sign(self):
         figures = printed_figures(dict(KNOWN, reference=-0.998))
         self.assertAlmostEqual(blocks.loop_parameters(figures)["reference"], -0.998, delta=1e-9)
-
-    def test_equal_inputs_fail(self):
-        figures = printed_figures()
-        figures["input1"] = figures["input0"]
-        with self.assertRaises(MeasureError):
-            blocks.loop_parameters(figures)
 
     def test_flat_residues_fail(self):
         figures = printed_figures()
@@ -58,7 +51,7 @@ class LoopParametersTest(unittest.TestCase):
 
     def test_corrected_only(self):
         figures = {name: value for name, value in printed_figures().items()
-                   if name not in ("input2", "output2") and not name.startswith("residue2")}
+                   if name != "output2" and not name.startswith("residue2")}
         found = blocks.loop_parameters(figures)
         self.assertNotIn("gain_uncorrected", found)
         self.assertAlmostEqual(found["gain"], KNOWN["gain"], delta=1e-9)
@@ -164,3 +157,23 @@ class AgreeInputsTest(unittest.TestCase):
         figures = bench.figures_of(model.Loop(gain=1.99))
         self.assertGreater(figures["missing_codes"], 0)
         self.assertGreater(figures["inl_lsb"], 1.0)
+
+    def test_records_for_the_plots(self):
+        folder = tempfile.mkdtemp()
+        bench.figures_of(model.Loop(gain=1.99), folder)
+        with open(os.path.join(folder, "sine.dat")) as handle:
+            sine = [line.split() for line in handle]
+        with open(os.path.join(folder, "linearity.dat")) as handle:
+            rows = [[float(value) for value in line.split()] for line in handle]
+        self.assertEqual(len(sine), bench.SAMPLES)
+        self.assertEqual([row[0] for row in rows], list(range(1, 1023)))
+        self.assertGreater(max(abs(row[1]) for row in rows), 1.0)
+        self.assertLess(min(row[2] for row in rows), -0.9)
+
+
+class LoopgainSpreadTest(unittest.TestCase):
+    def test_spread_grows_with_noise(self):
+        quiet = bench.loopgain_spread(model.Loop(gain=1.9994, input_noise=0.2e-3))
+        loud = bench.loopgain_spread(model.Loop(gain=1.9994, input_noise=0.6e-3))
+        self.assertAlmostEqual(loud["sigma_gain_pct"] / quiet["sigma_gain_pct"], 3.0, delta=0.45)
+        self.assertLess(loud["sigma_gain_pct"], 0.03)

@@ -128,6 +128,8 @@ SIGNOFF PASS is signed off.
 | `make layout` | draws `x2_core` with `layout/x2_core.py` into `build/gds/x2_core.gds` |
 | `make layout_plot` | draws `doc/x2_core_layout.png` from that GDS |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI (`crossings/`) |
+| `make testmode` | three test conversions on transistors at tt, their frames read from `tdo` and fed to the loop-gain routine, against `x2gain_core` (`testmode/`), outside CI |
+| `make datasheet` | writes the figures of `doc/datasheet.md` and its plots from the sign-off runs of both configurations (plots need matplotlib) |
 | `bash .ci/run` | what CI runs: build, `make test`, the layout, `signoff run` on each configuration, the pending list |
 
 `make bench` with a name that is not a bench of `signoff/arrcyc.toml` stops and lists the benches.
@@ -137,61 +139,8 @@ residue-gain row on the extracted netlist.
 
 ## Pins
 
-| pin | direction | level |
-|---|---|---|
-| vdda, vssa | supply | 1.7 to 1.9 V, analog blocks and the phase generator |
-| vddd, vssd | supply | the sequencer's cells |
-| vinp, vinn | in | differential up to +-0.8 V around 0.9 V, each through 1 kOhm |
-| vrefp, vrefn, vcm | in | 1.1, 0.7 and 0.9 V; VR = 2 (vrefp - vrefn) = 0.8 V; 1 LSB = 2 VR / 1024 = 1.5625 mV |
-| ibias | in | 10 uA sunk by the IP |
-| clk | in | 5 MHz |
-| en | in | high to convert; low is sleep and sequencer reset, sampled on the sequencer's clock |
-| tmode | in | test mode, sampled at the first clock of each conversion; high at the first clock that sees en high, it also turns correction off in that session's test conversions |
-| code[9:0], done | out | offset binary, valid from the one-clock `done` strobe until the next; held while en is low; in a test conversion, the code of its first ten bit cycles, with `done` at clock 45 as in a normal conversion |
-| tdo | out | in a test conversion, its frame of raw decisions, one bit a clock; low otherwise |
-
-A conversion takes 50 clocks (10 us), and conversions follow each other while en is high. The first
-starts 5 clocks (1 us) after en is first seen high. An input beyond +-0.8 V gives code 0 or 1023.
-When en falls during a conversion, the conversion ends without `done`, and the next rise of en wakes the
-converter as from any sleep.
-
-The code register is held while en is low, so the last code can be read while the converter sleeps
-between rows. The first rising clock edge that sees en high clears it to 0, and `done` stays low in
-sleep. Because en low does not reset the code register, the code is unknown from power-up until that
-first edge.
-
-### Test mode
-
-A conversion that starts while tmode is high is a test conversion. It runs twenty bit cycles instead
-of ten, 90 clocks in all, and sends the raw decision of each cycle on tdo. tmode is sampled at the
-clock edge that starts T0, so a change during a conversion takes effect with the next one. Correction
-is off in the test conversions of a session in which tmode was already high at the first clock that
-sees en high, and on in those of any other session. Conversions with tmode low always correct and keep
-tdo low. The code and `done` of a test conversion are those of a normal conversion, taken from d0 to
-d10; the decisions of bit cycles 11 to 20 appear on tdo alone.
-
-Clocks are counted from T0 (clock 0) of each conversion. tdo changes shortly after the rising edge of
-clk that starts the clock given, since the sequencer runs on the request clock `rck`, and it can be
-sampled at the falling edge of clk within that clock. Each decision is sent as the raw outputs of its
-two comparators, cH of the +VR/4 comparator and then cL of the -VR/4 one, in thermometer code: 11 is +1,
-01 is 0, 00 is -1, and 10 cannot come from a working pair. d0 is made in T3 and d_k (k = 1 to 20) in
-the P4 of bit cycle k. The decisions are stored as they come and sent in one unbroken frame of 45
-bits from clock 43 to clock 87. Clock 43 is the earliest start at which every pair is stored before its
-turn, d20 being stored at the start of clock 84 and sent from clock 85.
-
-| clock of a test conversion | tdo |
-|---|---|
-| 0 to 42 | 0 |
-| 43 | 1, start bit |
-| 44 | correction flag, 1 when correction is on |
-| 45 + 2k, k = 0 to 20 | cH of d_k |
-| 46 + 2k, k = 0 to 20 | cL of d_k |
-| 87 | parity, which makes the number of ones from clock 43 to clock 87 even |
-| 88, 89 | 0 |
-
-The frame ends inside its own conversion, and tdo read at every clock through a run of test
-conversions gives one frame each, separated by 45 clocks of 0.
-
+Pins, timing, the test-mode frame on `tdo` and the loop-gain procedure are in the datasheet
+(`doc/datasheet.md`), with every figure of the specification at each corner, its margin and its source.
 
 ## Design
 
@@ -248,6 +197,8 @@ fails on any difference.
 | `noise` | input-referred noise estimate from `.noise` of each sampling configuration |
 | `seq_tb`, `seq_reset` | the sequencer's self-checking bench around a behavioural loop, and its Icarus reset test |
 | `seq_flow` | the kit's stock OpenROAD flow for the sequencer (`flow/`), slack at slow and fast Liberty with a 5 % derate, and the latest request change after `rck` at each |
+| `model` | command (`arrcyc/bench.py`): the loop, input-transfer, comparator and noise decks of this corner (`tb/model_*.spice`), then the model's SNDR, INL, DNL, missing codes, each parameter, and the spread of the loop-gain estimate |
+| `agree` | command: the same block runs without noise, three DC inputs in the middle of the model's codes (near +0.75 V, on the +VR/4 threshold, near -0.75 V) converted on transistors (`tb/agree.spice`), and the largest code difference |
 
 ## One conversion
 
@@ -449,8 +400,9 @@ they are: trtol 20 with reltol 2e-3 halved the time of `wake` at tt within 0.06 
 | x2gain (x2_core configuration, `x2gain_core` deck) | ss_cold | 2 | 1.5 | 2.7 |
 | x2gain (x2_core configuration, `x2gain_core` deck) | tt | 2 | 1.4 | 2.7 |
 
-## Not built yet
+## Open items
 
-`signoff/pending` is the list, with reasons: the Python model and its rows (SNDR, INL, missing codes,
-agreement with the transistors), the loop-gain routine, the test-mode frame on `tdo`, and the planted
-fault that must move a figure of the model.
+`signoff/pending` is the list, with reasons. It holds one row: the loop gain that the routine
+estimates from three test-mode frames on transistors (`make testmode`, below) is 0.035 % from
+`x2gain_core`'s, where 0.02 % is the aim. The stretch rows `sndr_stretch` (59 dB) and
+`residue_gain_stretch` (0.02 %) are missed and printed.
