@@ -130,7 +130,13 @@ the part that fixes it.
      - The routine must state the number of conversions that "a few" means, tie R to G through the
        shared Cr where the circuit allows, and hold its error with the worst corner's noise at
        0.02 % as a row; a shortfall stays listed with its figure.
-     - Loop-gain routine: not yet built (listed as pending).
+     - ``arrcyc/loopgain.py`` takes "a few conversions" as 150, 50 at each of -0.385, +0.385 and
+       +0.9 VR, with G, R and c free: tying R to G through Cr gains about 8 %, and holding R at 1
+       halves the spread but biases G by up to 0.028 % over the measured spread of the T3 transfer.
+       The project row ``loopgain_error`` holds the spread of G at that count, from the model with each
+       corner's noise estimate, at 0.02 %: 0.0181 % at ff_hot (model bench, commit 3d33461; 0.13 % at
+       three conversions). On transistors, three noise-free test frames at tt give G 0.035 % from
+       ``x2gain_core`` (``make testmode``, listed as pending).
    * - R20
      - With correction off an ordinary 3 mV x2 OTA offset adds about 12 mV a cycle, beyond the
        corrected offset limit, and a 0.99 VR input saturates the loop, so the estimator refuses good
