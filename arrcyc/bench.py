@@ -112,7 +112,13 @@ def run_model(folder, header, netlist):
     loop = blocks.corrected_loop(parameters, thresholds, noise)
     figures = figures_of(loop, folder)
     uncorrected = figures_of(blocks.uncorrected_loop(loop, parameters))
-    spread = loopgain_spread(loop)
+
+    # a loop that the routine refuses leaves its row without a figure, and the model's rows stand
+    try:
+        spread = loopgain_spread(loop)
+    except loopgain.Rejected as error:
+        spread = None
+        print(f"loop-gain estimate refused for this loop: {error}")
     print("noise is an estimate from .noise of each sampling configuration, since ngspice has no periodic noise analysis")
     print("inl is end-point, from the transitions of a noise-free ramp of 32 samples an lsb")
     print(f"cpu seconds: loop {loop_seconds:.0f}, input {input_seconds:.0f}, comparators {cmp_seconds:.0f}, noise {noise_seconds:.0f}")
@@ -123,8 +129,10 @@ def run_model(folder, header, netlist):
     for name, value in uncorrected.items():
         print(f"uncorrected_{name} = {value:.4g}")
     print(f"loopgain_conversions = {len(loopgain.INPUTS) * loopgain.REPEATS}")
-    print(f"loopgain_sigma_pct = {spread['sigma_gain_pct']:.4f}")
-    print(f"loopgain_bias_pct = {spread['bias_gain_pct']:.4f}")
+    if spread is not None:
+        print(f"loopgain_rejected = {spread['rejected']}")
+        print(f"loopgain_sigma_pct = {spread['sigma_gain_pct']:.4f}")
+        print(f"loopgain_bias_pct = {spread['bias_gain_pct']:.4f}")
 
 
 def run_agree(folder, header, netlist, vdd):
@@ -170,7 +178,7 @@ def main(argv):
         else:
             vdd = float(os.environ.get("SIGNOFF_VDDD", os.environ.get("SIGNOFF_VDD", "")))
             run_agree(folder, header, netlist, vdd)
-    except (blocks.BlockError, MeasureError, RecordError, ValueError, loopgain.Rejected) as error:
+    except (blocks.BlockError, MeasureError, RecordError, ValueError) as error:
         print(f"bench: {error}", file=sys.stderr)
         return 1
     return 0

@@ -2,7 +2,7 @@ import os
 import tempfile
 import unittest
 
-from arrcyc import bench, blocks, model
+from arrcyc import bench, blocks, loopgain, model
 from arrcyc.codes import LSB, VR
 from arrcyc.measure import MeasureError
 
@@ -177,3 +177,7 @@ class LoopgainSpreadTest(unittest.TestCase):
         loud = bench.loopgain_spread(model.Loop(gain=1.9994, input_noise=0.6e-3))
         self.assertAlmostEqual(loud["sigma_gain_pct"] / quiet["sigma_gain_pct"], 3.0, delta=0.45)
         self.assertLess(loud["sigma_gain_pct"], 0.03)
+
+    def test_refused_loop_raises(self):
+        with self.assertRaises(loopgain.Rejected):
+            bench.loopgain_spread(model.Loop(gain=1.9994, reference=0.5, input_noise=0.4e-3))
