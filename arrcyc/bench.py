@@ -133,6 +133,7 @@ def run_model(folder, header, netlist):
         print(f"loopgain_rejected = {spread['rejected']}")
         print(f"loopgain_sigma_pct = {spread['sigma_gain_pct']:.4f}")
         print(f"loopgain_bias_pct = {spread['bias_gain_pct']:.4f}")
+        print(f"loopgain_error_pct = {math.hypot(spread['sigma_gain_pct'], spread['bias_gain_pct']):.4f}")
 
 
 def run_agree(folder, header, netlist, vdd):
