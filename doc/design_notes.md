@@ -242,6 +242,27 @@ schematic while the block was built, at the corner named; the sign-off figures a
 - Cause: a 0.99 VR input leaves no room for the offset with correction off (about 4.4 times the x2
   OTA offset). Fix: the known inputs stay within 0.98 VR less the offset limit.
 
+## Model
+
+- Cause: the loop-gain circuit fed the references through 50 Ohm with no decoupling, where the
+  converter's benches use 100 Ohm and 10 nF, so the ladder current and each step's droop lowered VR
+  differently; the transistor codes ran 0.6 LSB above the model at +0.75 V and `agree` gave 1 LSB at
+  tt and ss_cold. Fix: the model's loop deck decouples and feeds the references as the converter's
+  bench does (reference scale 0.99849 at tt, from 0.99928).
+- Cause: the T3 transfer, measured at +-90 mV alone, missed its bow of about 0.6 mV at +-0.75 V at
+  ss_cold (`agree` 32 against the model's 31). Fix: a deck of its own runs T3 at -0.75, 0 and +0.75 V,
+  and the model takes x0 = gi vin + bi vin^2 + ci. The bow sets the INL at ss_cold (0.47 LSB).
+- Cause: the inputs were read at the pins behind the 1 kOhm at the end of T0, 1.2 mV off the source at
+  ff_hot, and the thresholds at the latch's edge, which holds the strobe's kickback. Fix: inputs are
+  read at the source, thresholds 1 ns before the strobe, less half a 2 mV step.
+- Cause: under the planted reference fault the loop-gain routine refused every trial (R of 0.5), the
+  model bench exited with an error, and the fault check found no SNDR figure to fail. Fix: a loop that
+  the routine refuses leaves its own row without a figure and the model's rows still print.
+- Cause: the routine's fit takes the input as linear, so the T3 bow at ss_cold (1.06e-3 per volt)
+  goes into G and biases the estimate by 0.053 %, against a spread of 0.013 %. Not mended: the row
+  `loopgain_error` holds the rms of bias and spread and stays listed; a fourth known input, or the
+  bow fitted as a fourth unknown, would take it out.
+
 ## Noise estimate
 
 - Cause: with 1 TOhm from each summing node, as in the stability bench, switch leakage pulled the
