@@ -261,7 +261,7 @@ schematic while the block was built, at the corner named; the sign-off figures a
 - Cause: the routine's fit takes the input as linear, so the T3 bow at ss_cold (1.06e-3 per volt)
   goes into G and biases the estimate by 0.053 %, against a spread of 0.013 %. Not mended: the row
   `loopgain_error` holds the rms of bias and spread and stays listed; a fourth known input, or the
-  bow fitted as a fourth unknown, would take it out.
+  bow fitted as a fourth unknown, could take it out (not tried).
 
 ## Noise estimate
 
