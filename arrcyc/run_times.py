@@ -20,10 +20,12 @@ def run_times(spec_folder):
             continue
         for run in sorted(os.listdir(bench_folder)):
             folder = os.path.join(bench_folder, run)
-            start_file = os.path.join(folder, "run.log.cmd")
-            if not os.path.exists(start_file):
+            # a deck's run starts with run.log.cmd, a command's with command.log.cmd
+            starts = [os.path.join(folder, name) for name in ("run.log.cmd", "command.log.cmd")]
+            starts = [path for path in starts if os.path.exists(path)]
+            if not starts:
                 continue
-            start = os.path.getmtime(start_file)
+            start = os.path.getmtime(starts[0])
             end = max(os.path.getmtime(os.path.join(folder, name)) for name in os.listdir(folder))
             times.setdefault((bench, corner_of(run)), []).append(end - start)
     if not times:

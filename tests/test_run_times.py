@@ -5,13 +5,13 @@ import unittest
 from arrcyc import run_times
 
 
-def make_run(root, bench, run, seconds):
+def make_run(root, bench, run, seconds, log="run.log"):
     folder = os.path.join(root, bench, run)
     os.makedirs(folder)
-    for name in ("run.log.cmd", "run.log"):
+    for name in (log + ".cmd", log):
         open(os.path.join(folder, name), "w").close()
-    os.utime(os.path.join(folder, "run.log.cmd"), (1000, 1000))
-    os.utime(os.path.join(folder, "run.log"), (1000 + seconds, 1000 + seconds))
+    os.utime(os.path.join(folder, log + ".cmd"), (1000, 1000))
+    os.utime(os.path.join(folder, log), (1000 + seconds, 1000 + seconds))
 
 
 class RunTimesTest(unittest.TestCase):
@@ -35,6 +35,14 @@ class RunTimesTest(unittest.TestCase):
         make_run(root, "wake", "tt_sample_1", 60)
         make_run(root, "wake", "tt_sample_2", 600)
         self.assertIn("| wake | tt | 2 | 10.0 | 11.0 |", run_times.table(run_times.run_times(root)))
+
+    def test_command_runs_counted(self):
+        root = tempfile.mkdtemp()
+        make_run(root, "model", "ff_hot", 240, log="command.log")
+        make_run(root, "convert", "ff_hot", 360)
+        lines = run_times.table(run_times.run_times(root))
+        self.assertIn("| model | ff_hot | 1 | 4.0 | 4.0 |", lines)
+        self.assertIn("| convert | ff_hot | 1 | 6.0 | 6.0 |", lines)
 
     def test_missing_folder_fails(self):
         with self.assertRaises(run_times.RunTimesError):

@@ -241,7 +241,7 @@ the longest pair, P1 to P4 (600 ns), and integrates every configuration from ωT
 10 GHz. Both samples of a pair count above that corner and the flicker noise below it is left out;
 for the shorter pairs (T1 to T3, P1 to P2) the corner errs high. The estimate leaves out comparator
 noise and the reference steps. Its figure is the stretch row `noise_estimate`; the specification's
-SNDR row belongs to the model, which is not built.
+SNDR row belongs to the model, whose noise deck runs the same configurations (see Model).
 
 | estimate (uV rms, input-referred) | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -278,6 +278,51 @@ a390556 with the extracted x2_core. Rows two to five run each configuration as i
 five are the `noise` bench (the two with other units on copies of the cores). The unit stays at 0.25 pF: it meets 650 uV at every
 corner with Cer, while larger units cost P1 settling, which already needed the tail at 180 uA for the
 power that is left, and smaller ones miss 650 uV at ff_hot.
+
+## Model
+
+`arrcyc/model.py` runs the loop's equations: the T3 sample x0 = gi vin + bi vin^2 + ci, then each bit
+cycle x(k+1) = G x(k) - d(k) R VR + c, with d(k) from the two comparator thresholds, the sequencer's
+RSD sum and code, and Gaussian noise at the input sample and in each cycle, seeded. The noise is the
+`.noise` estimate of the noise bench's configurations, split between the input sample and the bit
+cycles (an estimate, and the bench says so). The `model` bench takes every parameter from block runs
+at its own corner, on the same netlists as the sign-off: the loop deck (`x2`, `sh` and `bias`, two
+corrected conversions and one uncorrected) for G, c and R, the T3 deck at -0.75, 0 and +0.75 V for
+gi, bi and ci, both comparators on a ramp for the thresholds, and the noise deck.
+
+| parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| loop gain G, corrected | 1.999599 | 1.999675 | 1.999410 |
+| loop gain, uncorrected | 1.999363 | 1.999410 | 1.998868 |
+| loop offset c (mV) | -0.209 | -0.116 | -0.248 |
+| T3 gain gi, bow bi (1/V), offset ci (mV) | 1.000403, 1.1e-5, -0.156 | 1.000374, 1.06e-3, -0.137 | 1.000426, 5.4e-6, -0.203 |
+| reference scale R | 0.998491 | 0.998644 | 0.998358 |
+| thresholds (mV) | 195.98, -196.02 | 195.98, -196.02 | 195.98, -196.02 |
+| noise, input sample and each cycle (uV) | 323, 492 | 281, 422 | 395, 619 |
+| SNDR at -0.5 dBFS (dB) | 58.75 | 58.80 | 57.74 |
+| INL, DNL (LSB), missing codes | 0.082, 0.030, 0 | 0.466, 0.061, 0 | 0.113, 0.092, 0 |
+| loop-gain estimate at 150 conversions, spread and bias (%) | 0.0146, 0.0010 | 0.0126, 0.0533 | 0.0181, 0.0009 |
+
+`agree` converts 0.7498, 0.1959 and -0.7494 V at tt (the model's code middles near the ends and at
+the +VR/4 threshold of d0) on transistors, 992, 637 and 31, and the model gives the same three codes at
+every corner. Model figures from the clean-clone run of commit 75aa06b, with x2_core extracted in the
+block runs. The stretch SNDR row (59 dB) is missed at every corner, by 1.3 dB at ff_hot, where the
+noise estimate is 533 uV. The spectrum, the INL and DNL and the noise breakdown are plotted in the
+datasheet.
+
+The planted fault `unmirrored_reference_n` wires side n's x_cr_h reference switch as side p's: the
+model's reference scale falls to 0.50 and its SNDR to 13 dB, so the SNDR row fails.
+
+## Test mode on transistors
+
+`make testmode` converts -0.308, +0.308 and +0.720 V in test mode on transistors at tt with correction
+on (`tb/testmode.spice`, 55 us), reads the frames from `tdo` at each falling clock edge, and estimates
+the loop gain from them with the routine. The three frames decode, each with its start bit, flag,
+21 decisions and parity. The estimate, G = 2.000337, R = 0.998415 and c = -0.213 mV, lies 0.035 %
+from `x2gain_core`'s 1.999630 at tt, where 0.02 % is the aim, and stays listed. A fit to the S&H
+residues of the same run gives 1.99995: the block bench's behavioural line drivers account for
+0.016 % and the estimate from three noise-free frames, which fix G, R and c exactly, for the rest
+(run of commit 343e3d8, x2_core extracted).
 
 ## Crossings
 
@@ -402,7 +447,12 @@ they are: trtol 20 with reltol 2e-3 halved the time of `wake` at tt within 0.06 
 
 ## Open items
 
-`signoff/pending` is the list, with reasons. It holds one row: the loop gain that the routine
-estimates from three test-mode frames on transistors (`make testmode`, below) is 0.035 % from
-`x2gain_core`'s, where 0.02 % is the aim. The stretch rows `sndr_stretch` (59 dB) and
-`residue_gain_stretch` (0.02 %) are missed and printed.
+`signoff/pending` is the list, with reasons. It holds two rows:
+
+- `loopgain_error`: the loop-gain estimate from 150 test conversions is biased by 0.053 % at ss_cold,
+  where the T3 input transfer bows by 1.06e-3 per volt and the routine's linear fit leaves the bow in
+  G (rms error 0.055 %, limit 0.02 %; 0.015 % at tt and 0.018 % at ff_hot).
+- `testmode_estimate`: the loop gain estimated from three test-mode frames on transistors is 0.035 %
+  from `x2gain_core`'s (see Test mode on transistors), where 0.02 % is the aim.
+
+The stretch rows `sndr_stretch` (59 dB) and `residue_gain_stretch` (0.02 %) are missed and printed.
