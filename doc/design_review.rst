@@ -86,7 +86,7 @@ exist yet.
      - CI time did not add up (260 core-minutes).
      - medium
      - Sweep of five conversions; CPU table per bench; planted circuit faults aimed at block benches.
-     - CPU table in the README. ``bash .ci/run`` on a clean clone took 38 minutes on 8 cores (197 CPU-minutes), against an aim of 30; the README gives each bench's run times. The sweep is five conversions. After the second round of cuts (``ota_gain``, ``noise``, ``offset``, ``wake``, ``cmp_th``, ``x2gain``) the clean-clone run of commit dc25d89, with the extracted core's configuration added, took 38.1 minutes and 223 CPU-minutes on another machine; its estimate of about 86 CPU-minutes on the first machine's scale rested on a bench timed under a whole CI run's load and did not hold. Measured on one machine the same day, the clean-clone run of commit 8bd1004 took 40.1 minutes and 212 CPU-minutes and that of commit ab39bb3 (``x2gain_core``, ``offset`` and ``wake`` on one bit cycle) 23.9 minutes and 144 CPU-minutes, about 133 on the old run's scale by a bench of commit 8bd1004 run beside it: 63 %, where half is the aim. Open.
+     - CPU table in the README. ``bash .ci/run`` on a clean clone took 38 minutes on 8 cores (197 CPU-minutes), against an aim of 30; the README gives each bench's run times. The sweep is five conversions. After the second round of cuts (``ota_gain``, ``noise``, ``offset``, ``wake``, ``cmp_th``, ``x2gain``) the clean-clone run of commit dc25d89, with the extracted core's configuration added, took 38.1 minutes and 223 CPU-minutes on another machine; its estimate of about 86 CPU-minutes on the first machine's scale rested on a bench timed under a whole CI run's load and did not hold. Measured on one machine the same day, the clean-clone run of commit 8bd1004 took 40.1 minutes and 212 CPU-minutes and that of commit ab39bb3 (``x2gain_core``, ``offset`` and ``wake`` on one bit cycle) 23.9 minutes and 144 CPU-minutes, about 133 on the old run's scale by a bench of commit 8bd1004 run beside it: 63 %, where half is the aim. With 10 ns steps between edges and reltol 2e-3 on the code, wake and power benches, the run of commit 1d215de took 138 CPU-minutes, 43 to 53 % of the old run on the scales that a bench of each run gives. The model, ``agree`` and the second circuit fault then brought the run of commit 75aa06b to 34.2 minutes and 204 CPU-minutes (176 at commit 3d33461 under less load), above the aim of a fifth over the run of commit 1d215de. Open.
 
 After the first build
 ---------------------
