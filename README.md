@@ -323,7 +323,8 @@ the loop gain from them with the routine. The three frames decode, each with its
 from `x2gain_core`'s 1.999630 at tt, where 0.02 % is the aim, and stays listed. A fit to the S&H
 residues of the same run gives 1.99995: the block bench's behavioural line drivers account for
 0.016 % and the estimate from three noise-free frames, which fix G, R and c exactly, for the rest
-(run of commit 343e3d8, x2_core extracted).
+(`make testmode` on commit 15336c1, x2_core extracted; the same figures on commit 343e3d8, before
+the sequencer's last change).
 
 ## Crossings
 
