@@ -1,5 +1,4 @@
 import os
-import subprocess
 import sys
 from datetime import date
 
@@ -60,22 +59,13 @@ def main(argv):
     if len(argv) != 4:
         print("usage: python3 -m arrcyc.datasheet ARRCYC_VALUES_CSV X2_CORE_VALUES_CSV DATASHEET", file=sys.stderr)
         return 2
-    commit = os.environ.get("RUN_COMMIT") or subprocess.run(["git", "rev-parse", "--short", "HEAD"],
-                                                           capture_output=True, text=True).stdout.strip()
+    commit = table.run_commit()
     try:
         lines = section("arrcyc", argv[1], commit) + [""] + section("x2_core", argv[2], commit)
-    except table.TableError as error:
+        table.replace_between(argv[3], BEGIN, END, BEGIN + "\n\n" + "\n".join(lines) + "\n\n" + END)
+    except (table.TableError, OSError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
-    with open(argv[3]) as handle:
-        text = handle.read()
-    if BEGIN not in text or END not in text:
-        print(f"datasheet: {argv[3]} has no figure markers", file=sys.stderr)
-        return 1
-    head, _, rest = text.partition(BEGIN)
-    _, _, tail = rest.partition(END)
-    with open(argv[3], "w") as handle:
-        handle.write(head + BEGIN + "\n\n" + "\n".join(lines) + "\n\n" + END + tail)
     return 0
 
 

@@ -162,6 +162,23 @@ def render(name, rows, values, pending, run, drawn=None, commands=None):
     return "\n".join([begin, "", run, ""] + table(rows, values, pending, drawn, commands) + ["", end])
 
 
+def run_commit():
+    # the run's commit, where the tables are written on a later one
+    return os.environ.get("RUN_COMMIT") or subprocess.run(["git", "rev-parse", "--short", "HEAD"],
+                                                         capture_output=True, text=True).stdout.strip()
+
+
+def replace_between(path, begin, end, text):
+    with open(path) as handle:
+        document = handle.read()
+    if begin not in document or end not in document:
+        raise TableError(f"{path} has no markers {begin}")
+    head, _, rest = document.partition(begin)
+    _, _, tail = rest.partition(end)
+    with open(path, "w") as handle:
+        handle.write(head + text + tail)
+
+
 def main(argv):
     if len(argv) not in (3, 4) or argv[1] not in RUNS:
         print(f"usage: python3 -m arrcyc.table {{{'|'.join(RUNS)}}} VALUES_CSV [README]", file=sys.stderr)
@@ -180,25 +197,18 @@ def main(argv):
     except TableError as error:
         print(f"table: {error}", file=sys.stderr)
         return 1
-    # the run's commit, where the tables are written on a later one
-    commit = os.environ.get("RUN_COMMIT") or subprocess.run(["git", "rev-parse", "--short", "HEAD"],
-                                                           capture_output=True, text=True).stdout.strip()
+    commit = run_commit()
     run = f"Run: `signoff run signoff/{name}.toml` of commit {commit or 'unknown'}, {date.today().isoformat()}. {RUNS[name]}"
     text = render(name, rows, values, read_pending("signoff/pending", name), run, drawn,
                   read_commands(f"signoff/{name}.toml"))
     if len(argv) == 3:
         print(text)
         return 0
-    begin, end = markers(name)
-    with open(argv[3]) as handle:
-        readme = handle.read()
-    if begin not in readme or end not in readme:
-        print(f"table: {argv[3]} has no results markers for {name}", file=sys.stderr)
+    try:
+        replace_between(argv[3], *markers(name), text)
+    except TableError as error:
+        print(f"table: {error}", file=sys.stderr)
         return 1
-    head, _, rest = readme.partition(begin)
-    _, _, tail = rest.partition(end)
-    with open(argv[3], "w") as handle:
-        handle.write(head + text + tail)
     return 0
 
 
