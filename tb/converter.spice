@@ -47,7 +47,10 @@ xloadtdo tdo 0 0 vddd vddd loadtdo sky130_fd_sc_hd__inv_1
 .control
 set wr_singlescale
 set wr_vecnames
-run
+* run here unless the deck ran the transient in steps of its own
+if $?ran = 0
+  run
+end
 let vin = v(vsp) - v(vsn)
 let x_in_r = v(xdut.x_in_r)
 let stb_r = v(xdut.stb_r)

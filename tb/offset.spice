@@ -12,5 +12,22 @@ arrcyc offset: zero differential input, whole converter on transistors, the firs
 .param stop = 3.35u
 vinp vsp 0 0.9
 vinn vsn 0 0.9
+
+* wake and held residue at a loose charge tolerance
+* keep the default from 1.25 to 2.95 us: switches open there on the charges that the figure reads,
+* and a charge floor of 1e-13 over the whole run moved samples by up to 0.13 lsb
+.control
+option chgtol=1e-11
+stop when time gt 1.25e-6
+run
+delete all
+option chgtol=1e-14
+stop when time gt 2.95e-6
+resume
+delete all
+option chgtol=1e-11
+resume
+set ran
+.endc
 .include $ROOT/tb/converter.spice
 .end
