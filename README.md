@@ -183,7 +183,7 @@ fails on any difference.
 |---|---|
 | `x2gain` | loop gain of one bit cycle on `x2`, `sh` and `bias`, corrected and uncorrected, and how far each is from 2; the cycles' offset with 5 mV forced into the x2 OTA, corrected and uncorrected; T3 transfer gain, summing-node common mode in P4 and T3, P1 settling, hold droop split into settling and leakage; every phase blanked for the phase generator's longest gap |
 | `x2gain_core` | the loop gain with correction on alone: `x2gain`'s circuit (`tb/x2gain_circuit.spice`) stopped after the two conversions that the fit reads; the typical row's bench, and `x2gain` in `signoff/x2_core.toml` |
-| `offset` | input-referred offset at zero input from the first decision and the S&H residue after the first bit cycle, the later cycles' share estimated from that cycle's offset |
+| `offset` | input-referred offset at zero input from the first decision and the S&H residue after the first bit cycle, the later cycles' share estimated from that cycle's offset; T3 and the first bit cycle at the default tolerances, the converter's wake before them and the held residue after them at a loose charge tolerance |
 | `wake` | first conversion after a sleep minus the third, at 0.7 V, each read as `offset` reads its conversion |
 | `power` | vdda power over one conversion |
 | `sleep` | vdda current with en low and the clock running |
@@ -397,7 +397,9 @@ conversions they read, `cmp_th` ramps over 150 to 250 mV at 4 mV a strobe, `x2ga
 1e-4, and the loop-gain row of `signoff/x2_core.toml` and the typical row run `x2gain_core`, the first
 two conversions of `x2gain`. The whole-converter benches step by at most 10 ns between edges, and
 `convert`, `sweep`, `wake`, `power` and `agree` run at reltol 2e-3, each checked against a reltol 1e-4
-run (see the design notes, Benches); `offset` and `x2gain` keep their tolerances.
+run (see the design notes, Benches); `x2gain` keeps its tolerances, and `offset` keeps them over T3
+and the first bit cycle and runs the converter's wake before them and the held residue after them at
+a charge tolerance of 1e-11 C.
 
 Each run below is timed from its folder's files (`python3 -m arrcyc.run_times build/signoff/NAME/spec`),
 under the load of the other runs.

@@ -404,3 +404,23 @@ with the extracted core in `signoff/arrcyc.toml`.
 - The extracted core costs no time against the schematic one (`offset` at tt, sample 1, run side by
   side: 88 and 87 s), while the same deck took 69 to 107 s at other times of the day, so CPU-minutes
   compared across runs carry about a quarter of uncertainty.
+- Cause: `offset` took 16,800 to 17,300 Newton iterations a sample at ff_hot, a quarter of its time
+  steps rejected and a third of the iterations spent in the 1.3 us before the conversion, where the
+  phase generator blanks every line at each clock edge of the wake as in a conversion. The wake can't
+  be replaced by a settled start: the sequencer needs en low at one request clock, keeps pd high until
+  the next and then counts five wake clocks, so the analog level sleeps until 300 ns whatever state it
+  starts from. On variants of the deck of commit 856a93f, a charge tolerance (chgtol) of 1e-13 over
+  the whole run halved the iterations but moved samples by up to 0.125 LSB at ff_hot, since the steps
+  set how a switch's channel charge splits as it opens; chgtol 2e-14 or 3e-14 and trtol 10 still moved
+  the most sensitive sample by 0.029 to 0.033 LSB and device bypass moved one by 0.038 LSB, while a
+  largest step of 20 or 50 ns, itl4 30, abstol 1e-10, reltol 1e-2 in the loosened spans below, or
+  saving only the vectors that the figure reads changed the iterations by 2 % or less. Fix: the deck
+  runs the wake, to 1.25 us, and the held residue, from 2.95 us, at chgtol 1e-11, and T3 and the first
+  bit cycle between at the default, by stop and resume in its control block. The iterations fell to
+  two thirds at each corner (0.66 to 0.67), and every sample moved by at most 0.0010 LSB at ff_hot,
+  0.0020 at tt and 0.0023 at ss_cold (schematic, x2_core extracted; `signoff sim signoff/arrcyc.toml
+  offset --corner CORNER -j 2` on commits 856a93f and 7153559). Run side by side with the earlier deck
+  on the same samples, under a load that varied, a sample took 0.63 CPU-minutes at ff_hot against
+  0.79, 0.70 at tt against 1.01, and 0.82 at ss_cold against 1.12 (user and system time of each
+  ngspice run of those decks). `wake`, whose shared deck now skips its `run` only where a deck has run
+  the transient itself, gives -0.007801 LSB at tt on both commits.
