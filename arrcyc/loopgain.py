@@ -12,6 +12,10 @@ DECISIONS = model.TEST_CYCLES + 1
 FRAME_BITS = 2 + 2 * DECISIONS + 1
 PAIRS = {(1, 1): 1, (0, 1): 0, (0, 0): -1}
 
+# tdo sends one bit a clock, each frame on clocks 43 to 87 of its 90-clock test conversion
+CONVERSION_BITS = 90
+START_CLOCK = 43
+
 NOISE = 0.53e-3
 REFERENCE_TOLERANCE = 0.02
 
@@ -56,15 +60,16 @@ def parse(text):
             bits.append(int(character))
         elif not character.isspace():
             raise StreamError(f"character {character!r} in the stream")
+    if 1 not in bits:
+        raise StreamError("no start bit in the stream")
 
+    # frames are found by the spacing of their start bits, since a frame two bits short with even
+    # parity would otherwise take the idle zeros after it for its last pair and parity
     frames = []
-    index = 0
-    while index < len(bits):
-        if bits[index] == 0:
-            index += 1
-            continue
+    start = bits.index(1)
+    while start < len(bits) and bits[start]:
         number = len(frames) + 1
-        chunk = bits[index:index + FRAME_BITS]
+        chunk = bits[start:start + FRAME_BITS]
         if len(chunk) < FRAME_BITS:
             raise StreamError(f"frame {number} is truncated at {len(chunk)} bits of {FRAME_BITS}")
         if sum(chunk) % 2:
@@ -76,13 +81,15 @@ def parse(text):
                 raise StreamError(f"frame {number} holds the illegal pair 10 at decision {(position - 2) // 2}")
             decisions.append(PAIRS[pair])
 
-        # a longer frame shows up as a bit where the idle must be
-        index += FRAME_BITS
-        if index < len(bits) and bits[index] != 0:
-            raise StreamError(f"frame {number} is longer than {FRAME_BITS} bits")
+        # a longer frame, or a start bit that comes early, shows up as a one where the idle must be
+        idle = bits[start + FRAME_BITS:start + CONVERSION_BITS]
+        if any(idle):
+            raise StreamError(f"frame {number} is followed by a one {FRAME_BITS + idle.index(1)} bits after its "
+                              "start bit, where the idle must be")
         frames.append(Frame(bool(chunk[1]), tuple(decisions)))
-    if not frames:
-        raise StreamError("no start bit in the stream")
+        start += CONVERSION_BITS
+    if any(bits[start:]):
+        raise StreamError(f"a start bit after frame {len(frames)} breaks the spacing of {CONVERSION_BITS} bits")
     return frames
 
 
@@ -96,10 +103,12 @@ def read_stream(path):
 
 
 def stream(frames):
+    # the tdo bits of consecutive test conversions, each from its first clock
     bits = []
     for frame in frames:
+        bits.extend([0] * START_CLOCK)
         bits.extend(model.frame(list(frame.decisions), frame.corrected))
-        bits.extend([0, 0, 0])
+        bits.extend([0] * (CONVERSION_BITS - START_CLOCK - FRAME_BITS))
     return "".join(str(bit) for bit in bits)
 
 
@@ -268,7 +277,7 @@ def volts(text):
 def main(argv):
     parser = argparse.ArgumentParser(prog="python3 -m arrcyc.loopgain",
                                      description="loop gain, reference scale and offset from test-mode frames")
-    parser.add_argument("stream", nargs="?", help="tdo bits, frames in equal blocks in the order of --inputs")
+    parser.add_argument("stream", nargs="?", help="tdo bits, one a clock, frames 90 apart in equal blocks in the order of --inputs")
     parser.add_argument("--inputs", type=volts, default=INPUTS, help="known dc inputs in volts, comma-separated (--inputs=-0.3,...)")
     parser.add_argument("--noise-mv", type=float, default=NOISE * 1e3, help="input-referred rms noise")
     scale = parser.add_mutually_exclusive_group()

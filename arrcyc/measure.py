@@ -5,6 +5,10 @@ import re
 CODES = 1024
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
+# a bin beside the sine may stand this far above the mean of the noise bins, 13 dB, which white
+# noise exceeds with a chance of e^-20 a bin
+LEAKAGE = 20
+
 
 class MeasureError(Exception):
     pass
@@ -13,20 +17,33 @@ class MeasureError(Exception):
 def sndr_db(samples, cycles):
     # coherent record: the sine is the single bin at cycles, every other bin but dc is noise and distortion
     count = len(samples)
-    if count < 16:
-        raise MeasureError(f"{count} samples are too few for a spectrum")
+    if count < 16 or count & (count - 1):
+        raise MeasureError(f"{count} samples is not a power of two of 16 or more")
     if int(cycles) != cycles or not 0 < cycles < count / 2 or math.gcd(int(cycles), count) != 1:
         raise MeasureError(f"{cycles} cycles in {count} samples is not a coherent record")
     if any(not math.isfinite(value) for value in samples):
         raise MeasureError("the record holds a value that is not a number")
+    cycles = int(cycles)
     mean = sum(samples) / count
     total = sum((value - mean) ** 2 for value in samples)
-    real = sum(value * math.cos(2 * math.pi * cycles * index / count) for index, value in enumerate(samples))
-    imaginary = sum(value * math.sin(2 * math.pi * cycles * index / count) for index, value in enumerate(samples))
-    signal = 2 * (real ** 2 + imaginary ** 2) / count
+    bins = transform([value - mean for value in samples])
+    power = {index: 2 * abs(bins[index]) ** 2 / count for index in range(1, count // 2)}
+    power[count // 2] = abs(bins[count // 2]) ** 2 / count
+    signal = power[cycles]
     rest = total - signal
     if signal <= 0 or rest <= 0:
         raise MeasureError("the record has no signal or no noise to compare")
+
+    # a sine told the wrong bin, or not whole cycles, leaves its power in other bins, where it counts as noise
+    largest = max(power, key=power.get)
+    if largest != cycles:
+        raise MeasureError(f"the largest bin is {largest}, not the {cycles} of the sine")
+    beside = [index for index in (cycles - 1, cycles + 1) if index in power]
+    floor = (rest - sum(power[index] for index in beside)) / (len(power) - 1 - len(beside))
+    for index in beside:
+        if power[index] > LEAKAGE * floor:
+            raise MeasureError(f"bin {index} beside the sine stands {10 * math.log10(power[index] / floor):.1f} dB "
+                               "above the noise floor, so the record is not coherent")
     return 10 * math.log10(signal / rest)
 
 
@@ -94,25 +111,32 @@ def read_figures(text, names):
     return found
 
 
-def spectrum_dbfs(codes):
-    # power of each bin up to half the rate, in dB against a full-scale sine, by a radix-2 fft
-    size = len(codes)
-    if size < 16 or size & (size - 1):
-        raise MeasureError(f"{size} samples is not a power of two of 16 or more")
-    mean = sum(codes) / size
+def transform(values):
+    # radix-2 fft
+    size = len(values)
     bits = size.bit_length() - 1
-    values = [complex(codes[int(format(index, f"0{bits}b")[::-1], 2)] - mean) for index in range(size)]
+    found = [complex(values[int(format(index, f"0{bits}b")[::-1], 2)]) for index in range(size)]
     width = 2
     while width <= size:
         turn = cmath.exp(-2j * math.pi / width)
         for start in range(0, size, width):
             factor = 1
             for offset in range(width // 2):
-                top = values[start + offset]
-                bottom = values[start + offset + width // 2] * factor
-                values[start + offset] = top + bottom
-                values[start + offset + width // 2] = top - bottom
+                top = found[start + offset]
+                bottom = found[start + offset + width // 2] * factor
+                found[start + offset] = top + bottom
+                found[start + offset + width // 2] = top - bottom
                 factor *= turn
         width *= 2
+    return found
+
+
+def spectrum_dbfs(codes):
+    # power of each bin up to half the rate, in dB against a full-scale sine
+    size = len(codes)
+    if size < 16 or size & (size - 1):
+        raise MeasureError(f"{size} samples is not a power of two of 16 or more")
+    mean = sum(codes) / size
+    values = transform([code - mean for code in codes])
     full = CODES / 2 * size / 2
     return [20 * math.log10(max(abs(value), 1e-12) / full) for value in values[:size // 2]]

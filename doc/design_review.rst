@@ -247,3 +247,45 @@ itself and reported four items; the last three are text only (severity low).
      - Rephrased as labels.
      - Reading.
 
+
+Check of the measurement code
+-----------------------------
+
+The loop-gain routine and the SNDR, INL and code arithmetic were checked against frames and figures
+of a recursion of their own. The check found three faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - R26
+     - A frame two bits short whose parity is even is read as whole: the two idle zeros after it
+       fill its last pair and its parity slot.
+     - medium
+     - Frames are found by the spacing of their start bits, 90 bits, one frame a test conversion; a
+       one where the idle must be, or a start bit off that spacing, fails the stream.
+     - ``test_frame_two_bits_short_with_even_parity_fails`` and ``test_broken_spacing_fails`` of the
+       loop-gain routine and ``test_missing_clock_fails`` of the tdo reader fail on commit 856a93f and
+       pass with the fix; a record of three frames sampled as the test-mode run samples them still
+       gives G within 1e-4 of the model's (``make test``).
+   * - R27
+     - A single frame in reversed decision order inside a good stream passes at a few positions in a
+       thousand and moves G: 4 of 1200 positions, up to 0.005 % (model at the tt parameters of the
+       ``model`` bench of commit 856a93f, eight seeded streams of 150 conversions).
+     - medium
+     - None in the routine: the residue check already bounds every residue of every frame, and each
+       reversal that passes is itself a conversion of a value within 6 sigma of its input. The parity
+       does not see the order of the bits; a check word that does would change the frame.
+     - ``test_one_reversed_frame_rejected_anywhere``: a reversal that is not such a conversion is
+       refused at every position of a noise-free stream (``make test``; it passed on commit 856a93f
+       as well). Open.
+   * - R28
+     - The SNDR gives a figure for a record that is not coherent at the bin it is told: -90.9 dB for
+       a coherent record told bin 69, 34.8 dB for 67.01 cycles told 67.
+     - medium
+     - The SNDR fails unless the largest bin is the one told and each bin beside it stands less than
+       13 dB above the mean of the noise bins.
+     - ``test_wrong_bin_fails`` (bins 65 and 69) and ``test_leakage_beside_the_sine_fails`` (66.99 and
+       67.01 cycles) fail on commit 856a93f and pass with the fix. The ``model`` bench at tt prints
+       the same figures on commit 856a93f and with the fix: SNDR 58.75 dB, INL 0.08189 LSB, loop-gain
+       error 0.0146 % (model; ``signoff sim signoff/arrcyc.toml model --corner tt``).

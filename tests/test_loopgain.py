@@ -12,6 +12,8 @@ from arrcyc.codes import VR
 GAIN = 2 * (1 - 3e-4)
 LOOP = replace(model.IDEAL, gain=GAIN, offset=1.5e-3, input_offset=-1e-3)
 INPUTS = loopgain.INPUTS
+START = loopgain.START_CLOCK
+SPACING = loopgain.CONVERSION_BITS
 
 
 def frames_at(inputs, loop, repeats=2, corrected=True):
@@ -49,7 +51,7 @@ class ParseTest(unittest.TestCase):
         self.assertTrue(found.corrected)
 
     def test_bad_parity_fails(self):
-        self.bits[10] ^= 1
+        self.bits[START + 10] ^= 1
         with self.assertRaisesRegex(loopgain.StreamError, "parity"):
             loopgain.parse(text(self.bits))
 
@@ -71,11 +73,34 @@ class ParseTest(unittest.TestCase):
         with self.assertRaises(loopgain.StreamError):
             loopgain.parse(text(frame + [0, 0, 0] + self.bits))
 
+    def test_frame_two_bits_short_with_even_parity_fails(self):
+        # the middle frame loses the pair 11 of d0 and keeps its parity bit of 0, so that the two idle
+        # bits after it would pass for its last pair and its parity
+        conversions = [bits([frame]) for frame in self.frames]
+        middle = conversions[1]
+        self.assertEqual(middle[START + loopgain.FRAME_BITS - 1], 0)
+        self.assertEqual(middle[START + 2:START + 4], [1, 1])
+        conversions[1] = middle[:START + 2] + middle[START + 4:]
+        with self.assertRaisesRegex(loopgain.StreamError, "idle"):
+            loopgain.parse(text(sum(conversions, [])))
+
+    def test_broken_spacing_fails(self):
+        late = self.bits[:2 * SPACING] + [0] + self.bits[2 * SPACING:]
+        with self.assertRaisesRegex(loopgain.StreamError, "spacing"):
+            loopgain.parse(text(late))
+        early = self.bits[:SPACING - 1] + self.bits[SPACING:]
+        with self.assertRaisesRegex(loopgain.StreamError, "idle"):
+            loopgain.parse(text(early))
+
+    def test_stream_from_any_clock_to_the_last_parity_bit(self):
+        idle = SPACING - START - loopgain.FRAME_BITS
+        self.assertEqual(loopgain.parse(text([0] * 7 + self.bits[:len(self.bits) - idle])), self.frames)
+
     def test_no_start_bit_fails(self):
         with self.assertRaisesRegex(loopgain.StreamError, "no start bit"):
             loopgain.parse("0" * 200)
         with self.assertRaises(loopgain.StreamError):
-            loopgain.parse(text(self.bits[1:]))
+            loopgain.parse(text(self.bits[:START] + self.bits[START + 1:]))
 
     def test_truncated_frame_fails(self):
         with self.assertRaisesRegex(loopgain.StreamError, "truncated"):
@@ -131,9 +156,9 @@ class EstimateTest(unittest.TestCase):
         with self.assertRaises(loopgain.Rejected):
             loopgain.estimate(INPUTS, frames)
 
-    def test_one_reversed_frame_rejected_first_or_last(self):
+    def test_one_reversed_frame_rejected_anywhere(self):
         frames = frames_at(INPUTS, LOOP, repeats=4)
-        for index in (0, len(frames) - 1):
+        for index in range(len(frames)):
             changed = list(frames)
             changed[index] = replace(frames[index], decisions=frames[index].decisions[::-1])
             with self.assertRaisesRegex(loopgain.Rejected, "residue"):

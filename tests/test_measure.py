@@ -50,6 +50,21 @@ class SndrTest(unittest.TestCase):
         with self.assertRaises(measure.MeasureError):
             measure.sndr_db(sine(0.5), 66.5)
 
+    def test_wrong_bin_fails(self):
+        amplitude = VR * 10 ** (-0.5 / 20)
+        values = quantised(sine(amplitude))
+        for told in (65, 69):
+            with self.assertRaisesRegex(measure.MeasureError, "largest bin is 67"):
+                measure.sndr_db(values, told)
+
+    def test_leakage_beside_the_sine_fails(self):
+        amplitude = VR * 10 ** (-0.5 / 20)
+        for cycles in (67.01, 66.99):
+            values = quantised([amplitude * math.sin(2 * math.pi * cycles * index / SAMPLES + 0.3)
+                                for index in range(SAMPLES)])
+            with self.assertRaisesRegex(measure.MeasureError, "beside the sine"):
+                measure.sndr_db(values, CYCLES)
+
     def test_garbled_record_fails(self):
         values = sine(0.5)
         values[100] = math.nan
@@ -57,6 +72,8 @@ class SndrTest(unittest.TestCase):
             measure.sndr_db(values, CYCLES)
         with self.assertRaises(measure.MeasureError):
             measure.sndr_db([], CYCLES)
+        with self.assertRaises(measure.MeasureError):
+            measure.sndr_db(sine(0.5)[:4000], CYCLES)
 
 
 class LinearityTest(unittest.TestCase):

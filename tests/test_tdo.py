@@ -11,23 +11,26 @@ VDD = 1.8
 CLOCK = codes.CLOCK
 LOOP = model.Loop(gain=2 * (1 - 3e-4), offset=0.4e-3)
 INPUTS = (-0.308, 0.308, 0.72)
+LEAD = 6
+START = LEAD + loopgain.START_CLOCK
+SPACING = loopgain.CONVERSION_BITS
 
 
-def record(inputs, loop=LOOP, corrected=True, gap=3):
-    # a clock a row pair, tdo set after the rising edge, tracking ending at each frame's conversion start
-    stream = []
-    starts = []
-    for vin in inputs:
-        starts.append(len(stream))
-        stream += [0] * gap + model.frame(model.decisions(vin, loop, model.TEST_CYCLES), corrected)
-    stream += [0] * gap
+def record(inputs, loop=LOOP, corrected=True):
+    # sampled as the testmode bench samples: clock rising at 100 ns and every 200 ns, sleep and wake
+    # for six clocks, test conversions of 90 clocks back to back, each input changing in the closing
+    # reset before its conversion, and the record stopping after the last parity bit
+    frames = [loopgain.Frame(corrected, tuple(model.decisions(vin, loop, model.TEST_CYCLES))) for vin in inputs]
+    stream = [0] * LEAD + [int(bit) for bit in loopgain.stream(frames)]
+    stream = stream[:START + SPACING * (len(inputs) - 1) + loopgain.FRAME_BITS]
     rows = []
     for clock, bit in enumerate(stream):
-        begin = 1e-6 + clock * CLOCK
-        vin = inputs[max(index for index, start in enumerate(starts) if start <= clock)]
-        tracking = VDD if clock in starts else 0.0
+        begin = 100e-9 + clock * CLOCK
+        conversion = max(0, (clock - LEAD + 5) // SPACING)
+        vin = inputs[min(conversion, len(inputs) - 1)]
+        tracking = VDD if clock >= LEAD and (clock - LEAD) % SPACING == 0 else 0.0
         rows.append([begin + 1e-9, vin, tracking, VDD, VDD * bit])
-        rows.append([begin + CLOCK / 2 + 1e-9, vin, 0.0, 0.0, VDD * bit])
+        rows.append([begin + CLOCK / 2 + 1e-9, vin, tracking, 0.0, VDD * bit])
     return rows
 
 
@@ -49,12 +52,13 @@ class TdoTest(unittest.TestCase):
 
     def test_bits_follow_tdo(self):
         table = self.table(record(INPUTS[:1]))
-        expected = "000" + "".join(map(str, model.frame(model.decisions(INPUTS[0], LOOP, model.TEST_CYCLES), True))) + "000"
-        self.assertEqual(tdo.bits(table, VDD), expected)
+        frame = model.frame(model.decisions(INPUTS[0], LOOP, model.TEST_CYCLES), True)
+        self.assertEqual(tdo.bits(table, VDD), "0" * START + "".join(map(str, frame)))
 
     def test_known_gain_from_record(self):
         result, known = tdo.estimate(self.table(record(INPUTS)), VDD)
         self.assertEqual(known, list(INPUTS))
+        self.assertEqual(result.conversions, 3)
         self.assertAlmostEqual(result.gain / LOOP.gain, 1.0, delta=1e-4)
         self.assertTrue(result.corrected)
 
@@ -66,9 +70,18 @@ class TdoTest(unittest.TestCase):
 
     def test_flipped_parity_fails(self):
         rows = record(INPUTS)
-        rows[2 * 10][4] = VDD - rows[2 * 10][4]
-        rows[2 * 10 + 1][4] = rows[2 * 10][4]
-        with self.assertRaises(loopgain.StreamError):
+        flipped = 2 * (START + 10)
+        rows[flipped][4] = VDD - rows[flipped][4]
+        rows[flipped + 1][4] = rows[flipped][4]
+        with self.assertRaisesRegex(loopgain.StreamError, "parity"):
+            tdo.estimate(self.table(rows), VDD)
+
+    def test_missing_clock_fails(self):
+        # a clock lost between the first two frames moves the second start bit one bit early
+        rows = record(INPUTS)
+        lost = 2 * (START + SPACING - 1)
+        rows = rows[:lost] + [[row[0] - CLOCK] + row[1:] for row in rows[lost + 2:]]
+        with self.assertRaisesRegex(loopgain.StreamError, "idle"):
             tdo.estimate(self.table(rows), VDD)
 
     def test_no_frame_fails(self):

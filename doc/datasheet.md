@@ -78,18 +78,18 @@ working pair. Clocks are counted from T0 of the test conversion.
 
 The loop gain G of one bit cycle, the reference scale R and the input-referred offset c follow from
 test frames at three known DC inputs, with no histogram. The tester applies −0.308, +0.308 and
-+0.720 V (−0.385, +0.385 and +0.9 VR) in turn, records 50 test conversions at each, 150 in all (about
-3 ms), and runs
++0.720 V (−0.385, +0.385 and +0.9 VR) in turn, records 50 test conversions at each, 150 in all, back to
+back with en and tmode held high (about 3 ms), and runs
 
     python3 -m arrcyc.loopgain FRAMES --inputs=-0.308,0.308,0.72
 
-on the recorded tdo bits, the frames in blocks of equal size in the order of the inputs. The routine
-fits x + c = R · mean(VR Σ d_k G^-(k+1)) to the mean of each block by least squares and prints the
-gain, the reference scale and the offset. It refuses a stream whose parity, pairs, length or start
-bit is wrong, and a fit whose residual exceeds 3 sigma of the noise, whose R is more than 2 % from 1,
-whose offset exceeds 6.25 mV (50 mV with correction off), or whose rebuilt residues leave the range,
-as a stream in reversed decision order does. The known inputs must lie within 0.98 VR less the
-offset limit.
+on the recorded tdo bits, one a clock, the frames 90 clocks apart in blocks of equal size in the order
+of the inputs. The routine fits x + c = R · mean(VR Σ d_k G^-(k+1)) to the mean of each block by least
+squares and prints the gain, the reference scale and the offset. It refuses a stream whose parity,
+pairs, length or start bit is wrong or whose start bits are not 90 clocks apart, and a fit whose
+residual exceeds 3 sigma of the noise, whose R is more than 2 % from 1, whose offset exceeds 6.25 mV
+(50 mV with correction off), or whose rebuilt residues leave the range, as a stream in reversed
+decision order does. The known inputs must lie within 0.98 VR less the offset limit.
 
 The spread of the estimate at 150 conversions, from the model's noise at each corner, is the row
 `loopgain_error` below.

@@ -241,6 +241,17 @@ schematic while the block was built, at the corner named; the sign-off figures a
   bound is 6 sigma times G^k.
 - Cause: a 0.99 VR input leaves no room for the offset with correction off (about 4.4 times the x2
   OTA offset). Fix: the known inputs stay within 0.98 VR less the offset limit.
+- Cause: frames were found by their start bits alone, so a frame two bits short whose parity was
+  even took the two idle zeros after it for its last pair and its parity and was read as whole.
+  Fix: frames are found by the spacing of their start bits, 90 bits, one frame a test conversion;
+  a one where the idle must be, or a start bit off that spacing, fails the stream.
+- Cause: a single frame in reversed decision order inside a good stream passed at 4 of 1200
+  positions and moved G by up to 0.005 % (model at the tt parameters of the `model` bench of commit
+  856a93f, eight seeded streams of 150 conversions, each frame reversed in turn). The residue check
+  already bounds every residue of every frame on its own; each reversal that passed is itself a
+  conversion of a value within 6 sigma of its input, every decision on the right side of the model's
+  thresholds, so no check of the frame can tell it from a good one. Not mended: the parity does not
+  see the order of the bits, and a check word that does would change the frame.
 
 ## Model
 
@@ -262,6 +273,13 @@ schematic while the block was built, at the corner named; the sign-off figures a
   goes into G and biases the estimate by 0.053 %, against a spread of 0.013 %. Not mended: the row
   `loopgain_error` holds the rms of bias and spread and stays listed; a fourth known input, or the
   bow fitted as a fourth unknown, could take it out (not tried).
+- Cause: the SNDR took the bin it was told as the sine and every other bin as noise, so a coherent
+  record told bin 69 gave -90.9 dB and a sine of 67.01 cycles told 67 gave 34.8 dB (the ideal
+  quantiser's -0.5 dBFS sine of 4096 samples, `measure.sndr_db` of commit 856a93f). Fix: the SNDR
+  fails unless the largest bin is the one told and each bin beside it stands less than 13 dB above
+  the mean of the noise bins; the record is a power of two long, for the FFT. The `model` bench at tt
+  prints the same figures on commit 856a93f and with the fix (SNDR 58.75 dB, model;
+  `signoff sim signoff/arrcyc.toml model --corner tt`).
 
 ## Noise estimate
 
