@@ -379,6 +379,42 @@ with the extracted core in `signoff/arrcyc.toml`.
   switch of the mirrored plate on the same line. The clean netlist draws the same shapes (KLayout's
   LayoutDiff), and `signoff run signoff/arrcyc.toml --only faults` catches the fault at 0.99736.
 
+- Cause: the T3 transfer bows by 1.06e-3 per volt at ss_cold (about 1e-5 at tt and ff_hot), which
+  biases the loop-gain estimate by 0.053 % there. The bow comes from the p/n asymmetry of the drawn
+  core's parasitic capacitors, not from the circuit: the `model_input` deck at ss_cold on the
+  extraction of commit 856a93f gives 1.06e-3 per volt as it is, 1.4e-5 with every coupling averaged
+  with its mirror image, 1.1e-5 with none, -1.9e-4 with only the couplings of the summing-side top
+  plates averaged, 6e-4 with only those of the dummies' top plates, and 1.1e-3 and 0.9e-3 with only
+  those of gp and gn or of the signal-side nets (`ngspice` runs of the sign-off's own deck on edited
+  copies of the extracted netlist). Not mended in this core: the attempt below did not land.
+- Attempt: the core drawn again as the mirror image of itself about a centre column of dummies, from
+  a written matrix of group letters (7 by 11 units inside the ring, every 3-unit group one unit in
+  each of the three columns next to the centre, Cex and Cer in the outer columns, every group's p
+  and n centroids on the centre cell), gp and gn in rows of their own with vssa between them and
+  vicm, and every p/n pair of a bus in mirrored rows. The extracted p and n totals then agree within
+  0.5 fF on every summing-side net (gp and gn 0.24 fF), the T3 bow at ss_cold falls to 2.2e-5 per
+  volt, and the `model` bench gives `loopgain_error` 0.0128 % at ss_cold and 0.0181 % at ff_hot, INL
+  0.036 LSB and SNDR 59.15 dB at ss_cold; `x2gain` gives 2.0001 to 2.0002 at every corner and
+  temperature (the stretch row met) and an offset ratio of 11.9 to 27.7. The corrected gain,
+  though, ends 0.8e-4 to 2.5e-4 above 2, where at -20 C the uncorrected gain lies within 0.4e-4 to
+  1.5e-4 of 2, so `gain_ratio` falls to 0.22 at tt, 0.55 at ss_cold and 0.95 at ff_hot; that row was
+  met, so the drawing did not land. What the runs showed on the way (extracted, `x2gain_core` at tt
+  and `x2gain` at ff_hot, on edited copies of the extraction):
+  - a coupling between the top plates of Cx and Cz of one side raises the corrected gain by about
+    5e-5 per fF: it holds charge at vicm in P1, when Cz alone is on the summing node, and returns it
+    in P2. Both plates' tracks side by side in a column's channel gave 2.0010 at tt;
+  - a coupling between those plates across the sides lowers both the corrected and the uncorrected
+    gain, by about 1e-4 per fF;
+  - couplings between the dummies' top plates and the working plates weaken the offset correction
+    (offset ratio 9.1 with them, 11.2 without, ff_hot and 85 C), and so does a vssa shield beside
+    every summing-side track (8.6): the summing node in P2 carried 479 fF against 332 fF on this core;
+  - a bus with the p rows, a shield and the n rows mirrored loads the two sides alike only when the
+    pins of each pair run to the farther of its two rows; otherwise the n rows carried up to 16 fF
+    more, all of it crossings;
+  - the columns must keep one pitch, or the matrix's centroids move with the channels' widths.
+  A core that over-corrects less must keep the Cx and Cz top plates from crossing and still leave
+  the summing nodes no more load than this core; that is not drawn yet.
+
 ## Benches
 
 - Cause: `phasegen_tb`, its requests now from the sequencer, raised en before the first request
