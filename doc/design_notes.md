@@ -412,8 +412,20 @@ with the extracted core in `signoff/arrcyc.toml`.
     pins of each pair run to the farther of its two rows; otherwise the n rows carried up to 16 fF
     more, all of it crossings;
   - the columns must keep one pitch, or the matrix's centroids move with the channels' widths.
-  A core that over-corrects less must keep the Cx and Cz top plates from crossing and still leave
-  the summing nodes no more load than this core; that is not drawn yet.
+  - at tt and -20 C (`x2gain`, extracted, the sign-off's own start-up file, on edited copies of the
+    extraction) the symmetric core gives 2.00016 corrected and 1.99996 uncorrected (`gain_ratio`
+    0.22), where this core gives 1.99961 and 1.99956 (1.13, clean-clone run of commit 304b3f0).
+    With every coupling between two plates removed the symmetric core gives 1.99998 and 1.9998
+    (ratio 9.8, offset ratio 24); with those across the sides removed 2.00008 and 1.99987 (1.6);
+    with those of the summing-side plates to one another or to the signal side removed 2.00008 and
+    1.9999 (1.3 and 1.4). Halving the capacitance to vssa of any group of plates moves neither gain
+    by more than 3e-5, but halving it on every summing-side plate takes the offset ratio from 19.8
+    to 31. The plates' couplings to one another thus raise both gains by about 1.8e-4, and the load
+    to vssa sets the offset correction.
+
+  A core that lands must keep its plates' couplings to one another, across the sides above all,
+  to a few fF without adding the vssa load of a shield beside every summing-side track; that is not
+  drawn yet.
 
 ## Benches
 
