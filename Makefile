@@ -32,7 +32,7 @@ seq_tb: build/rtl/seq_tb.vvp
 seq_reset: build/rtl/seq_reset.vvp
 	@vvp -n $< | grep -v '\$$finish'
 
-test: rtl
+test: rtl layout
 	@python3 tests/run.py
 
 bench: rtl layout

@@ -1,25 +1,26 @@
-import itertools
-import random
 import re
 import sys
 
 import klayout.db as db
 
 CELL = "x2_core"
-
-# unit side in um, capacitors and their units a side
 UNIT = 11.03
-CAPS = [
-    ("cx", 3),
-    ("cr", 3),
-    ("cz", 3),
-    ("cex", 6),
-    ("cf", 3),
-    ("cd1", 3),
-    ("cd2", 3),
-    ("cdx", 3),
-    ("cer", 4),
+
+# the array with its dummy ring: capital letters side p, small letters side n, dots vssa dummies;
+# side n is the mirror image of side p about the centre column, every group has its p and n
+# centroids on the centre cell, and no Cx unit lies next to a Cz unit of its side
+MATRIX = [
+    ".............",
+    "..eZBF.fbzE..",
+    ".QErda.ADReq.",
+    ".qeDxR.rXdEQ.",
+    "...AFx.Xfa...",
+    ".QEXzB.bZxeq.",
+    ".qebaz.ZABEQ.",
+    "..EfRd.DrFe..",
+    ".............",
 ]
+GROUPS = {"x": "cx", "r": "cr", "z": "cz", "e": "cex", "q": "cer", "f": "cf", "a": "cd1", "b": "cd2", "d": "cdx"}
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
@@ -28,13 +29,13 @@ LAYERS = {
     "via1": (68, 44), "m2": (69, 20), "via2": (69, 44), "m3": (70, 20),
     "via3": (70, 44), "m4": (71, 20), "capm": (89, 44),
 }
-LABELS = {"m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
+LABELS = {"m1": (68, 5), "m3": (70, 5)}
 
 SD = 0.29  # diffusion beside a gate, one contact
 SLOT = 3.2  # switch pitch along a row
 TRUNK = 0.8  # met3 trunk pitch in a channel
 TRACK = 0.6  # met2 track pitch beside a column
-TOP_TRACK = 1.2  # wider for top plates, less summing-node load
+SUMMING_TRACK = 1.0  # summing-side tracks and their shields, less summing-node load
 TOP_TRUNK = 1.6
 PLATE = UNIT + 0.28  # met3 bottom plate around capm
 ROW_GAP = 1.4  # bottom plates at least 1.2 apart
@@ -126,95 +127,96 @@ def read_netlist(path):
         elif "fet" in words[5]:
             mos.append(dict(name=words[0], d=words[1], g=words[2], s=words[3], b=words[4],
                             model=words[5], w=float(params["w"]), l=float(params["l"])))
-    for name, units in CAPS:
-        for side in "pn":
-            if caps.get((name, side), (None, 0))[1] != units:
-                sys.exit(f"{name}_{side}: the netlist does not have {units} units")
-    if len(caps) != 2 * len(CAPS):
-        sys.exit("the netlist has capacitors that the table lacks")
+    for (name, side), units in matrix_counts().items():
+        if caps.get((name, side), (None, 0))[1] != units:
+            sys.exit(f"{name}_{side}: the netlist does not have the {units} units of the matrix")
+    if len(caps) != len(matrix_counts()):
+        sys.exit("the netlist has capacitors that the matrix lacks")
     return ports, caps, mos
 
 
-def grid_size(total):
-    best = None
-    for rows in range(1, 40, 2):
-        for cols in range(rows, 2 * rows + 2, 2):
-            if rows * cols >= total:
-                key = (rows * cols, cols - rows)
-                if best is None or key < best[0]:
-                    best = (key, rows, cols)
-    return best[1], best[2]
-
-
-def triple(free, name):
-    # three cells whose offsets from the centre add up to zero, one from each of three free pairs
-    for a, b in itertools.permutations(free, 2):
-        for sa, sb in itertools.product((1, -1), repeat=2):
-            u = (sa * a[0], sa * a[1])
-            v = (sb * b[0], sb * b[1])
-            w = (-u[0] - v[0], -u[1] - v[1])
-            if max(w, (-w[0], -w[1])) in free and max(w, (-w[0], -w[1])) not in (a, b):
-                return u, v, w
-    sys.exit(f"{name}: no cells left for a common centroid")
+def matrix_counts():
+    counts = {}
+    for line in MATRIX:
+        for letter in line.replace(".", ""):
+            key = (GROUPS[letter.lower()], "p" if letter.isupper() else "n")
+            counts[key] = counts.get(key, 0) + 1
+    return counts
 
 
 def assign(caps):
-    total = 2 * sum(n for _, n in CAPS)
-    rows, cols = grid_size(total)
-    hr, hc = rows // 2, cols // 2
-    pairs = [(r, c) for r in range(-hr, hr + 1) for c in range(-hc, hc + 1) if (r, c) > (0, 0)]
-    random.Random(7).shuffle(pairs)
-    free = list(pairs)
-    place = {}
-
-    def take(pair, side_a, side_b):
-        free.remove(pair)
-        place[pair] = side_a
-        place[(-pair[0], -pair[1])] = side_b
-
-    for name, units in sorted(CAPS, key=lambda c: (-(c[1] % 2), -c[1])):
-        p, n = (name, "p"), (name, "n")
-        for k in range((units - 3 * (units % 2)) // 2):
-            take(free[0], p, p)
-            take(free[0], n, n)
-        if units % 2:
-            for u in triple(free, name):
-                pu = max(u, (-u[0], -u[1]))
-                take(pu, p, n) if pu == u else take(pu, n, p)
-    for name, _ in CAPS:
-        cp = [sum(c[i] for c, s in place.items() if s == (name, "p")) for i in (0, 1)]
-        cn = [sum(c[i] for c, s in place.items() if s == (name, "n")) for i in (0, 1)]
-        if cp != cn:
-            sys.exit(f"{name}: sides do not share a centroid")
+    # row 0 of the matrix is the top row of the array
     units = {}
-    for r in range(-hr - 1, hr + 2):
-        for c in range(-hc - 1, hc + 2):
-            key = place.get((r, c))
-            nets = caps[key][0] if key else ("vssa", "vssa")
-            units[(r + hr + 1, c + hc + 1)] = (key, nets)
-    return rows + 2, cols + 2, units
+    rows = len(MATRIX)
+    for r, line in enumerate(MATRIX):
+        for c, letter in enumerate(line):
+            key = None if letter == "." else (GROUPS[letter.lower()], "p" if letter.isupper() else "n")
+            units[(rows - 1 - r, c)] = (key, caps[key][0] if key else ("vssa", "vssa"))
+    return rows, len(MATRIX[0]), units
 
 
-def plan_array(rows, cols, units):
-    # each column's tracks run in the channel on its right: bottom plates, the dummies', top plates
-    xs, tracks = [], {}
+def column_tracks(rows, column, up_nets, sides, apart):
+    # signal-side plates nearest the column, then vssa, then the summing-side plates of one side, a
+    # vssa shield and those of the other. Shield across the sides and between the predictive
+    # phase's dummies and the working plates, since such couplings weaken the offset correction,
+    # and between Cx's and Cz's top plates, whose coupling moves the loop gain. The error
+    # capacitors' plates that meet across the sides share a summing node in P1 and sit at vicm
+    # otherwise, so a shield there would only load P1.
+    nets = []
+    for r in range(rows):
+        for net in column[r]:
+            if net not in nets and net != "vssa" and net not in up_nets:
+                nets.append(net)
+    nets.append("vssa")
+    for side in sides:
+        # highest unit's track nearest the column, so that no stub crosses another track of its part
+        found = [net for r in reversed(range(rows)) for net in column[r][:1] if net in up_nets and side(net)]
+        found += [net for r in reversed(range(rows)) for net in column[r][1:] if net in up_nets and side(net)]
+        found = [net for i, net in enumerate(found) if net not in found[:i]]
+        group = []
+        for part in ([n for n in found if n not in apart["dummy"]], [n for n in found if n in apart["dummy"]]):
+            for net in part:
+                touching = group and (not part.index(net) or frozenset((group[-1], net)) in apart["pairs"])
+                group += [None, net] if touching else [net]
+        shield = nets[-1] != "vssa" and group and not set(group) <= apart["error"]
+        nets += ([None] if shield else []) + group
+    return nets
+
+
+def track_offsets(names):
+    # from the first track of a channel; summing-side tracks and their shields lie further apart
+    offsets = [0.0]
+    for before, net in zip(names, names[1:]):
+        wide = before is None or net is None or names.index(before) > names.index("vssa")
+        offsets.append(offsets[-1] + (SUMMING_TRACK if wide else TRACK))
+    return offsets
+
+
+def plan_half(rows, columns, up_nets, sides, apart, width):
+    # columns from the ring inwards, each with its tracks in the channel on its axis side (None is a
+    # shield track); every channel but the ring's is width wide, so that the columns keep one pitch
+    # and the centroids of the matrix hold
+    xs, tracks, shields = [], [], []
     x = 0
-    for c in range(cols):
-        nets = []
-        for role in (1, None, 0):
-            for r in range(rows):
-                net = "vssa" if role is None else units[(r, c)][1][role]
-                if net not in nets and (net == "vssa") == (role is None):
-                    nets.append(net)
+    for index, column in enumerate(columns):
         xs.append(x)
-        tops = {units[(r, c)][1][0] for r in range(rows)} - {"vssa"}
-        tracks[c] = {}
-        xt = x + PLATE + CLEAR - TRACK
-        for net in nets:
-            xt += TOP_TRACK if net in tops else TRACK
-            tracks[c][net] = xt
-        x = xt + CLEAR
-    return xs, tracks, x
+        plan, extra = {}, []
+        names = column_tracks(rows, column, up_nets, sides, apart)
+        offsets = track_offsets(names)
+        for net, offset in zip(names, offsets):
+            if net is None:
+                extra.append(x + PLATE + CLEAR + offset)
+            else:
+                plan[net] = x + PLATE + CLEAR + offset
+        tracks.append(plan)
+        shields.append(extra)
+        x += PLATE + 2 * CLEAR + (offsets[-1] if index == 0 else width)
+    return xs, tracks, shields, x
+
+
+def channel_width(rows, columns, up_nets, sides, apart):
+    return max(track_offsets(column_tracks(rows, column, up_nets, s, apart))[-1]
+               for column in columns[1:] for s in (sides, sides[::-1]))
 
 
 def draw_unit(d, x, y):
@@ -229,79 +231,136 @@ def draw_unit(d, x, y):
             d.square("via3", cx0 + start + i * 1.0, cy0 + start + j * 1.0, 0.2)
 
 
-def draw_array(d, rows, cols, units, y0, up_nets):
+def draw_column(d, x, plan, shields, column, y0, up_nets, down, up):
     # bottom plates' tracks run down to the signal-side bus, top plates' up to the summing-side bus
-    xs, tracks, _ = plan_array(rows, cols, units)
-    y1 = y0 + rows * (PLATE + ROW_GAP) - ROW_GAP
+    reach = {}
+    for r, (top, bottom) in enumerate(column):
+        uy = y0 + r * (PLATE + ROW_GAP)
+        draw_unit(d, x, uy)
+        yb = uy + 1.5
+        xb = plan[bottom]
+        d.box("m3", x + PLATE - 1, yb - 0.26, xb + 0.26, yb + 0.26)
+        d.via(xb, yb, "m2", "m3")
+        yt = uy + PLATE - 1.5
+        xt = plan[top]
+        d.box("m4", x + PLATE - 1, yt - 0.26, xt + 0.26, yt + 0.26)
+        d.via(xt, yt, "m2", "m4")
+        lo, hi = reach.get(top, (yt, yt))
+        reach[top] = (min(lo, yt), hi)
+        lo, hi = reach.get(bottom, (yb, yb))
+        reach[bottom] = (lo, max(hi, yb))
+    y1 = y0 + len(column) * (PLATE + ROW_GAP) - ROW_GAP
+    for net, xt in list(plan.items()) + [("vssa", xs) for xs in shields]:
+        if net == "vssa":
+            down.append((net, d.mx(xt), y1, "m2"))
+            up.append((net, d.mx(xt), y0, "m2"))
+        elif net in up_nets:
+            up.append((net, d.mx(xt), reach[net][0], "m2"))
+        else:
+            down.append((net, d.mx(xt), reach[net][1], "m2"))
+
+
+def draw_array(d, rows, cols, units, y0, up_nets, sides, apart):
+    # the right half is drawn as the mirror image of a left half holding its own columns, each side's
+    # summing-side tracks in mirrored order
+    half = cols // 2
+    column = lambda c: [units[(r, c)][1] for r in range(rows)]
+    if any(units[(r, half)][0] for r in range(rows)):
+        sys.exit("the centre column holds dummies only")
+    left = [column(c) for c in range(half)]
+    right = [column(cols - 1 - c) for c in range(half)]
+    width = max(channel_width(rows, half_columns, up_nets, sides, apart) for half_columns in (left, right))
+    xs, plans, shields, x_centre = plan_half(rows, left, up_nets, sides, apart, width)
+    right_xs, right_plans, right_shields, right_end = plan_half(rows, right, up_nets, sides[::-1], apart, width)
+    axis = x_centre + PLATE / 2
     down, up = [], []
-    for c in range(cols):
-        reach = {}
+    for x, plan, extra, units_of in zip(xs, plans, shields, left):
+        draw_column(d, x, plan, extra, units_of, y0, up_nets, down, up)
+    d.axis = axis
+    shift = x_centre - right_end
+    for x, plan, extra, units_of in zip(right_xs, right_plans, right_shields, right):
+        draw_column(d, x + shift, {net: xt + shift for net, xt in plan.items()}, [xt + shift for xt in extra],
+                    units_of, y0, up_nets, down, up)
+
+    # centre column tied to the vssa tracks on both sides, at mid-height clear of the stubs
+    for x_vss, mirrored in ((plans[-1]["vssa"], None), (right_plans[-1]["vssa"] + shift, axis)):
+        d.axis = mirrored
         for r in range(rows):
-            key, (top, bottom) = units[(r, c)]
-            ux, uy = xs[c], y0 + r * (PLATE + ROW_GAP)
-            draw_unit(d, ux, uy)
-            yb = uy + 1.5
-            xb = tracks[c][bottom]
-            d.box("m3", ux + PLATE - 1, yb - 0.26, xb + 0.26, yb + 0.26)
-            d.via(xb, yb, "m2", "m3")
-            yt = uy + PLATE - 1.5
-            xt = tracks[c][top]
-            d.box("m4", ux + PLATE - 1, yt - 0.26, xt + 0.26, yt + 0.26)
-            d.via(xt, yt, "m2", "m4")
-            lo, hi = reach.get(top, (yt, yt))
-            reach[top] = (min(lo, yt), hi)
-            lo, hi = reach.get(bottom, (yb, yb))
-            reach[bottom] = (lo, max(hi, yb))
-        for net, x in tracks[c].items():
-            if net == "vssa":
-                down.append((net, x, y1, "m2"))
-                up.append((net, x, y0, "m2"))
-            elif net in up_nets:
-                up.append((net, x, reach[net][0], "m2"))
-            else:
-                down.append((net, x, reach[net][1], "m2"))
-    return down, up
+            uy = y0 + r * (PLATE + ROW_GAP)
+            if mirrored is None:
+                draw_unit(d, x_centre, uy)
+            ym = uy + PLATE / 2
+            d.box("m3", x_vss - 0.26, ym - 0.26, x_centre + 1, ym + 0.26)
+            d.box("m4", x_vss - 0.26, ym - 0.26, x_centre + 1, ym + 0.26)
+            d.via(x_vss, ym, "m2", "m4")
+    d.axis = None
+    return down, up, axis
 
 
 def channel_rows(order, pins, mirror):
-    # a net and its mirror share a trunk row where their pins lie on either side
+    # a net and its mirror share a row where their pins lie on either side of the axis, and lie in
+    # rows side by side between vssa shields where they do not
     extent = {}
     for net, x, *_ in pins:
         lo, hi = extent.get(net, (x, x))
         extent[net] = (min(lo, x), max(hi, x))
-    rows, row_of = [], {}
+    rows, placed = [], set()
     for net in order:
-        if net not in extent or net in row_of:
+        if net not in extent or net in placed:
             continue
         image = mirror(net)
-        if image in extent and image not in row_of and image != net and (
-                extent[net][1] + 2 < extent[image][0] or extent[image][1] + 2 < extent[net][0]):
-            row_of[net] = row_of[image] = len(rows)
+        placed |= {net, image}
+        if image == net or image not in extent:
+            rows.append([net])
+        elif extent[net][1] + 2 < extent[image][0] or extent[image][1] + 2 < extent[net][0]:
             rows.append([net, image])
         else:
-            row_of[net] = len(rows)
-            rows.append([net])
+            rows += [["vssa"], [net], [image], ["vssa"]]
+    return [row for i, row in enumerate(rows) if row != ["vssa"] or i == 0 or rows[i - 1] != ["vssa"]]
+
+
+def shielded(blocks, mirror):
+    # each block as side p's rows, a vssa shield, then side n's rows in mirrored order, with vssa
+    # between the blocks; the pins of a net and its mirror image run to the farther of their two
+    # rows, so that both cross the same trunks
+    rows = [["vssa"]]
+    for nets in filter(None, blocks):
+        rows += [[n] for n in nets] + [["vssa"]] + [[mirror(n)] for n in reversed(nets)] + [["vssa"]]
     return rows
 
 
-def channel(d, y0, pins, rows, ports, pitch=TRUNK):
-    trunk = {net: y0 + 0.6 + i * pitch for i, row in enumerate(rows) for net in row}
+def channel(d, y0, pins, rows, labelled, mirror, pitch=TRUNK, together=()):
+    # a net may hold several rows (the vssa shields): its pins reach each of them; the pins of a net
+    # and its mirror image, and of each group together, run to the farthest row of the two or the
+    # group, so that each passes the same lines
+    levels = {}
+    for i, row in enumerate(rows):
+        for net in row:
+            levels.setdefault(net, []).append(y0 + 0.6 + i * pitch)
+    together = list(together) + [(net, mirror(net)) for net in levels if mirror(net) in levels]
     y1 = y0 + 1.2 + (len(rows) - 1) * pitch
     for layer, gap in (("m2", 0.55), ("m4", 0.75)):
         same = sorted((p for p in pins if p[3] == layer), key=lambda p: p[1])
         for a, b in zip(same, same[1:]):
             if a[0] != b[0] and b[1] - a[1] < gap:
                 sys.exit(f"pins of {a[0]} and {b[0]} too close at x = {a[1]:.3f}")
-    for net in trunk:
+    for net, ys in levels.items():
         xs = [p[1] for p in pins if p[0] == net]
-        y = trunk[net]
-        d.box("m3", min(xs) - 0.26, y - 0.2, max(max(xs) + 0.26, min(xs) + 0.8), y + 0.2)
-        if net in ports:
-            d.label("m3", min(xs), y, net)
+        if not xs:
+            sys.exit(f"no pin reaches the trunk of {net}")
+        for y in ys:
+            d.box("m3", min(xs) - 0.26, y - 0.2, max(max(xs) + 0.26, min(xs) + 0.8), y + 0.2)
+        if net in labelled:
+            d.label("m3", min(xs), ys[0], net)
     for net, x, y_end, layer in pins:
+        if net not in levels:
+            sys.exit(f"no trunk for the pin of {net} at x = {x:.3f}")
         half = 0.1 if layer == "m2" else 0.15
-        d.box(layer, x - half, trunk[net], x + half, y_end)
-        d.via(x, trunk[net], *sorted((layer, "m3")), bare=("m3",))
+        reach = levels[net] + [y for group in together if net in group for n in group for y in levels[n]]
+        far = max(reach, key=lambda y: abs(y - y_end))
+        d.box(layer, x - half, far, x + half, y_end)
+        for y in levels[net]:
+            d.via(x, y, *sorted((layer, "m3")), bare=("m3",))
     return y1
 
 
@@ -477,45 +536,53 @@ def main(netlist, out):
     d = Drawing()
 
     rows, cols, units = assign(caps)
-    array_w = plan_array(rows, cols, units)[2]
-    axis = array_w / 2
+    up_nets = {sw["a_net"] for p in summing[0] for sw in p if sw["up"]}
+    sides = (lambda net: net in side_p, lambda net: net not in side_p)
+    apart = {"pairs": {frozenset((caps[("cx", side)][0][0], caps[("cz", side)][0][0])) for side in "pn"},
+             "dummy": {caps[(name, side)][0][0] for name in ("cf", "cd1", "cd2", "cdx") for side in "pn"},
+             "error": {net for name in ("cex", "cer") for side in "pn" for net in caps[(name, side)][0]}}
+    columns = [[units[(r, c)][1] for r in range(rows)] for c in range(cols)]
+    width = max(channel_width(rows, half, up_nets, sides, apart) for half in (columns[:cols // 2], columns[::-1][:cols // 2]))
+    axis = plan_half(rows, columns[:cols // 2], up_nets, sides, apart, width)[3] + PLATE / 2
     half = max(len(g[0]) + max(len(g[1]), 1) / 2 for g in (summing, gates)) * SLOT
     x_vss = axis - half - 1.5
-    row_x0, row_x1 = x_vss - 0.6, axis + half + 0.3
+    row_x0, row_x1 = x_vss - 0.6, axis + half + 2.1
     gate_order = [p for p in ports if p.startswith("x_")]
     source_order = [p for p in ports if p not in gate_order]
+    labelled = set(ports) | cap_nets
 
     # signal-side gates and their channel
-    pins = draw_row(Drawing(), *gates, 0, axis)[0]
+    pins = draw_row(Drawing(), *gates, 0, axis)[0] + [("vssa", x, 0, "m2") for x in (x_vss, 2 * axis - x_vss)]
     trunks = channel_rows(source_order + gate_order, pins, mirror)
     y_row = 1.2 + (len(trunks) - 1) * TRUNK
     tg_down, tg_up = draw_row(d, *gates, y_row, axis)
-    channel(d, 0, tg_down, trunks, ports)
     n_w = max(sw["n"]["w"] for p in gates[0] for sw in p)
     p_w = max(sw["p"]["w"] for p in gates[0] for sw in p)
     yn = y_row + 2.4
     yp = yn + n_w + 1.0
     y_ntap = yp + p_w + 1.1 + 0.7
     tap_rail(d, row_x0, row_x1, y_row + 0.3, "p")
-    tap_rail(d, row_x0 + 1.5, row_x1, y_ntap, "n")
-    d.label("m1", row_x1 - 0.5, y_ntap + 0.2, "vdda")
-    d.box("nwell", row_x0 + 1.2, yp - 0.4, row_x1 + 0.3, y_ntap + 0.72)
-    d.box("lvtn", row_x0 + 0.4, yn - 0.25, row_x1, yp + p_w + 0.25)
-    d.via(x_vss, y_row + 0.51, "m1", "m4")
-    tg_up.append(("vssa", x_vss, y_row + 0.51, "m4"))
+    tap_rail(d, row_x0 + 1.5, row_x1 - 1.5, y_ntap, "n")
+    d.label("m1", row_x1 - 2.0, y_ntap + 0.2, "vdda")
+    d.box("nwell", row_x0 + 1.2, yp - 0.4, row_x1 - 1.2, y_ntap + 0.72)
+    d.box("lvtn", row_x0 + 0.4, yn - 0.25, row_x1 - 0.4, yp + p_w + 0.25)
+    for x in (x_vss, 2 * axis - x_vss):
+        d.via(x, y_row + 0.51, "m1", "m4")
+        tg_up.append(("vssa", x, y_row + 0.51, "m4"))
+        tg_down.append(("vssa", x, y_row + 0.51, "m2"))
+    channel(d, 0, tg_down, trunks, labelled, mirror)
     y_bus = y_ntap + 1.0
 
     # array between the signal-side bus below and the summing-side bus above
-    up_nets = {sw["a_net"] for p in summing[0] for sw in p if sw["up"]}
-    scratch = Drawing()
-    down, up = draw_array(scratch, rows, cols, units, 0, up_nets)
-    order = [n for key, (nets, _) in sorted(caps.items()) for n in nets]
-    bus_b = [[n] for n in order[1::2] + order[0::2] if n not in up_nets] + [["vssa"]]
-    bus_t = [["vssa"]] + [[n] for n in order[0::2] + order[1::2] if n in up_nets]
-    bus_t = [row for i, row in enumerate(bus_t) if row not in bus_t[:i]]
+    # working plates, error capacitors and dummies in blocks of their own, Cx nearest its shield
+    blocks = [["cz", "cr", "cx"], ["cer", "cex"], ["cdx", "cd2", "cd1", "cf"]]
+    plates = [[net for name in block for net in caps[(name, "p")][0]] for block in blocks]
+    plates = [[net for i, net in enumerate(block) if net not in block[:i]] for block in plates]
+    bus_b = shielded([[net for net in block if net not in up_nets] for block in plates], mirror)
+    bus_t = shielded([[net for net in block if net in up_nets] for block in plates], mirror)
     y_array = y_bus + 1.2 + (len(bus_b) - 1) * TRUNK + 1.0
-    down, up = draw_array(d, rows, cols, units, y_array, up_nets)
-    channel(d, y_bus, down + tg_up, bus_b, ports)
+    down, up = draw_array(d, rows, cols, units, y_array, up_nets, sides, apart)[:2]
+    channel(d, y_bus, down + tg_up, bus_b, labelled, mirror)
     y_bus_t = y_array + rows * (PLATE + ROW_GAP) - ROW_GAP + 1.0
 
     # summing-side switches, drawn upside down above their bus, and their channel
@@ -524,12 +591,18 @@ def main(netlist, out):
     d.yaxis = y_row + height / 2
     s_down, s_up = draw_row(d, *summing, y_row, axis)
     tap_rail(d, row_x0, row_x1, y_row + 0.3, "p")
-    d.via(x_vss, y_row + 0.51, "m1", "m4")
-    s_up.append(("vssa", x_vss, d.my(y_row + 0.51), "m4"))
+    for x in (x_vss, 2 * axis - x_vss):
+        d.via(x, y_row + 0.51, "m1", "m4")
+        s_up.append(("vssa", x, d.my(y_row + 0.51), "m4"))
+        s_down.append(("vssa", x, d.my(y_row + 0.51), "m2"))
     d.yaxis = None
-    channel(d, y_bus_t, up + s_up, bus_t, ports, TOP_TRUNK)
-    trunks = channel_rows(source_order + gate_order, s_down, mirror)
-    channel(d, y_row + height, s_down, trunks, ports)
+    channel(d, y_bus_t, up + s_up, bus_t, labelled, mirror, TOP_TRUNK)
+
+    # summing nodes shielded from each other and from vicm
+    near = [["vssa"], ["gp"], ["vssa"], ["vicm"], ["vssa"], ["gn"], ["vssa"]]
+    rest = [n for n in source_order + gate_order if n not in ("vssa", "gp", "gn", "vicm")]
+    channel(d, y_row + height, s_down, near + channel_rows(rest, s_down, mirror), labelled, mirror,
+            together=[("gp", "gn", "vicm")])
 
     d.layout.write(out)
     bbox = d.top.dbbox()
