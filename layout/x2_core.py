@@ -574,8 +574,9 @@ def main(netlist, out):
     y_bus = y_ntap + 1.0
 
     # array between the signal-side bus below and the summing-side bus above
-    # working plates, error capacitors and dummies in blocks of their own, Cx nearest its shield
-    blocks = [["cz", "cr", "cx"], ["cer", "cex"], ["cdx", "cd2", "cd1", "cf"]]
+    # Cx and Cr in blocks of their own, since a coupling from Cr's top plate to Cx's or Cz's raises
+    # the loop gain, then Cz with the error capacitors, then the dummies
+    blocks = [["cx"], ["cr"], ["cz", "cer", "cex"], ["cdx", "cd2", "cd1", "cf"]]
     plates = [[net for name in block for net in caps[(name, "p")][0]] for block in blocks]
     plates = [[net for i, net in enumerate(block) if net not in block[:i]] for block in plates]
     bus_b = shielded([[net for net in block if net not in up_nets] for block in plates], mirror)
