@@ -289,3 +289,39 @@ of a recursion of their own. The check found three faults.
        67.01 cycles) fail on commit 856a93f and pass with the fix. The ``model`` bench at tt prints
        the same figures on commit 856a93f and with the fix: SNDR 58.75 dB, INL 0.08189 LSB, loop-gain
        error 0.0146 % (model; ``signoff sim signoff/arrcyc.toml model --corner tt``).
+
+
+Review of the margins
+---------------------
+
+A review of the margins under the binding rows, before the OTA and the S&H are drawn, read every
+cell and the main benches, traced the drawn core's connectivity, centroids and extracted
+parasitics, and checked the measurement code (R26 to R28 above). Its findings on the x2 core:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - R29
+     - The drawn core's placement is not checked: one Cx unit of side p swapped with one of side n
+       moved the Cx centroids 37 um apart and DRC and LVS still passed. gn carried 5.8 fF more than
+       gp, the Cex units of side n lay against the dummy ring, and the switch rows mirrored 5.1 um
+       off the array's centre column.
+     - high
+     - The core drawn again from a written matrix as its own mirror image, with shielded summing-side
+       tracks and mirrored bus rows (design notes, x2_core layout); a project test traces each unit of
+       the built GDS to its nets and fails on a count unlike the netlist's or p and n centroids more
+       than 1 um apart.
+     - ``test_layout`` passes on the built core and fails at 38.8 um on its planted case, a copy of
+       the script with one Cx unit of each side swapped, whose layout passes DRC and LVS (``make
+       test``). Extracted p and n totals within 1.1 fF, gp and gn within 0.24 fF (``signoff run
+       signoff/x2_core.toml``, commit ad4f3bf).
+   * - R30
+     - The T3 transfer bows by 1.06e-3 per volt at ss_cold against about 1e-5 at tt and ff_hot, and
+       biases the loop-gain estimate by 0.053 %.
+     - medium
+     - Traced to the p/n asymmetry of the drawn core's parasitics (averaging each coupling with its
+       mirror image took the bow to 1.4e-5); mended by the symmetric core of R29.
+     - ``model`` bench: bow 2.6e-5 per volt at ss_cold, ``loopgain_error`` 0.0127 % there and
+       0.0181 % at ff_hot (model, x2_core extracted, commit ad4f3bf).
+

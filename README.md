@@ -363,11 +363,18 @@ line still calls schematic.
 
 `x2_core` is drawn by `layout/x2_core.py`, a klayout.db script that reads the core's netlist for its
 devices and nets and places them by a fixed plan (`make layout`, `make layout_plot`). Every unit of
-every capacitor, both sides, sits in one common-centroid array of 7 by 9 units inside a ring of
-dummy units whose plates are tied to vssa; each differential pair shares its centroid. The summing-side
-switches lie in a row above the array with their own bus and side n is the mirror image of side p,
-so each switch line loads gp and gn alike; the signal-side transmission gates lie in a row below. The
-core measures 251.0 by 227.3 um.
+every capacitor, both sides, sits in one array of 7 by 11 units inside a ring of dummy units whose
+plates are tied to vssa, placed by a matrix of group letters written in the script: side n is the
+mirror image of side p about a centre column of dummies, and every group's p and n centroids lie on
+the centre cell. The right half of the array, its track channels and both switch rows are drawn as
+the mirror image of the left, the summing-side switches in a row above the array with their own
+bus and the signal-side transmission gates in a row below. Summing-side tracks are shielded by vssa
+across the sides, between the dummies' and the working plates and between Cx and Cz, gp and gn run
+with vssa between them and vicm, and each p/n pair of a bus lies in mirrored rows; the extracted p
+and n totals of every summing-side net agree within 1.1 fF, gp and gn within 0.24 fF (design notes,
+x2_core layout). The core measures 331.0 by 253.7 um. `make test` traces each unit of the built GDS
+to its nets and fails when a group's count differs from the netlist's or its p and n centroids lie
+more than 1 um apart; its planted case swaps one Cx unit of each side in a copy of the script.
 
 `signoff run signoff/x2_core.toml` checks the drawn core alone: DRC (KLayout's deck and Magic's full
 rules), LVS against `cells/x2_core.spice`, extraction of capacitance, and the residue-gain row on the
@@ -460,16 +467,11 @@ under the load of the other runs.
 
 ## Open items
 
-`signoff/pending` is the list, with reasons. It holds two rows:
+`signoff/pending` is the list, with reasons. It holds one row:
 
-- `loopgain_error`: the loop-gain estimate from 150 test conversions is biased by 0.053 % at ss_cold,
-  where the T3 input transfer bows by 1.06e-3 per volt and the routine's linear fit leaves the bow in
-  G (rms error 0.055 %, limit 0.02 %; 0.015 % at tt and 0.018 % at ff_hot). The bow comes from the
-  p/n asymmetry of the drawn core's parasitic capacitors. A core drawn as its own mirror image met
-  the row (0.0128 % at ss_cold, 0.0181 % at ff_hot) but over-corrects the loop gain by up to 2.5e-4
-  and missed `gain_ratio` at -20 C, so it is not in this design (design notes, x2_core layout). Two
-  attempts are recorded.
 - `testmode_estimate`: the loop gain estimated from three test-mode frames on transistors is 0.035 %
   from `x2gain_core`'s (see Test mode on transistors), where 0.02 % is the aim.
 
-The stretch rows `sndr_stretch` (59 dB) and `residue_gain_stretch` (0.02 %) are missed and printed.
+The stretch row `sndr_stretch` (59 dB) is missed at tt and ff_hot and printed. `loopgain_error` is met
+with the core drawn as its own mirror image, which took the T3 bow at ss_cold from 1.06e-3 to 2.6e-5
+per volt.

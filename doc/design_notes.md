@@ -379,53 +379,56 @@ with the extracted core in `signoff/arrcyc.toml`.
   switch of the mirrored plate on the same line. The clean netlist draws the same shapes (KLayout's
   LayoutDiff), and `signoff run signoff/arrcyc.toml --only faults` catches the fault at 0.99736.
 
-- Cause: the T3 transfer bows by 1.06e-3 per volt at ss_cold (about 1e-5 at tt and ff_hot), which
-  biases the loop-gain estimate by 0.053 % there. The bow comes from the p/n asymmetry of the drawn
-  core's parasitic capacitors, not from the circuit: the `model_input` deck at ss_cold on the
-  extraction of commit 856a93f gives 1.06e-3 per volt as it is, 1.4e-5 with every coupling averaged
-  with its mirror image, 1.1e-5 with none, -1.9e-4 with only the couplings of the summing-side top
-  plates averaged, 6e-4 with only those of the dummies' top plates, and 1.1e-3 and 0.9e-3 with only
-  those of gp and gn or of the signal-side nets (`ngspice` runs of the sign-off's own deck on edited
-  copies of the extracted netlist). Not mended in this core: the attempt below did not land.
-- Attempt: the core drawn again as the mirror image of itself about a centre column of dummies, from
-  a written matrix of group letters (7 by 11 units inside the ring, every 3-unit group one unit in
-  each of the three columns next to the centre, Cex and Cer in the outer columns, every group's p
-  and n centroids on the centre cell), gp and gn in rows of their own with vssa between them and
-  vicm, and every p/n pair of a bus in mirrored rows. The extracted p and n totals then agree within
-  0.5 fF on every summing-side net (gp and gn 0.24 fF), the T3 bow at ss_cold falls to 2.2e-5 per
-  volt, and the `model` bench gives `loopgain_error` 0.0128 % at ss_cold and 0.0181 % at ff_hot, INL
-  0.036 LSB and SNDR 59.15 dB at ss_cold; `x2gain` gives 2.0001 to 2.0002 at every corner and
-  temperature (the stretch row met) and an offset ratio of 11.9 to 27.7. The corrected gain,
-  though, ends 0.8e-4 to 2.5e-4 above 2, where at -20 C the uncorrected gain lies within 0.4e-4 to
-  1.5e-4 of 2, so `gain_ratio` falls to 0.22 at tt, 0.55 at ss_cold and 0.95 at ff_hot; that row was
-  met, so the drawing did not land. What the runs showed on the way (extracted, `x2gain_core` at tt
-  and `x2gain` at ff_hot, on edited copies of the extraction):
-  - a coupling between the top plates of Cx and Cz of one side raises the corrected gain by about
-    5e-5 per fF: it holds charge at vicm in P1, when Cz alone is on the summing node, and returns it
-    in P2. Both plates' tracks side by side in a column's channel gave 2.0010 at tt;
-  - a coupling between those plates across the sides lowers both the corrected and the uncorrected
-    gain, by about 1e-4 per fF;
-  - couplings between the dummies' top plates and the working plates weaken the offset correction
-    (offset ratio 9.1 with them, 11.2 without, ff_hot and 85 C), and so does a vssa shield beside
-    every summing-side track (8.6): the summing node in P2 carried 479 fF against 332 fF on this core;
-  - a bus with the p rows, a shield and the n rows mirrored loads the two sides alike only when the
-    pins of each pair run to the farther of its two rows; otherwise the n rows carried up to 16 fF
-    more, all of it crossings;
-  - the columns must keep one pitch, or the matrix's centroids move with the channels' widths.
-  - at tt and -20 C (`x2gain`, extracted, the sign-off's own start-up file, on edited copies of the
-    extraction) the symmetric core gives 2.00016 corrected and 1.99996 uncorrected (`gain_ratio`
-    0.22), where this core gives 1.99961 and 1.99956 (1.13, clean-clone run of commit 304b3f0).
-    With every coupling between two plates removed the symmetric core gives 1.99998 and 1.9998
-    (ratio 9.8, offset ratio 24); with those across the sides removed 2.00008 and 1.99987 (1.6);
-    with those of the summing-side plates to one another or to the signal side removed 2.00008 and
-    1.9999 (1.3 and 1.4). Halving the capacitance to vssa of any group of plates moves neither gain
-    by more than 3e-5, but halving it on every summing-side plate takes the offset ratio from 19.8
-    to 31. The plates' couplings to one another thus raise both gains by about 1.8e-4, and the load
-    to vssa sets the offset correction.
-
-  A core that lands must keep its plates' couplings to one another, across the sides above all,
-  to a few fF without adding the vssa load of a shield beside every summing-side track; that is not
-  drawn yet.
+- Cause: the T3 transfer bowed by 1.06e-3 per volt at ss_cold (about 1e-5 at tt and ff_hot), which
+  biased the loop-gain estimate by 0.053 % there (`loopgain_error` 0.0548 %). The bow came from the
+  p/n asymmetry of the drawn core's parasitic capacitors, not from the circuit: the `model_input`
+  deck at ss_cold on the extraction of commit 856a93f gave 1.06e-3 per volt as it was, 1.4e-5 with
+  every coupling averaged with its mirror image, 1.1e-5 with none, -1.9e-4 with only the couplings
+  of the summing-side top plates averaged, 6e-4 with only those of the dummies' top plates, and
+  1.1e-3 and 0.9e-3 with only those of gp and gn or of the signal-side nets (ngspice runs of the
+  sign-off's own deck on edited copies of the extracted netlist). Fix: the core drawn again as its
+  own mirror image, below. The bow at ss_cold is then 2.6e-5 per volt and `loopgain_error` 0.0127,
+  0.0146 and 0.0181 % at ss_cold, tt and ff_hot (`model` bench, commit ad4f3bf).
+- The core is now placed by a written matrix of group letters, 7 by 11 units inside the ring, side
+  n the mirror image of side p about a centre column of dummies. Every 3-unit group has one unit in
+  each of the three columns next to the centre, Cex and Cer fill the next two, every group's p and
+  n centroids lie on the centre cell, and no Cx unit lies next to a Cz unit of its side. The right
+  half of the array, its channels and both switch rows are drawn as the mirror image of the left.
+  gp and gn run in rows of their own with vssa between them and vicm, and every p/n pair of a bus
+  lies in mirrored rows. The extracted p and n totals of every summing-side net agree within
+  0.5 fF except Cz's top plate (1.07 fF), gp and gn within 0.24 fF, and `x2gain` gives 2.0000 to
+  2.0001 at every corner and temperature (the stretch row met), `gain_ratio` 1.73 or more and an
+  offset ratio of 11.4 to 25.4 (commit ad4f3bf). The failures met while it was drawn:
+  - Cause: couplings between the top plates of Cx and Cz of one side, side by side in a column's
+    channel, raised the corrected gain to 2.0010 at tt (about 5e-5 per fF). Fix: a vssa shield
+    between them, and the matrix keeps their units apart.
+  - Cause: a vssa shield beside every summing-side track took the coupling out but loaded the
+    summing node in P2 with 479 fF against 332 fF on the earlier core, and the offset ratio fell to
+    8.6 at ff_hot and 85 C. Halving the capacitance to vssa of any group of plates moves neither gain
+    by more than 3e-5 but raises the offset ratio, so the load to vssa sets the offset correction.
+    Fix: shields only across the sides, between the dummies' and the working plates (their
+    couplings also weaken the offset correction: offset ratio 9.1 with them, 11.2 without), and
+    between Cx and Cz; summing-side tracks at 1.0 um pitch; each side's summing-side tracks in
+    their bus next to one another.
+  - Cause: with Cz, Cr and Cx side by side in one bus block, the corrected gain ended 0.8e-4 to
+    2.5e-4 above 2, while at -20 C the uncorrected one lay within 0.4e-4 to 1.5e-4 of it, and
+    `gain_ratio` fell to 0.22 at tt. With every plate-to-plate coupling removed the same core gave
+    1.99998 and 1.9998 at tt and -20 C, and with only those of Cr's top plate removed 1.99986 and
+    1.99966: Cr's top plate, 5.4 fF to each of Cx's and Cz's, raised both gains by about 3e-4. Fix:
+    Cx and Cr in bus blocks of their own, Cz with the error capacitors (`gain_ratio` 1.73 at tt and
+    -20 C).
+  - Cause: a bus with the p rows, a shield and the n rows mirrored loaded the n rows with up to 16 fF
+    more, all of it crossings, because each net's pins cross the trunks between its row and its
+    pins' side. Fix: the pins of a net and its mirror image run to the farther of their two rows.
+  - Cause: the columns took the widths of their channels, so the matrix's centroids moved by
+    0.4 um. Fix: every channel but the ring's has the widest one's width.
+  - Cause: the planted fault's patch and the centroid test's planted case were written against the
+    earlier script and no longer applied. Fix: both renewed on the present script.
+  The core measures 331.0 by 253.7 um (251.0 by 227.3 before). The project test `test_layout`
+  traces each capacitor unit of the built GDS to its labelled nets and fails when a group's count
+  differs from the netlist's or its p and n centroids lie more than 1 um apart; a copy of the script
+  with one Cx unit of each side swapped in the matrix draws a layout that passes DRC and LVS and
+  fails the test at 38.8 um.
 
 ## Benches
 
