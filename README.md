@@ -320,12 +320,12 @@ model's reference scale falls to 0.50 and its SNDR to 13 dB, so the SNDR row fai
 `make testmode` converts -0.308, +0.308 and +0.720 V in test mode on transistors at tt with correction
 on (`tb/testmode.spice`, 55 us), reads the frames from `tdo` at each falling clock edge, and estimates
 the loop gain from them with the routine. The three frames decode, each with its start bit, flag,
-21 decisions and parity. The estimate, G = 2.000337, R = 0.998415 and c = -0.213 mV, lies 0.035 %
-from `x2gain_core`'s 1.999630 at tt, where 0.02 % is the aim, and stays listed. A fit to the S&H
-residues of the same run gives 1.99995: the block bench's behavioural line drivers account for
-0.016 % and the estimate from three noise-free frames, which fix G, R and c exactly, for the rest
-(`make testmode` on commit 15336c1, x2_core extracted; the same figures on commit 343e3d8, before
-the sequencer's last change).
+21 decisions and parity. The estimate, G = 2.000220, R = 0.998978 and c = -0.054 mV, lies 0.0055 %
+from `x2gain_core`'s 2.000110 at tt, within the aim of 0.02 % (`make testmode` on commit 73fb1f0,
+x2_core extracted, the core drawn as its own mirror image). On the earlier core the same run gave
+2.000337 against 1.999630, 0.035 % apart (commit 15336c1): that core's plate couplings moved the
+block bench's loop gain and the converter's own by different amounts, and a fit to the S&H residues
+of that run gave 1.99995.
 
 ## Crossings
 
@@ -467,10 +467,9 @@ under the load of the other runs.
 
 ## Open items
 
-`signoff/pending` is the list, with reasons. It holds one row:
-
-- `testmode_estimate`: the loop gain estimated from three test-mode frames on transistors is 0.035 %
-  from `x2gain_core`'s (see Test mode on transistors), where 0.02 % is the aim.
+`signoff/pending` is the list, with reasons. It holds no row: every row and part of the
+specification is built and met, and the test-mode estimate on transistors is within its aim (see
+Test mode on transistors).
 
 The stretch row `sndr_stretch` (59 dB) is missed at tt and ff_hot and printed. `loopgain_error` is met
 with the core drawn as its own mirror image, which took the T3 bow at ss_cold from 1.06e-3 to 2.6e-5

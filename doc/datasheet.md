@@ -176,5 +176,6 @@ predictive samples and every other configuration (`noise` bench, an estimate fro
 
 ![x2_core layout](x2_core_layout.png)
 
-The drawn x2 core: the capacitor array in a common centroid with its ring of dummies, and the
-switches in rows beside it (`make layout_plot`).
+The drawn x2 core: the capacitor array with its ring of dummies, side n the mirror image of side p
+about the centre column and every group's p and n centroids on the centre cell, and the switches in
+rows above and below it (`make layout_plot`).
