@@ -317,7 +317,7 @@ model's reference scale falls to 0.50 and its SNDR to 13 dB, so the SNDR row fai
 on (`tb/testmode.spice`, 55 us), reads the frames from `tdo` at each falling clock edge, and estimates
 the loop gain from them with the routine. The three frames decode, each with its start bit, flag,
 21 decisions and parity. The estimate, G = 2.000220, R = 0.998978 and c = -0.054 mV, lies 0.0055 %
-from `x2gain_core`'s 2.000110 at tt, within the aim of 0.02 % (`make testmode` on commit 73fb1f0,
+from `x2gain_core`'s 2.000110 at tt, within the aim of 0.02 % (`make testmode` on commit 8561523,
 x2_core extracted, the core drawn as its own mirror image). On the earlier core the same run gave
 2.000337 against 1.999630, 0.035 % apart (commit 15336c1): that core's plate couplings moved the
 block bench's loop gain and the converter's own by different amounts, and a fit to the S&H residues
