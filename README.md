@@ -97,14 +97,34 @@ extracted from its patched netlist, gives a loop gain of 0.99736 and fails `resi
 landing run of commit a915a87 had failed the first of these checks: the layout script refused the
 fault's netlist (see the design notes, x2_core layout).
 
+Rows that the mirror-symmetric x2 core moved, worst over the corners, both cores drawn and extracted
+(before: clean-clone run of commit 304b3f0, the earlier core; after: clean-clone run of commit
+8561523; schematic: `signoff sim --schematic`, x2_core without parasitics, where run):
+
+| row | limit | before | after | schematic |
+|---|---|---|---|---|
+| `residue_gain` | 1.998 to 2.002 | 1.9994 | 2.0001 | 1.99983 (`x2gain_core`, tt only) |
+| `residue_gain_stretch` | 1.9996 to 2.0004 | 1.9994, missed | 2.0001, met | |
+| `gain_ratio` | at least 1 | 1.127 | 1.732 | |
+| `offset_ratio` | at least 10 | 11.34 | 11.44 | |
+| `offset` | -4 to 4 LSB | 2.591 | 3.549 | |
+| `loopgain_error` (model) | at most 0.02 % | 0.0548 | 0.0181 | |
+| `inl` (model) | at most 1 LSB | 0.466 | 0.035 | |
+| `sndr` (model) | at least 56 dB | 57.74 | 57.74 | |
+| T3 bow at ss_cold (model) | | 1.06e-3 per volt | 2.6e-5 per volt | 2.7e-5 per volt (`model_input` deck) |
+
+The offset samples are a new mismatch draw with the new core (see below), so its worst sample moved
+with the draw rather than with the drawing.
+
 The corrected loop gain ends closer to 2 than the uncorrected one at every corner and temperature
 (`gain_ratio` 1.73 to 5.16 at -20 C, 2.51 to 86 at 85 C), and the bit-cycle loop's offset with a
 forced 5 mV OTA offset falls by 11.4 (ff_hot, 85 C) to 25.4 (ss_cold, -20 C) with correction. The
-corrected gain lies within 1.4e-4 of 2 everywhere, so the stretch loop-gain row (0.02 %) is met.
+corrected gain lies within 1.4e-4 of 2 everywhere, so the stretch loop-gain row (0.02 %) is met
+(clean-clone run of commit 8561523, x2_core extracted).
 
 The input-referred offset over the 8 mismatch samples of each corner is 1.03 LSB in standard
 deviation at tt (-0.49 to 2.40 LSB), 0.81 at ss_cold (-0.47 to 1.79) and 1.44 at ff_hot (-0.50 to
-3.55), extracted x2_core. The samples differ from those of the earlier core (1.28, 0.99 and 1.66 LSB
+3.55), extracted x2_core, clean-clone run of commit 8561523. The samples differ from those of the earlier core (1.28, 0.99 and 1.66 LSB
 rms, -2.28 to 2.59 at ff_hot), since the extracted netlist draws its mismatch in another order; at
 ff_hot three standard deviations about the mean of eight samples reach 5.2 LSB.
 
@@ -465,9 +485,13 @@ under the load of the other runs.
 
 ## Open items
 
-`signoff/pending` is the list, with reasons. It holds no row: every row and part of the
-specification is built and met, and the test-mode estimate on transistors is within its aim (see
-Test mode on transistors).
+`signoff/pending` is the list, with reasons. Every row and part of the specification is built and
+met, and the test-mode estimate on transistors is within its aim (see Test mode on transistors). It
+holds one project item:
+
+- `reversed_frame`: a single frame in reversed decision order inside a good test-mode stream is
+  accepted at 4 of 1,200 positions and moves G by up to 0.005 %; each such frame is itself a valid
+  conversion near its input, so the routine's residue check cannot refuse it (design review R27).
 
 The stretch row `sndr_stretch` (59 dB) is missed at tt and ff_hot and printed. `loopgain_error` is met
 with the core drawn as its own mirror image, which took the T3 bow at ss_cold from 1.06e-3 to 2.6e-5
