@@ -12,13 +12,16 @@ xcs_n1 csn_t csn_b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcs_n2 csn_t csn_b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcs_n3 csn_t csn_b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
-* error capacitor of cs, plate a is the top plate
+* error capacitor of cs and most of the summing-node parasitic (about 1.9 units): a fifth unit
+* over-corrects the loop gain with what the dry run has not settled, plate a is the top plate
 xcey_p1 ceyp_a ceyp_b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcey_p2 ceyp_a ceyp_b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcey_p3 ceyp_a ceyp_b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcey_p4 ceyp_a ceyp_b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcey_n1 ceyn_a ceyn_b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcey_n2 ceyn_a ceyn_b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcey_n3 ceyn_a ceyn_b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcey_n4 ceyn_a ceyn_b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
 * dummy for the predictive hold
 xcsd_p1 csdp_t csdp_b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
@@ -83,8 +86,8 @@ xmosh_n op s_osh on vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 
 xmosh_p op s_osh_b on vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * wire loads
-cw_gp gp vssa 15f $ wire load estimate, summing node
-cw_gn gn vssa 15f $ wire load estimate
+cw_gp gp vssa 100f $ wire load estimate, the node and the tracks of the 8 units on it in hold, 11 fF a unit as on the drawn x2 core
+cw_gn gn vssa 100f $ wire load estimate
 cw_op op vssa 30f $ wire load estimate, output to cs and csd
 cw_on on vssa 30f $ wire load estimate
 .ends

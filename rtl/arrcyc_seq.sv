@@ -190,9 +190,9 @@ module arrcyc_seq (
   assign x_ceai_r  = ph_rst | ph_trk | !corr;
   assign x_cex_r   = (ph_xi | ph_xp) & corr;
   assign x_cebi_r  = !x_cex_r;
-  assign x_cera_r  = (ph_xp | ph_db) & corr;
-  assign x_cerai_r = !x_cera_r;
-  assign x_cerx_r  = ph_xp & corr;
+  assign x_cera_r  = (ph_xi | ph_in | ph_xp | ph_db) & corr;
+  assign x_cerai_r = !x_cera_r & !(ph_hi & corr);
+  assign x_cerx_r  = (ph_xi | ph_xp) & corr;
   assign x_cerbi_r = !x_cerx_r;
   assign x_dfg_r   = ph_xi | ph_xp;
   assign x_dfi_r   = !x_dfg_r;

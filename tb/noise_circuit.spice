@@ -39,11 +39,11 @@ rd_t0 vdda ibs_t0 100k
 eh_t01 h_t01 0 xx_t0.crp_t xx_t0.crp_b 1
 eh_t02 h_t0 h_t01 xx_t0.crn_b xx_t0.crn_t 1
 
-* t1, dry run of the t3 transfer, cex takes ue1 across the inputs
+* t1, dry run of the t3 transfer, cex and cer take ue1 across the inputs
 ib_t1 vdda ibias_t1 10u
 xb_t1 vdda vssa vrefp vrefn ibias_t1 lo ibx_t1 ibs_t1 vicm_t1 vth_hi_t1 vth_lo_t1 bias
 xx_t1 vdda vssa vcm vcm sop_t1 son_t1 gp_t1 gn_t1 op_t1 on_t1 vrefp vrefn vcm vicm_t1 lo lo hi lo lo
-+ lo hi hi lo hi lo lo hi lo hi hi lo lo hi lo hi lo hi lo hi hi lo lo hi lo hi lo hi lo hi lo hi hi
++ lo hi hi lo hi lo hi lo hi lo hi lo lo hi lo hi lo hi lo hi hi lo lo hi lo hi lo hi lo hi lo hi hi
 + lo hi lo lo hi hi lo lo hi lo hi hi lo hi lo lo hi x2_core
 rg_t1p gp_t1 vicm_t1 1g noisy=0
 rg_t1n gn_t1 vicm_t1 1g noisy=0
@@ -57,7 +57,9 @@ xs_t1 vdda vssa op_t1 on_t1 sgp_t1 sgn_t1 sop_t1 son_t1 vcm vicm_t1 hi lo hi lo 
 + lo hi hi lo hi lo lo hi lo hi hi lo sh_core
 xso_t1 vdda vssa sgn_t1 sgp_t1 sop_t1 son_t1 vcm ibs_t1 lo hi lo hi lo lo hi ota_fc
 eh_t11 h_t11 0 xx_t1.cexp_a xx_t1.cexp_b 2
-eh_t12 h_t1 h_t11 xx_t1.cexn_b xx_t1.cexn_a 2
+eh_t12 h_t12 h_t11 xx_t1.cexn_b xx_t1.cexn_a 2
+eh_t13 h_t13 h_t12 xx_t1.cerp_a xx_t1.cerp_b 1.3333
+eh_t14 h_t1 h_t13 xx_t1.cern_b xx_t1.cern_a 1.3333
 
 * p3 (and t2), node and cx reset, ota outputs shorted
 icp_p3 gn_p3 gp_p3 dc 0 ac 1 $ ac probe of the node capacitance, open at dc and silent
@@ -72,12 +74,12 @@ eh_p31 h_p31 0 xx_p3.cxp_t xx_p3.cxp_b 1
 eh_p32 h_p32 h_p31 xx_p3.cxn_b xx_p3.cxn_t 1
 eh_p33 h_p3 h_p32 gp_p3 gn_p3 0.7
 
-* t3, cr to cx with cex, the s&h samples the x2 output on cs, cf holds it for p1 as a load
+* t3, cr to cx with cex and cer, the s&h samples the x2 output on cs, cf holds it for p1 as a load
 icp_t3 sgn_t3 sgp_t3 dc 0 ac 1 $ ac probe of the node capacitance, open at dc and silent
 ib_t3 vdda ibias_t3 10u
 xb_t3 vdda vssa vrefp vrefn ibias_t3 lo ibx_t3 ibs_t3 vicm_t3 vth_hi_t3 vth_lo_t3 bias
 xx_t3 vdda vssa vcm vcm sop_t3 son_t3 gp_t3 gn_t3 op_t3 on_t3 vrefp vrefn vcm vicm_t3 lo hi lo hi lo
-+ lo hi hi lo lo hi lo hi lo hi lo hi lo hi lo hi lo hi hi lo lo hi lo hi hi lo lo hi lo hi lo hi hi
++ lo hi hi lo lo hi hi lo lo hi lo hi lo hi lo hi lo hi hi lo lo hi lo hi hi lo lo hi lo hi lo hi hi
 + lo hi lo lo hi hi lo lo hi lo hi hi lo hi lo lo hi x2_core
 rg_t3p gp_t3 vicm_t3 1g noisy=0
 rg_t3n gn_t3 vicm_t3 1g noisy=0
@@ -192,8 +194,8 @@ xsa_hp vdda vssa sgn_hp sgp_hp sop_hp son_hp ibs_hp lo hi sctl_hp svbn_hp ota_fc
 xsm_hp vdda vssa sop_hp son_hp vcm svbn_hp sctl_hp lo lo hi lo hi hi lo ota_fc_cmfb
 ess_hp srvs_hp 0 value={0.2+0.8*(1+tanh(20*((v(sop_hp)+v(son_hp))/2-0.9)))/2}
 rss_hp srvs_hp sctl_hp 1e8 noisy=0
-eh_hp1 h_hp1 0 xs_hp.ceyp_a xs_hp.ceyp_b 1
-eh_hp2 h_hp h_hp1 xs_hp.ceyn_b xs_hp.ceyn_a 1
+eh_hp1 h_hp1 0 xs_hp.ceyp_a xs_hp.ceyp_b 1.3333
+eh_hp2 h_hp h_hp1 xs_hp.ceyn_b xs_hp.ceyn_a 1.3333
 
 * operating points by source stepping: gmin stepping takes about a minute each on this deck
 .options gminsteps=0

@@ -137,18 +137,27 @@ module seq_tb;
     if (!conversion_open && tdo !== 1'b0) fail("tdo high outside a conversion");
   end
 
-  // error capacitor plates: never on two nodes, cer and the plate b of cex never floating,
-  // cer plate a on the summing node only in p1 and p2
+  // error capacitor plates: never on two nodes, the plates b never floating, cer plate a floating
+  // only in t2 with correction on, and cer on the summing nodes in t1, t3, p1 and p2
   always @(posedge clk) begin
+    logic t1, t2, t3, cer_phase;
     #2;
+    t1 = x_dfg_r && !x_dxg_r;
+    t2 = s_dsg_r && x_czi_r;
+    t3 = x_crg_r && x_cx_o_r;
+    cer_phase = t1 || t3 || x_cx_s_r || x_cx_n_r;
     if ((x_cea_r && x_ceai_r) || (x_cex_r && x_cebi_r) || (x_cera_r && x_cerai_r) || (x_cerx_r && x_cerbi_r))
       fail("an error capacitor plate on two nodes");
-    if (!(x_cex_r || x_cebi_r) || !(x_cera_r || x_cerai_r) || !(x_cerx_r || x_cerbi_r))
-      fail("an error capacitor plate floating");
-    if (x_cera_r && !(x_cx_s_r || x_cx_n_r))
-      fail("cer plate a on the summing node outside p1 and p2");
-    if (!correction_off && (x_cx_s_r || x_cx_n_r) && !x_cera_r)
-      fail("cer plate a off the summing node in p1 or p2 with correction on");
+    if (!(x_cex_r || x_cebi_r) || !(x_cerx_r || x_cerbi_r))
+      fail("an error capacitor plate b floating");
+    if (!(x_cera_r || x_cerai_r) && !(t2 && !correction_off))
+      fail("cer plate a floating outside t2");
+    if (x_cera_r && !cer_phase)
+      fail("cer plate a on the summing node outside t1, t3, p1 and p2");
+    if (!correction_off && cer_phase && !x_cera_r)
+      fail("cer plate a off the summing node in t1, t3, p1 or p2 with correction on");
+    if (!correction_off && x_cerx_r != (t1 || x_cx_s_r))
+      fail("cer plate b across the nodes outside t1 and p1 with correction on");
     if (correction_off && (x_cea_r || x_cex_r || x_cera_r || x_cerx_r))
       fail("an error capacitor on a summing node with correction off");
   end

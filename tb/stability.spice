@@ -6,7 +6,7 @@
 * 1 GH inductor with the test signal through 1 F, the control node kept at its operating point by a
 * 100 Mohm servo, and a replica amplifier keeping the gate load of the control node
 * node loads a side: p1 holds cd1, cd2, cdx, cz and twice cex and cer (across the nodes), p2 holds cx,
-* cr and cer
+* cr and cer, the s&h hold cey (1 pF) and its wiring
 * in p4 cf (0.75 pF) holds the output for p1, beside the s&h load
 vdd vdda 0 {vdd}
 vss vssa 0 0
@@ -160,23 +160,23 @@ lholdctl sns_hold ctl_hold 1g
 choldctl cc ctl_hold 1
 * gp feeds inn, gn feeds inp
 choldfp op_hold gp_hold 0.75p
-choldgp gp_hold 0 0.85p
+choldgp gp_hold 0 1.1p
 choldlp op_hold 0 0.77p
 rholdgp gp_hold vicm_hold 1e12
 lholdgp gp_hold in_hold 1g
 choldip dn in_hold 1
 choldrfp rop_hold rin_hold 0.75p
-choldrgp rin_hold 0 0.85p
+choldrgp rin_hold 0 1.1p
 choldrlp rop_hold 0 0.77p
 rholdrgp rin_hold vicm_hold 1e12
 choldfn on_hold gn_hold 0.75p
-choldgn gn_hold 0 0.85p
+choldgn gn_hold 0 1.1p
 choldln on_hold 0 0.77p
 rholdgn gn_hold vicm_hold 1e12
 lholdgn gn_hold ip_hold 1g
 choldin dp ip_hold 1
 choldrfn ron_hold rip_hold 0.75p
-choldrgn rip_hold 0 0.85p
+choldrgn rip_hold 0 1.1p
 choldrln ron_hold 0 0.77p
 rholdrgn rip_hold vicm_hold 1e12
 eholdvicm vicm_hold 0 vicm_holdm 0 1

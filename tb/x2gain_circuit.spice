@@ -77,13 +77,13 @@ bx_cex x_cex_d 0 v = {vdd}*v(ea)*((v(t1)+v(p1))*v(corr))
 rx_cex x_cex_d x_cex 1k
 bx_cebi x_cebi_d 0 v = {vdd}*v(ea)*(1-(v(t1)+v(p1))*v(corr))
 rx_cebi x_cebi_d x_cebi 1k
-bx_cera x_cera_d 0 v = {vdd}*v(ea)*((v(p1)+v(p2))*v(corr))
+bx_cera x_cera_d 0 v = {vdd}*v(ea)*((v(t1)+v(t3)+v(p1)+v(p2))*v(corr))
 rx_cera x_cera_d x_cera 1k
-bx_cerai x_cerai_d 0 v = {vdd}*v(ea)*(1-(v(p1)+v(p2))*v(corr))
+bx_cerai x_cerai_d 0 v = {vdd}*v(ea)*(1-(v(t1)+v(t2)+v(t3)+v(p1)+v(p2))*v(corr))
 rx_cerai x_cerai_d x_cerai 1k
-bx_cerx x_cerx_d 0 v = {vdd}*v(ea)*(v(p1)*v(corr))
+bx_cerx x_cerx_d 0 v = {vdd}*v(ea)*((v(t1)+v(p1))*v(corr))
 rx_cerx x_cerx_d x_cerx 1k
-bx_cerbi x_cerbi_d 0 v = {vdd}*v(ea)*(1-v(p1)*v(corr))
+bx_cerbi x_cerbi_d 0 v = {vdd}*v(ea)*(1-(v(t1)+v(p1))*v(corr))
 rx_cerbi x_cerbi_d x_cerbi 1k
 bx_dfg x_dfg_d 0 v = {vdd}*v(ea)*(v(t1)+v(p1))
 rx_dfg x_dfg_d x_dfg 1k

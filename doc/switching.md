@@ -26,9 +26,9 @@ before it). The benches delay every request by 5.4 ns, a bound on that figure, s
 |---|---|---|---|
 | `ph_rst` | reset | every capacitor reset, output shorted, CMFB precharge | same |
 | `ph_trk` | T0 | Cr and the dummy Cd1 track vin; node reset | reset |
-| `ph_xi` | T1 | dry run of Cr to Cx on Cd1 and Cf; Cex take Ue1 | dummy Csd samples the x2 output |
-| `ph_hi` | T2 | node reset; Cr, Cex hold | dry run of hold on Csd; Cey take Ue1 |
-| `ph_in` | T3 | Cr to Cx in feedback, Cex add their charge; Cf takes the output | Cs samples the x2 output |
+| `ph_xi` | T1 | dry run of Cr to Cx on Cd1 and Cf; Cex and Cer take Ue1 | dummy Csd samples the x2 output |
+| `ph_hi` | T2 | node reset; Cr, Cex and Cer hold | dry run of hold on Csd; Cey take Ue1 |
+| `ph_in` | T3 | Cr to Cx in feedback, Cex and Cer add their charge; Cf takes the output | Cs samples the x2 output |
 | `ph_xp` | P1 | dry run of P2 on Cdx, Cd1, Cd2 and Cf, which starts from the output it took; Cex and Cer take Ue1; Cz takes Ue1; Cx samples +X | holds X, Cey add their charge |
 | `ph_db` | P2 | Cx bottom from +X to -X, Cr steps by -d VR, charge into Cz, Cer adds its charge | holds X; Csd samples the x2 output |
 | `ph_hp` | P3 | node and Cx reset; Cz and Cex float; Cer reset | dry run of hold on Csd; Cey take Ue1 |
@@ -42,12 +42,12 @@ before it). The benches delay every request by 5.4 ns, a bound on that figure, s
 | Cx | 3 | sampling and, in T3 and P4, feedback |
 | Cz | 3 | P2 feedback, charge store |
 | Cex | 6 | x2 error capacitor, plate a on the own node, plate b on the other node in T1 and P1 |
-| Cer | 4 | P2 error capacitor for Cr and the summing-node parasitic Cp, plate a on the own node in P1 and P2, plate b on the other node in P1 |
+| Cer | 4 | P2 error capacitor for Cr and the summing-node parasitic Cp, and in T3 for Cp, plate a on the own node in T1, T3, P1 and P2, plate b on the other node in T1 and P1 |
 | Cf | 3 | dummy feedback in T1 and P1; takes the output in T3 and P4 and keeps it into P1 |
 | Cdx | 3 | dummy for the -X step of Cx in P1; Cf, holding X, gives the other -X |
 | Cd1, Cd2 | 3 each | dummies for the reference step of Cr in P1 (Cd1 also holds vin for T1) |
 | Cs | 3 | S&H sampling and flip-around |
-| Cey | 3 | S&H error capacitor |
+| Cey | 4 | S&H error capacitor for Cs and most of the summing-node parasitic |
 | Csd | 3 | S&H dummy |
 
 ## Lines
@@ -69,9 +69,9 @@ swapped for vinn, shn, vrefn and gn.
 | `x_ceai` | summing | R T0 !corr | Cex plate a to vicm |
 | `x_cex` | summing | (T1 P1)·corr | Cex plate b to gn |
 | `x_cebi` | summing | not `x_cex` | Cex plate b to vicm |
-| `x_cera` | summing | (P1 P2)·corr | Cer plate a to gp |
-| `x_cerai` | summing | not `x_cera` | Cer plate a to vicm |
-| `x_cerx` | summing | P1·corr | Cer plate b to gn |
+| `x_cera` | summing | (T1 T3 P1 P2)·corr | Cer plate a to gp |
+| `x_cerai` | summing | not `x_cera` and not T2·corr | Cer plate a to vicm |
+| `x_cerx` | summing | (T1 P1)·corr | Cer plate b to gn |
 | `x_cerbi` | summing | not `x_cerx` | Cer plate b to vicm |
 | `x_dfg` | summing | T1 P1 | Cf and Cd1 tops to gp |
 | `x_dfi` | summing | not `x_dfg` | Cf and Cd1 tops to vicm |
@@ -168,12 +168,13 @@ With u1 = u2 = u4 = Ue the two give
 
 Cex = 2Cx cancels the shares of Cx and Cz, and Cer = Cr + Cp the share of Cr, which P2 leaves, and
 that of Cp, which the reset in P3 leaves to P4. Without Cer the error of each bit cycle is
-(Cr + Cp)·Ue, about (Cr + Cp)/Cx of the OTA offset in each residue. Cer is 4 units against Cr + Cp of
-about 4.3 units: with correction off, `x2gain` finds 22.1 mV of offset in the bit cycles for 5 mV
-forced into the x2 OTA (tt, -20 C, schematic, commit 14c4cea), which is (2·Cx + Cr + Cz + Cp)/Cx = 4.42
-and puts Cp at 1.3 units, 0.32 pF. Cer's plate a goes to vicm outside P1 and P2 rather than floating
-as Cex's does: Cer has no charge to keep beyond P2, and a plate held at vicm does not leak and starts
-every P1 from zero charge.
+(Cr + Cp)·Ue, about (Cr + Cp)/Cx of the OTA offset in each residue. On the drawn core Cp is about 2.2
+units, so the 4 units of Cer leave (Cr + Cp - Cer)·Ue, about 0.4 of the x2 OTA's offset, in each
+cycle: with 5 mV forced into that OTA `x2gain` finds 22 mV of offset in the bit cycles with
+correction off and 1.9 mV with it on (ff_hot, 85 C, x2_core extracted, clean-clone run of commit
+8561523), and (2·Cx + Cr + Cz + Cp)/Cx = 4.4 puts Cp near 2.2 units. Cer's plate a goes to vicm
+after P2 rather than floating as Cex's does: Cer has no charge to keep beyond P2, and a plate held
+at vicm does not leak and starts every T1 and P1 from zero charge.
 
 The cancellation holds for the parts of u that are equal in P1, P2 and P4, the offset and the error
 of the finite gain. What P1 has not settled at its end stays in u1 and weighs 2·(Cex + Cer) + Cz + Cp
@@ -189,10 +190,25 @@ Cf adds 0.75 pF to the output load, where the feedback factor is about 0.23 with
 With correction off Cz's top is at vicm in P1 and Cex and Cer stay at vicm on both plates; the error of
 each bit cycle is then (2·Cx + Cr + Cz + Cp)·Ue, about 4.4 times the offset for Cp of 1.3 units.
 
-T0 to T3 are P4 with Cr in place of Cz: Cr tracks vin in T0 with its top at vicm, Cex takes 2·Ue in T1,
-the node is reset in T2, and T3 gives
+T0 to T3 are P4 with Cr in place of Cz: Cr tracks vin in T0 with its top at vicm, Cex and Cer take
+2·Ue in T1, the node is reset in T2 while their plates a float, and T3 gives
 
-    Cx·o3 = Cr·vin + (Cx + Cr + Cex + Cp)·u3 - 2·Cex·u1
+    Cx·o3 = Cr·vin + (Cx + Cr + Cex + Cer + Cp)·u3 - 2·(Cex + Cer)·u1
 
-which leaves Cp·Ue, about Cp/Cx of the offset, on the first residue. Cer is not used before the bit
-cycles. The S&H hold leaves Ue·(Cs + Cey + Cp) - 2·Cey·Ue1, so Cey = Cs.
+which leaves (Cp - Cer)·Ue on the first residue. The first residue's error and the bit cycles' add
+at the input, since the cycles' offset c reaches it as c·(1/2 + 1/4 + ...) = c. The x2 OTA's offset
+therefore reaches the input as (Cp - Cer)/Cx + (Cr + Cp - Cer)/Cx of it, about -0.6 + 0.4 with Cp of
+2.2 units. Without Cer in T3 the first term is Cp/Cx, about +0.7, and the two add to 1.1 instead of
+cancelling in part.
+
+In the S&H hold Cs is flipped around with its top on the node, Cey's plate a returns the charge it
+took across the nodes in the dry run, and Cp is the node's parasitic, mostly the OTA's input:
+
+    Cs·o = Cs·x + (Cs + Cey + Cp)·u - 2·Cey·u1
+
+which leaves (Cs + Cp - Cey)·Ue on the held residue. Cp is about 1.9 units (the OTA's input and
+the 0.1 pF wire load estimate of the node), and Cey is 4 units, so the hold leaves about 0.9 units.
+The held residue X enters the x2 block twice in each cycle (+X in P1, -X in P2), so the S&H OTA's
+offset reaches the input as 2·(Cs + Cp - Cey)/Cs of it, about 0.6. A fifth unit would cancel it
+but over-corrects the loop gain: in the dry run each node carries 4·Cey across the nodes, and what
+the dry run has not settled at its end Cey returns with a weight of 2·Cey.
