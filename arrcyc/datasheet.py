@@ -10,7 +10,8 @@ END = "<!-- end of the figures -->"
 
 
 def corner_of(where):
-    return where.split()[0]
+    # a statistic's place reads "ff_hot, 3sigma of 30 samples"
+    return where.split()[0].rstrip(",")
 
 
 def spread_text(values):

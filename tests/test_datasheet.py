@@ -26,6 +26,14 @@ class DatasheetTest(unittest.TestCase):
         row = lines([OFFSET], values)[-1]
         self.assertEqual(row, "| arrcyc: offset | -4 to 4 LSB | -1.5 to 2.5 | -3 | 0.5 | 1 | schematic |")
 
+    def test_statistic_sits_in_its_corner(self):
+        row = dict(OFFSET, name="offset_3sigma", statistic="3sigma")
+        values = [value("offset_3sigma", "ff_hot, 3sigma of 30 samples", -0.77),
+                  value("offset_3sigma", "ff_hot, 3sigma of 30 samples", 0.64),
+                  value("offset_3sigma", "tt, 3sigma of 30 samples", 1.5)]
+        line = lines([row], values)[-1]
+        self.assertEqual(line, "| arrcyc: offset_3sigma | -4 to 4 LSB | 1.5 |  | -0.77 to 0.64 | 2.5 | schematic |")
+
     def test_worst_in_either_order(self):
         low = value("sndr", "tt", 57.0, "configured")
         high = value("sndr", "ff_hot", 58.5, "configured")
