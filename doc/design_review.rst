@@ -324,4 +324,8 @@ parasitics, and checked the measurement code (R26 to R28 above). Its findings on
        mirror image took the bow to 1.4e-5); mended by the symmetric core of R29.
      - ``model`` bench: bow 2.6e-5 per volt at ss_cold, ``loopgain_error`` 0.0127 % there and
        0.0181 % at ff_hot (model, x2_core extracted, commit ad4f3bf).
-
+   * - R31
+     - Offset held by eight samples only: three standard deviations of 30 reach 5.55 LSB at ff_hot.
+     - high
+     - Cer returns the x2 node error in T3; Cey of 4 units.
+     - ``offset_3sigma``: 2.55 LSB at ff_hot (commit 215f271).

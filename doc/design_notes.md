@@ -181,6 +181,32 @@ schematic while the block was built, at the corner named; the sign-off figures a
 
   Every other change costs power at tt, hold phase margin at ff_hot (above) or offset correction.
 
+- Cause: the offset spread. Over 30 mismatch samples three standard deviations about the mean
+  reached 5.55 LSB at ff_hot and 4.14 LSB at tt (limit 4; 3.23 at ss_cold), while each of the
+  eight samples that the `offset` row holds passed. With 2 mV in series with one OTA input and no
+  mismatch, the x2 OTA's offset reached the input at 1.14 times and the S&H OTA's at 1.04 times
+  (`offset` deck at ff_hot, x2_core extracted), against a standard deviation of 1.65 and 1.53 mV
+  for the OTAs themselves (100 samples at ff_hot, each amplifier in the `ota_gain` deck's servo
+  loop). Of the x2 share, T3 left Cp·Ue on the first residue (about +0.75) and each bit cycle
+  (Cr + Cp - Cer)·Ue (+0.39), and the two add at the input; the S&H hold left its node parasitic,
+  2·Cp/Cs of the S&H OTA's offset. The drawn summing node (Cp near 2.2 units) made both shares larger
+  than the schematic had. Fix: Cer takes the node error across the nodes in T1 beside Cex, floats in
+  T2 and returns it in T3, which leaves (Cp - Cer)·Ue on the first residue (x2 share -0.23), and Cey
+  of 4 units with the S&H node's wire load estimate at 0.1 pF (S&H share 0.63). Three standard
+  deviations about the mean of 30 samples are then 1.90, 1.99 and 2.55 LSB at tt, ss_cold and
+  ff_hot (standard deviation 0.63, 0.64 and 0.80 LSB). The noise estimate rose from 533 to 576 uV
+  at ff_hot (T1 from 160 to 206 uV) and `loopgain_error` from 0.0181 to 0.0196 % there (limit
+  0.02 %), and the T3 transfer gain rose by up to 0.2 % (ss_cold, 85 C), since T1 holds 16 more units
+  a side and Cer keeps what T1 has not settled. Attempts, `signoff sim` of the `offset` bench with 30
+  samples at ff_hot, x2_core extracted, on copies of commit 109eddb changed as listed:
+
+  | change | standard deviation | mean - 3 sigma, mean + 3 sigma | other rows |
+  |---|---|---|---|
+  | none | 1.70 LSB | -4.63, 5.55 LSB | |
+  | input pair of regular-Vt pMOS (the kit's 5.9 mV um against 10.9 for low Vt) | 1.57 LSB | -4.99, 4.44 LSB | x2 OTA offset 1.0 mV, but the x2 summing node 536 fF against 389 fF and `offset_ratio` 10.4 at ss_cold |
+  | Cer in T3, Cey of 5 units, S&H wire load 0.1 pF | 0.24 LSB | -0.77, 0.64 LSB | `gain_ratio` 0.92 at ss_cold and -20 C: the S&H dry run's unsettled error, returned with 2·Cey, raised the corrected gain to 2.0002 |
+  | Cer in T3, Cey of 4 units, S&H wire load 0.1 pF (this design) | 0.80 LSB | -2.24, 2.55 LSB | `gain_ratio` 1.39 at ss_cold and -20 C |
+
 - Open: `x2gain`'s CMFB refresh lines end 2 ns before its summing-side lines open, and the refresh
   switches kick the S&H output by about 0.14 mV (tt, 85 C) just before Cx samples it; in the phase
   generator both edges follow the rising clock edge within a gate delay. The bench's gain figure
