@@ -5,7 +5,7 @@ BENCHES := $(shell sed -n 's/^name = "\(.*\)"/\1/p' $(CONFIG))
 PYTHON_EXE ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl test seq_tb seq_reset seq_flow bench crossings testmode table datasheet plot layout layout_plot clean
+.PHONY: all rtl lines test seq_tb seq_reset seq_flow bench crossings testmode table datasheet plot layout layout_plot clean
 
 all: rtl layout
 	@$(SIGNOFF) sim $(CONFIG) convert --corner tt > build/convert_tt.log || { cat build/convert_tt.log; exit 1; }
@@ -31,6 +31,9 @@ seq_tb: build/rtl/seq_tb.vvp
 
 seq_reset: build/rtl/seq_reset.vvp
 	@vvp -n $< | grep -v '\$$finish'
+
+lines:
+	python3 -m arrcyc.lines tb/stability_lines.spice
 
 test: rtl layout
 	@python3 tests/run.py

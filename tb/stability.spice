@@ -1,219 +1,181 @@
-* stability: differential and common-mode loop gain of each feedback configuration
+stability: loop gain of both OTAs in every switch configuration that the sequencer decodes, differential and common mode
 * the bench breaks the loops inside ota_fc, so it names the cell file itself
 .include $ROOT/cells/ota_fc.spice
+.include $ROOT/tb/stability_lines.spice
 
-* the differential loop is broken at the ota inputs and the cmfb loop at its control node, each by a
-* 1 GH inductor with the test signal through 1 F, the control node kept at its operating point by a
-* 100 Mohm servo, and a replica amplifier keeping the gate load of the control node
-* node loads a side: p1 holds cd1, cd2, cdx, cz and twice cex and cer (across the nodes), p2 holds cx,
-* cr and cer, the s&h hold cey (1 pF) and its wiring
-* in p4 cf (0.75 pF) holds the output for p1, beside the s&h load
+* each loop is broken at the amplifier's outputs, between the cascodes and the cmfb, the core and the
+* loads, by a series source and a current source into the load side (voltage and current injection);
+* differential and common mode are injected apart, one amplifier at a time, and arrcyc.margins
+* combines the two injections
+* dc only: each summing node is held by 1 Gohm from a servo on the differential output and each cmfb
+* control node by 100 Mohm from a servo on the output common mode; each servo's output is held by
+* 1 F behind 1 Gohm, so that it is open from far below the sweep
+
+* supplies, references and bias as the converter's bench feeds them
 vdd vdda 0 {vdd}
 vss vssa 0 0
-vrp rp 0 1.1
-vrn rn 0 0.7
-vcmsrc cms 0 0.9
-rrp rp vrefp 100
-rrn rn vrefn 100
-rcm cms vcm 100
-crp vrefp 0 100n
-crn vrefn 0 100n
-ccm vcm 0 100n
+vrp refp_s 0 1.1
+rrp refp_s vrefp 100
+crp vrefp 0 10n
+vrn refn_s 0 0.7
+rrn refn_s vrefn 100
+crn vrefn 0 10n
+vcmsrc cm_s 0 0.9
+rcm cm_s vcm 100
+ccm vcm 0 10n
+iib 0 ibias 10u
 vpd pd 0 0
 vpdb pd_b 0 {vdd}
-vhi hi 0 {vdd}
-vlo lo 0 0
-* cmfb refresh phase: the refresh capacitors on the outputs (cmb high) or off them (cma high)
-vrefresh off 0 0
-bcma cma 0 v = {vdd}*v(off)
-bcmab cma_b 0 v = {vdd}*(1-v(off))
-bcmb cmb 0 v = {vdd}*(1-v(off))
-bcmbb cmb_b 0 v = {vdd}*v(off)
-vdp dp 0 dc 0 ac 0.5
-vdn dn 0 dc 0 ac -0.5
-vcc cc 0 dc 0 ac 1
+vpre pre 0 0
+vpreb pre_b 0 {vdd}
+xbias vdda vssa vrefp vrefn ibias pd ib_x2 ib_sh vicm vth_hi vth_lo bias
 
-* p1
-ip1m 0 ibias_p1m 10u
-xbp1m vdda vssa vrefp vrefn ibias_p1m pd ibx_p1m ibs_p1m vicm_p1m vth_hi_p1m vth_lo_p1m bias
-ip1r 0 ibias_p1r 10u
-xbp1r vdda vssa vrefp vrefn ibias_p1r pd ibx_p1r ibs_p1r vicm_p1r vth_hi_p1r vth_lo_p1r bias
-rp1dm vdda ibs_p1m 100k
-rp1dr vdda ibs_p1r 100k
-xp1amp vdda vssa ip_p1 in_p1 op_p1 on_p1 ibx_p1m pd pd_b ctl_p1 vbn_p1 ota_fc_amp
-xp1cmfb vdda vssa op_p1 on_p1 vcm vbn_p1 sns_p1 pd lo hi cma cma_b cmb cmb_b ota_fc_cmfb
-xp1rep vdda vssa rip_p1 rin_p1 rop_p1 ron_p1 ibx_p1r pd pd_b sns_p1 rvbn_p1 ota_fc_amp
-ep1srv srv_p1 0 value={0.2+0.8*(1+tanh(500*((v(op_p1)+v(on_p1))/2-0.9)))/2}
-rp1srv srv_p1 sns_p1 1e8
-lp1ctl sns_p1 ctl_p1 1g
-cp1ctl cc ctl_p1 1
-* gp feeds inn, gn feeds inp
-cp1fp op_p1 gp_p1 0.75p
-cp1gp gp_p1 0 7.5p
-cp1lp op_p1 0 1.02p
-rp1gp gp_p1 vicm_p1 1e12
-lp1gp gp_p1 in_p1 1g
-cp1ip dn in_p1 1
-cp1rfp rop_p1 rin_p1 0.75p
-cp1rgp rin_p1 0 7.5p
-cp1rlp rop_p1 0 1.02p
-rp1rgp rin_p1 vicm_p1 1e12
-cp1fn on_p1 gn_p1 0.75p
-cp1gn gn_p1 0 7.5p
-cp1ln on_p1 0 1.02p
-rp1gn gn_p1 vicm_p1 1e12
-lp1gn gn_p1 ip_p1 1g
-cp1in dp ip_p1 1
-cp1rfn ron_p1 rip_p1 0.75p
-cp1rgn rip_p1 0 7.5p
-cp1rln ron_p1 0 1.02p
-rp1rgn rip_p1 vicm_p1 1e12
-ep1vicm vicm_p1 0 vicm_p1m 0 1
+* input at mid-scale through the bench's 1 kohm
+vinsrc in_s 0 0.9
+rinp in_s vinp 1k
+rinn in_s vinn 1k
 
-* p2
-ip2m 0 ibias_p2m 10u
-xbp2m vdda vssa vrefp vrefn ibias_p2m pd ibx_p2m ibs_p2m vicm_p2m vth_hi_p2m vth_lo_p2m bias
-ip2r 0 ibias_p2r 10u
-xbp2r vdda vssa vrefp vrefn ibias_p2r pd ibx_p2r ibs_p2r vicm_p2r vth_hi_p2r vth_lo_p2r bias
-rp2dm vdda ibs_p2m 100k
-rp2dr vdda ibs_p2r 100k
-xp2amp vdda vssa ip_p2 in_p2 op_p2 on_p2 ibx_p2m pd pd_b ctl_p2 vbn_p2 ota_fc_amp
-xp2cmfb vdda vssa op_p2 on_p2 vcm vbn_p2 sns_p2 pd lo hi cma cma_b cmb cmb_b ota_fc_cmfb
-xp2rep vdda vssa rip_p2 rin_p2 rop_p2 ron_p2 ibx_p2r pd pd_b sns_p2 rvbn_p2 ota_fc_amp
-ep2srv srv_p2 0 value={0.2+0.8*(1+tanh(500*((v(op_p2)+v(on_p2))/2-0.9)))/2}
-rp2srv srv_p2 sns_p2 1e8
-lp2ctl sns_p2 ctl_p2 1g
-cp2ctl cc ctl_p2 1
-* gp feeds inn, gn feeds inp
-cp2fp op_p2 gp_p2 0.75p
-cp2gp gp_p2 0 2.55p
-cp2lp op_p2 0 0.77p
-rp2gp gp_p2 vicm_p2 1e12
-lp2gp gp_p2 in_p2 1g
-cp2ip dn in_p2 1
-cp2rfp rop_p2 rin_p2 0.75p
-cp2rgp rin_p2 0 2.55p
-cp2rlp rop_p2 0 0.77p
-rp2rgp rin_p2 vicm_p2 1e12
-cp2fn on_p2 gn_p2 0.75p
-cp2gn gn_p2 0 2.55p
-cp2ln on_p2 0 0.77p
-rp2gn gn_p2 vicm_p2 1e12
-lp2gn gn_p2 ip_p2 1g
-cp2in dp ip_p2 1
-cp2rfn ron_p2 rip_p2 0.75p
-cp2rgn rip_p2 0 2.55p
-cp2rln ron_p2 0 0.77p
-rp2rgn rip_p2 vicm_p2 1e12
-ep2vicm vicm_p2 0 vicm_p2m 0 1
+* switch lines of the phase chosen by case
+vcase case 0 dc 1
+xlines vdda vssa case pre_unused s_cea s_ceai s_cebi s_cex s_cs_c s_cs_c_b s_cs_o s_cs_o_b s_cs_x
++ s_cs_x_b s_csg s_csi s_ds_c s_ds_c_b s_ds_o s_ds_o_b s_ds_x s_ds_x_b s_dsg s_dsi s_osh s_osh_b
++ s_rst stb_unused x_cea x_ceai x_cebi x_cera x_cerai x_cerbi x_cerx x_cex x_cr_c x_cr_c_b x_cr_h
++ x_cr_h_b x_cr_l x_cr_l_b x_crg x_cri x_cx_c x_cx_c_b x_cx_n x_cx_n_b x_cx_o x_cx_o_b x_cx_s
++ x_cx_s_b x_cxg x_cxi x_cz_c x_cz_c_b x_cz_o x_cz_o_b x_czg x_czi x_d1_c x_d1_c_b x_d2_c x_d2_c_b
++ x_df_c x_df_c_b x_df_o x_df_o_b x_dfg x_dfi x_dr_h x_dr_h_b x_dr_l x_dr_l_b x_dx_c x_dx_c_b x_dxg
++ x_dxi x_in x_in_b x_osh x_osh_b x_rst stability_lines
 
-* p4
-ip4m 0 ibias_p4m 10u
-xbp4m vdda vssa vrefp vrefn ibias_p4m pd ibx_p4m ibs_p4m vicm_p4m vth_hi_p4m vth_lo_p4m bias
-ip4r 0 ibias_p4r 10u
-xbp4r vdda vssa vrefp vrefn ibias_p4r pd ibx_p4r ibs_p4r vicm_p4r vth_hi_p4r vth_lo_p4r bias
-rp4dm vdda ibs_p4m 100k
-rp4dr vdda ibs_p4r 100k
-xp4amp vdda vssa ip_p4 in_p4 op_p4 on_p4 ibx_p4m pd pd_b ctl_p4 vbn_p4 ota_fc_amp
-xp4cmfb vdda vssa op_p4 on_p4 vcm vbn_p4 sns_p4 pd lo hi cma cma_b cmb cmb_b ota_fc_cmfb
-xp4rep vdda vssa rip_p4 rin_p4 rop_p4 ron_p4 ibx_p4r pd pd_b sns_p4 rvbn_p4 ota_fc_amp
-ep4srv srv_p4 0 value={0.2+0.8*(1+tanh(500*((v(op_p4)+v(on_p4))/2-0.9)))/2}
-rp4srv srv_p4 sns_p4 1e8
-lp4ctl sns_p4 ctl_p4 1g
-cp4ctl cc ctl_p4 1
-* gp feeds inn, gn feeds inp
-cp4fp op_p4 gp_p4 0.75p
-cp4gp gp_p4 0 2.35p
-cp4lp op_p4 0 1.52p
-rp4gp gp_p4 vicm_p4 1e12
-lp4gp gp_p4 in_p4 1g
-cp4ip dn in_p4 1
-cp4rfp rop_p4 rin_p4 0.75p
-cp4rgp rin_p4 0 2.35p
-cp4rlp rop_p4 0 1.52p
-rp4rgp rin_p4 vicm_p4 1e12
-cp4fn on_p4 gn_p4 0.75p
-cp4gn gn_p4 0 2.35p
-cp4ln on_p4 0 1.52p
-rp4gn gn_p4 vicm_p4 1e12
-lp4gn gn_p4 ip_p4 1g
-cp4in dp ip_p4 1
-cp4rfn ron_p4 rip_p4 0.75p
-cp4rgn rip_p4 0 2.35p
-cp4rln ron_p4 0 1.52p
-rp4rgn rip_p4 vicm_p4 1e12
-ep4vicm vicm_p4 0 vicm_p4m 0 1
+* cmfb refresh: the refresh capacitors on the outputs (refresh 0) or charging off them (refresh 1)
+vrefresh refresh 0 dc 0
+bcma cma 0 v = {vdd}*v(refresh)
+bcmab cma_b 0 v = {vdd}*(1-v(refresh))
+bcmb cmb 0 v = {vdd}*(1-v(refresh))
+bcmbb cmb_b 0 v = {vdd}*v(refresh)
 
-* hold
-iholdm 0 ibias_holdm 10u
-xbholdm vdda vssa vrefp vrefn ibias_holdm pd ibx_holdm ibs_holdm vicm_holdm vth_hi_holdm vth_lo_holdm bias
-iholdr 0 ibias_holdr 10u
-xbholdr vdda vssa vrefp vrefn ibias_holdr pd ibx_holdr ibs_holdr vicm_holdr vth_hi_holdr vth_lo_holdr bias
-rholddm vdda ibx_holdm 100k
-rholddr vdda ibx_holdr 100k
-xholdamp vdda vssa ip_hold in_hold op_hold on_hold ibs_holdm pd pd_b ctl_hold vbn_hold ota_fc_amp
-xholdcmfb vdda vssa op_hold on_hold vcm vbn_hold sns_hold pd lo hi cma cma_b cmb cmb_b ota_fc_cmfb
-xholdrep vdda vssa rip_hold rin_hold rop_hold ron_hold ibs_holdr pd pd_b sns_hold rvbn_hold ota_fc_amp
-eholdsrv srv_hold 0 value={0.2+0.8*(1+tanh(500*((v(op_hold)+v(on_hold))/2-0.9)))/2}
-rholdsrv srv_hold sns_hold 1e8
-lholdctl sns_hold ctl_hold 1g
-choldctl cc ctl_hold 1
-* gp feeds inn, gn feeds inp
-choldfp op_hold gp_hold 0.75p
-choldgp gp_hold 0 1.1p
-choldlp op_hold 0 0.77p
-rholdgp gp_hold vicm_hold 1e12
-lholdgp gp_hold in_hold 1g
-choldip dn in_hold 1
-choldrfp rop_hold rin_hold 0.75p
-choldrgp rin_hold 0 1.1p
-choldrlp rop_hold 0 0.77p
-rholdrgp rin_hold vicm_hold 1e12
-choldfn on_hold gn_hold 0.75p
-choldgn gn_hold 0 1.1p
-choldln on_hold 0 0.77p
-rholdgn gn_hold vicm_hold 1e12
-lholdgn gn_hold ip_hold 1g
-choldin dp ip_hold 1
-choldrfn ron_hold rip_hold 0.75p
-choldrgn rip_hold 0 1.1p
-choldrln ron_hold 0 0.77p
-rholdrgn rip_hold vicm_hold 1e12
-eholdvicm vicm_hold 0 vicm_holdm 0 1
+* x2 block
+xx2core vdda vssa vinp vinn sop son xgp xgn xop xon vrefp vrefn vcm vicm x_rst x_cxg x_cxi x_crg
++ x_cri x_czg x_czi x_cea x_ceai x_cex x_cebi x_cera x_cerai x_cerx x_cerbi x_dfg x_dfi x_dxg x_dxi
++ x_cx_s x_cx_s_b x_cx_n x_cx_n_b x_cx_o x_cx_o_b x_cx_c x_cx_c_b x_in x_in_b x_cr_c x_cr_c_b
++ x_cr_h x_cr_h_b x_cr_l x_cr_l_b x_cz_o x_cz_o_b x_cz_c x_cz_c_b x_df_o x_df_o_b x_df_c x_df_c_b
++ x_dx_c x_dx_c_b x_dr_h x_dr_h_b x_dr_l x_dr_l_b x_d1_c x_d1_c_b x_d2_c x_d2_c_b x_osh x_osh_b
++ x2_core
+xx2amp vdda vssa xgn xgp xop_a xon_a ib_x2 pd pd_b xctl xctlref ota_fc_amp
+xx2cmfb vdda vssa xop xon vcm xctlref xctl pd pre pre_b cmb cmb_b cma cma_b ota_fc_cmfb
+vzxp xop xop_a dc 0 ac 0
+vzxn xon xon_a dc 0 ac 0
+izxp 0 xop dc 0 ac 0
+izxn 0 xon dc 0 ac 0
+bxdp xdp_d 0 v = v(vicm) + 0.5*(v(xop)-v(xon))
+bxdn xdn_d 0 v = v(vicm) - 0.5*(v(xop)-v(xon))
+rxdpf xdp_d xdp 1g
+cxdpf xdp 0 1
+rxdnf xdn_d xdn 1g
+cxdnf xdn 0 1
+rxdp xgp xdp 1g
+rxdn xgn xdn 1g
+bxcm xsrv_d 0 v = 0.2+0.8*(1+tanh(20*((v(xop)+v(xon))/2-v(vcm))))/2
+rxcmf xsrv_d xsrv 1g
+cxcmf xsrv 0 1
+rxcm xsrv xctl 1e8
+
+* s&h
+xshcore vdda vssa xop xon sgp sgn sop son vcm vicm s_rst s_csg s_csi s_dsg s_dsi s_cea s_ceai s_cex
++ s_cebi s_cs_x s_cs_x_b s_cs_o s_cs_o_b s_cs_c s_cs_c_b s_ds_x s_ds_x_b s_ds_o s_ds_o_b s_ds_c
++ s_ds_c_b s_osh s_osh_b sh_core
+xshamp vdda vssa sgn sgp sop_a son_a ib_sh pd pd_b sctl sctlref ota_fc_amp
+xshcmfb vdda vssa sop son vcm sctlref sctl pd pre pre_b cmb cmb_b cma cma_b ota_fc_cmfb
+vzsp sop sop_a dc 0 ac 0
+vzsn son son_a dc 0 ac 0
+izsp 0 sop dc 0 ac 0
+izsn 0 son dc 0 ac 0
+bsdp sdp_d 0 v = v(vicm) + 0.5*(v(sop)-v(son))
+bsdn sdn_d 0 v = v(vicm) - 0.5*(v(sop)-v(son))
+rsdpf sdp_d sdp 1g
+csdpf sdp 0 1
+rsdnf sdn_d sdn 1g
+csdnf sdn 0 1
+rsdp sgp sdp 1g
+rsdn sgn sdn 1g
+bscm ssrv_d 0 v = 0.2+0.8*(1+tanh(20*((v(sop)+v(son))/2-v(vcm))))/2
+rscmf ssrv_d ssrv 1g
+cscmf ssrv 0 1
+rscm ssrv sctl 1e8
+
+* loads: wires and both comparators, held in reset
+cw_xop xop vssa 30f $ wire load estimate, x2 output to s&h and comparators
+cw_xon xon vssa 30f $ wire load estimate
+cw_sop sop vssa 30f $ wire load estimate, s&h output back to x2
+cw_son son vssa 30f $ wire load estimate
+xhigh vdda vssa xop xon vth_hi vth_lo 0 pd dh dh_b cmp_sa
+xlow vdda vssa xop xon vth_lo vth_hi 0 pd dl dl_b cmp_sa
+
+* a shunt of 1 Tohm at every node keeps the floating plates defined; the op then needs no gmin steps
+.options rshunt=1e12 gminsteps=0
 
 .control
 set num_threads=1
-let pm_min = 360
-let cm_min = 360
+set wr_singlescale
+set wr_vecnames
+foreach case 1 2 3 4 5 6 7 8 11 12 13 14 15 16 17 18
+  alter vcase dc = $case
 
-* both halves of each phase, with the refresh capacitors on the outputs (0) and off them (1)
-foreach state 0 1
-  alter vrefresh dc = $state
-  ac dec 40 10k 10g
-  foreach c p1 p2 p4 hold
-    let tdm = -(v(gn_$c) - v(gp_$c))/(v(ip_$c) - v(in_$c))
-    let tcm = -v(sns_$c)/v(ctl_$c)
-    let mag = db(tdm)
-    let ph = 180/pi*cph(tdm)
-    meas ac fu when mag=0 fall=1
-    meas ac phu find ph at=$&fu
-    let pm = 180 + phu - 360*ceil(phu/360)
-    let a0 = mag[0]
-    let mcm = db(tcm)
-    let pcm = 180/pi*cph(tcm)
-    meas ac fcu when mcm=0 fall=1
-    meas ac pcu find pcm at=$&fcu
-    let cpm = 180 + pcu - 360*ceil(pcu/360)
-    echo "$c, refresh capacitors off $state: loop $&a0 dB, unity $&fu Hz, pm $&pm; cmfb unity $&fcu Hz, pm $&cpm"
-    if pm < pm_min
-      let pm_min = pm
-    end
-    if cpm < cm_min
-      let cm_min = cpm
+  * differential loops only where the amplifier has feedback: x2 in t1, t3, p1, p2 and p4, s&h in
+  * t2, p1, p2 and p3 (arrcyc.margins holds the same list and refuses a missing record)
+  let phase = $case - 10*floor($case/10)
+  let fbx = (phase eq 2) + (phase eq 4) + (phase eq 5) + (phase eq 6) + (phase eq 8)
+  let fbs = (phase eq 3) + (phase eq 5) + (phase eq 6) + (phase eq 7)
+  set fbx = $&fbx
+  set fbs = $&fbs
+  foreach refresh 0 1
+    alter vrefresh dc = $refresh
+    foreach amplifier 0 1
+      if $amplifier = 0
+        set ota = x
+        set feedback = $fbx
+      else
+        set ota = s
+        set feedback = $fbs
+      end
+
+      * mode 0 is differential, 1 common mode: side n is driven opposite or alike
+      foreach mode 0 1
+        let go = $mode + $feedback
+        if go > 0
+          let sign = 2*$mode - 1
+          let back = 180*(1 - $mode)
+          if $mode = 0
+            set name = diff
+          else
+            set name = cm
+          end
+
+          * voltage injection
+          alter @vz{$ota}p[acmag] = 0.5
+          alter @vz{$ota}n[acmag] = 0.5
+          alter @vz{$ota}n[acphase] = $&back
+          ac dec 40 10k 10g
+          let va = v({$ota}op_a) + sign*v({$ota}on_a)
+          let vb = v({$ota}op) + sign*v({$ota}on)
+          wrdata loop_{$ota}_{$case}_{$refresh}_{$name}_v.dat va vb
+          alter @vz{$ota}p[acmag] = 0
+          alter @vz{$ota}n[acmag] = 0
+
+          * current injection into the load side
+          alter @iz{$ota}p[acmag] = 0.5
+          alter @iz{$ota}n[acmag] = 0.5
+          alter @iz{$ota}n[acphase] = $&back
+          ac dec 40 10k 10g
+          let iab = -(i(vz{$ota}p) + sign*i(vz{$ota}n))
+          let iload = 1 + iab
+          wrdata loop_{$ota}_{$case}_{$refresh}_{$name}_i.dat iab iload
+          alter @iz{$ota}p[acmag] = 0
+          alter @iz{$ota}n[acmag] = 0
+          destroy all
+        end
+      end
     end
   end
 end
-echo "pm_deg = $&pm_min"
-echo "cm_pm_deg = $&cm_min"
+echo "runs = 1"
 .endc
 .end
