@@ -31,6 +31,17 @@ xcsd_n1 csdn_t csdn_b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcsd_n2 csdn_t csdn_b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcsd_n3 csdn_t csdn_b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
+* output load of 1 pF a side for the common-mode loop: with the outputs shorted or in the dry run only
+* the cmfb capacitors loaded them, and the loop crossed unity near 40 mhz with 39 deg at ff_hot
+xcl_p1 op vssa sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcl_p2 op vssa sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcl_p3 op vssa sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcl_p4 op vssa sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcl_n1 on vssa sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcl_n2 on vssa sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcl_n3 on vssa sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcl_n4 on vssa sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+
 * summing-side switches, side p
 xmrst_p gp s_rst vicm vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small for injection at vicm, about 5 kohm at ss_cold
 xmcsg_p csp_t s_csg gp vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um keeps about 2 kohm in the feedback path at ss_cold

@@ -186,13 +186,16 @@ module arrcyc_seq (
   assign x_cri_r   = ph_rst | ph_trk | ph_xp | ph_hp | ph_rt;
   assign x_czg_r   = (ph_xp & corr) | ph_db | ph_rt;
   assign x_czi_r   = ph_rst | ph_trk | ph_xi | ph_hi | ph_in | (ph_xp & !corr);
-  assign x_cea_r   = (ph_xi | ph_in | ph_xp | ph_rt) & corr;
-  assign x_ceai_r  = ph_rst | ph_trk | !corr;
-  assign x_cex_r   = (ph_xi | ph_xp) & corr;
+  // with correction off the error capacitors still load the nodes in t1, and cer in p1 and p2, but
+  // pass through vicm on both plates before a working phase or take the node's error on one plate
+  // only, so that they return no charge and the loop keeps its feedback factor
+  assign x_cea_r   = ph_xi | ((ph_in | ph_xp | ph_rt) & corr);
+  assign x_ceai_r  = ph_rst | ph_trk | (!corr & !x_cea_r);
+  assign x_cex_r   = ph_xi | (ph_xp & corr);
   assign x_cebi_r  = !x_cex_r;
-  assign x_cera_r  = (ph_xi | ph_in | ph_xp | ph_db) & corr;
+  assign x_cera_r  = ph_xi | ph_xp | ph_db | (ph_in & corr);
   assign x_cerai_r = !x_cera_r & !(ph_hi & corr);
-  assign x_cerx_r  = (ph_xi | ph_xp) & corr;
+  assign x_cerx_r  = ph_xi | (ph_xp & corr);
   assign x_cerbi_r = !x_cerx_r;
   assign x_dfg_r   = ph_xi | ph_xp;
   assign x_dfi_r   = !x_dfg_r;
@@ -223,9 +226,9 @@ module arrcyc_seq (
   assign s_csi_r  = !s_csg_r;
   assign s_dsg_r  = ph_hi | ph_hp;
   assign s_dsi_r  = !s_dsg_r;
-  assign s_cea_r  = (ph_hi | ph_hp | ph_xp | ph_db) & corr;
-  assign s_ceai_r = ph_rst | ph_trk | !corr;
-  assign s_cex_r  = (ph_hi | ph_hp) & corr;
+  assign s_cea_r  = ph_hi | ph_hp | ph_xp | ph_db;
+  assign s_ceai_r = ph_rst | ph_trk | (!corr & !s_cea_r);
+  assign s_cex_r  = ph_hi | ph_hp;
   assign s_cebi_r = !s_cex_r;
   assign s_cs_x_r = ph_in | ph_rt;
   assign s_cs_o_r = ph_xp | ph_db;

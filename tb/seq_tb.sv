@@ -138,7 +138,8 @@ module seq_tb;
   end
 
   // error capacitor plates: never on two nodes, the plates b never floating, cer plate a floating
-  // only in t2 with correction on, and cer on the summing nodes in t1, t3, p1 and p2
+  // only in t2 with correction on, and cer on the summing nodes in t1, t3, p1 and p2; with correction
+  // off the plates may load the nodes but carry no charge into a working phase
   always @(posedge clk) begin
     logic t1, t2, t3, cer_phase;
     #2;
@@ -158,8 +159,14 @@ module seq_tb;
       fail("cer plate a off the summing node in t1, t3, p1 or p2 with correction on");
     if (!correction_off && x_cerx_r != (t1 || x_cx_s_r))
       fail("cer plate b across the nodes outside t1 and p1 with correction on");
-    if (correction_off && (x_cea_r || x_cex_r || x_cera_r || x_cerx_r))
-      fail("an error capacitor on a summing node with correction off");
+    if (correction_off && ((x_cea_r || x_cex_r || x_cerx_r) && !t1 || x_cera_r && t3))
+      fail("an x2 error capacitor across or on a node outside its load phases with correction off");
+    if (correction_off && t2 && !(x_ceai_r && x_cerai_r))
+      fail("an x2 error capacitor not cleared in t2 with correction off");
+    if (correction_off && x_cera_r && x_cerx_r && (x_cx_s_r || x_cx_n_r))
+      fail("cer across the nodes in p1 with correction off");
+    if (correction_off && (x_cx_o_r || s_cs_x_r) && !s_ceai_r)
+      fail("cey not cleared between its dry run and the hold with correction off");
   end
 
   // code and done

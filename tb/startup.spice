@@ -45,14 +45,14 @@ cxln xon 0 1p
 xsxp xgp pre vicm vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsxn xgn pre vicm vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* sample-and-hold ota, same loads
+* sample-and-hold ota, cey and its wiring on the nodes, the output load and x2 sampling on the outputs
 xsh vdda vssa sgn sgp sop son vcm ibs pd pre pre_b cma cma_b cmb cmb_b ota_fc
 csfp sop sgp 0.75p
 csfn son sgn 0.75p
-csgp sgp 0 0.85p
-csgn sgn 0 0.85p
-cslp sop 0 0.75p
-csln son 0 0.75p
+csgp sgp 0 1.1p
+csgn sgn 0 1.1p
+cslp sop 0 1.75p
+csln son 0 1.75p
 xssp sgp pre vicm vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xssn sgn pre vicm vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

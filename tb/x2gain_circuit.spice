@@ -69,21 +69,21 @@ bx_czg x_czg_d 0 v = {vdd}*v(ea)*(v(p1)*v(corr)+v(p2)+v(p4))
 rx_czg x_czg_d x_czg 1k
 bx_czi x_czi_d 0 v = {vdd}*v(ea)*(v(r)+v(t0)+v(t1)+v(t2)+v(t3)+v(p1)*(1-v(corr)))
 rx_czi x_czi_d x_czi 1k
-bx_cea x_cea_d 0 v = {vdd}*v(ea)*((v(t1)+v(t3)+v(p1)+v(p4))*v(corr))
+bx_cea x_cea_d 0 v = {vdd}*v(ea)*(v(t1)+(v(t3)+v(p1)+v(p4))*v(corr))
 rx_cea x_cea_d x_cea 1k
-bx_ceai x_ceai_d 0 v = {vdd}*v(ea)*(1-(1-v(r)-v(t0))*v(corr))
+bx_ceai x_ceai_d 0 v = {vdd}*v(ea)*(v(corr)*(v(r)+v(t0))+(1-v(corr))*(1-v(t1)))
 rx_ceai x_ceai_d x_ceai 1k
-bx_cex x_cex_d 0 v = {vdd}*v(ea)*((v(t1)+v(p1))*v(corr))
+bx_cex x_cex_d 0 v = {vdd}*v(ea)*(v(t1)+v(p1)*v(corr))
 rx_cex x_cex_d x_cex 1k
-bx_cebi x_cebi_d 0 v = {vdd}*v(ea)*(1-(v(t1)+v(p1))*v(corr))
+bx_cebi x_cebi_d 0 v = {vdd}*v(ea)*(1-v(t1)-v(p1)*v(corr))
 rx_cebi x_cebi_d x_cebi 1k
-bx_cera x_cera_d 0 v = {vdd}*v(ea)*((v(t1)+v(t3)+v(p1)+v(p2))*v(corr))
+bx_cera x_cera_d 0 v = {vdd}*v(ea)*(v(t1)+v(p1)+v(p2)+v(t3)*v(corr))
 rx_cera x_cera_d x_cera 1k
-bx_cerai x_cerai_d 0 v = {vdd}*v(ea)*(1-(v(t1)+v(t2)+v(t3)+v(p1)+v(p2))*v(corr))
+bx_cerai x_cerai_d 0 v = {vdd}*v(ea)*(1-v(t1)-v(p1)-v(p2)-(v(t2)+v(t3))*v(corr))
 rx_cerai x_cerai_d x_cerai 1k
-bx_cerx x_cerx_d 0 v = {vdd}*v(ea)*((v(t1)+v(p1))*v(corr))
+bx_cerx x_cerx_d 0 v = {vdd}*v(ea)*(v(t1)+v(p1)*v(corr))
 rx_cerx x_cerx_d x_cerx 1k
-bx_cerbi x_cerbi_d 0 v = {vdd}*v(ea)*(1-(v(t1)+v(p1))*v(corr))
+bx_cerbi x_cerbi_d 0 v = {vdd}*v(ea)*(1-v(t1)-v(p1)*v(corr))
 rx_cerbi x_cerbi_d x_cerbi 1k
 bx_dfg x_dfg_d 0 v = {vdd}*v(ea)*(v(t1)+v(p1))
 rx_dfg x_dfg_d x_dfg 1k
@@ -175,13 +175,13 @@ bs_dsg s_dsg_d 0 v = {vdd}*v(ea)*(v(t2)+v(p3))
 rs_dsg s_dsg_d s_dsg 1k
 bs_dsi s_dsi_d 0 v = {vdd}*v(ea)*(1-v(t2)-v(p3))
 rs_dsi s_dsi_d s_dsi 1k
-bs_cea s_cea_d 0 v = {vdd}*v(ea)*((v(t2)+v(p3)+v(p1)+v(p2))*v(corr))
+bs_cea s_cea_d 0 v = {vdd}*v(ea)*(v(t2)+v(p3)+v(p1)+v(p2))
 rs_cea s_cea_d s_cea 1k
-bs_ceai s_ceai_d 0 v = {vdd}*v(ea)*(1-(1-v(r)-v(t0))*v(corr))
+bs_ceai s_ceai_d 0 v = {vdd}*v(ea)*(v(corr)*(v(r)+v(t0))+(1-v(corr))*(1-v(t2)-v(p3)-v(p1)-v(p2)))
 rs_ceai s_ceai_d s_ceai 1k
-bs_cex s_cex_d 0 v = {vdd}*v(ea)*((v(t2)+v(p3))*v(corr))
+bs_cex s_cex_d 0 v = {vdd}*v(ea)*(v(t2)+v(p3))
 rs_cex s_cex_d s_cex 1k
-bs_cebi s_cebi_d 0 v = {vdd}*v(ea)*(1-(v(t2)+v(p3))*v(corr))
+bs_cebi s_cebi_d 0 v = {vdd}*v(ea)*(1-v(t2)-v(p3))
 rs_cebi s_cebi_d s_cebi 1k
 bs_cs_x s_cs_x_d 0 v = {vdd}*v(la)*(v(t3)+v(p4))
 rs_cs_x s_cs_x_d s_cs_x 1k

@@ -49,6 +49,7 @@ before it). The benches delay every request by 5.4 ns, a bound on that figure, s
 | Cs | 3 | S&H sampling and flip-around |
 | Cey | 4 | S&H error capacitor for Cs and most of the summing-node parasitic |
 | Csd | 3 | S&H dummy |
+| Cl | 4 | S&H output load, for the common-mode loop in the phases that leave the outputs light |
 
 ## Lines
 
@@ -65,13 +66,13 @@ swapped for vinn, shn, vrefn and gn.
 | `x_cri` | summing | R T0 P1 P3 P4 | Cr top to vicm |
 | `x_czg` | summing | P1·corr P2 P4 | Cz top to gp |
 | `x_czi` | summing | R T0 T1 T2 T3 P1·!corr | Cz top to vicm |
-| `x_cea` | summing | (T1 T3 P1 P4)·corr | Cex plate a to gp |
-| `x_ceai` | summing | R T0 !corr | Cex plate a to vicm |
-| `x_cex` | summing | (T1 P1)·corr | Cex plate b to gn |
+| `x_cea` | summing | T1 (T3 P1 P4)·corr | Cex plate a to gp |
+| `x_ceai` | summing | R T0, not `x_cea`·!corr | Cex plate a to vicm |
+| `x_cex` | summing | T1 P1·corr | Cex plate b to gn |
 | `x_cebi` | summing | not `x_cex` | Cex plate b to vicm |
-| `x_cera` | summing | (T1 T3 P1 P2)·corr | Cer plate a to gp |
+| `x_cera` | summing | T1 P1 P2 T3·corr | Cer plate a to gp |
 | `x_cerai` | summing | not `x_cera` and not T2·corr | Cer plate a to vicm |
-| `x_cerx` | summing | (T1 P1)·corr | Cer plate b to gn |
+| `x_cerx` | summing | T1 P1·corr | Cer plate b to gn |
 | `x_cerbi` | summing | not `x_cerx` | Cer plate b to vicm |
 | `x_dfg` | summing | T1 P1 | Cf and Cd1 tops to gp |
 | `x_dfi` | summing | not `x_dfg` | Cf and Cd1 tops to vicm |
@@ -100,9 +101,9 @@ swapped for vinn, shn, vrefn and gn.
 | `s_csi` | summing | not `s_csg` | Cs top to vicm |
 | `s_dsg` | summing | T2 P3 | Csd top to node |
 | `s_dsi` | summing | not `s_dsg` | Csd top to vicm |
-| `s_cea` | summing | (T2 P3 P1 P2)·corr | Cey plate a to node |
-| `s_ceai` | summing | R T0 !corr | Cey plate a to vicm |
-| `s_cex` | summing | (T2 P3)·corr | Cey plate b to the other node |
+| `s_cea` | summing | T2 P3 P1 P2 | Cey plate a to node |
+| `s_ceai` | summing | R T0, not `s_cea`·!corr | Cey plate a to vicm |
+| `s_cex` | summing | T2 P3 | Cey plate b to the other node |
 | `s_cebi` | summing | not `s_cex` | Cey plate b to vicm |
 | `s_cs_x` | signal | T3 P4 | Cs bottom to the x2 output |
 | `s_cs_o` | signal | P1 P2 | Cs bottom to the S&H output |
@@ -182,13 +183,18 @@ against Cx + Cr + Cer + Cp on u2 and Cx + Cz + Cex + Cp on u4, so it over-correc
 raises that weight from 16 to 24 units. A capacitor across both nodes loads each node with twice its
 value for a differential step, and each node carries one plate of each side's capacitor, so Cer loads
 P1 with 4·Cer = 16 more units a side. The P1 node then holds Cf, Cz, Cd1, Cd2, Cdx, Cp and 4·Cex +
-4·Cer, about 56.3 units with Cp of 1.3, and runs at a feedback factor of 3/56.3 = 0.053. What is
+4·Cer, about 57.2 units with Cp of 2.2, and runs at a feedback factor of 3/57.2 = 0.052. What is
 left unsettled at the end of P1 is in proportion to the step that the output takes there. In P4 and T3
-Cf adds 0.75 pF to the output load, where the feedback factor is about 0.23 with correction on and
-0.41 with it off.
+Cf adds 0.75 pF to the output load, where the feedback factor in P4 is about 0.21 with correction on
+and 0.37 with it off.
 
-With correction off Cz's top is at vicm in P1 and Cex and Cer stay at vicm on both plates; the error of
-each bit cycle is then (2·Cx + Cr + Cz + Cp)·Ue, about 4.4 times the offset for Cp of 1.3 units.
+With correction off the error capacitors still load the nodes, so that each amplifier keeps the
+feedback factor of the corrected phase, but return no charge. Cex and Cer are across the nodes in T1
+and go to vicm on both plates in T2; in the bit cycles Cer's plate a is on gp in P1 and P2 with its
+plate b at vicm, so that it takes Cer·u1 and gives back Cer·u2, and Cex stays at vicm. Cey is across
+the S&H nodes in its dry run and on its node in the hold, and its plate a goes to vicm between the
+two. Cz's top is at vicm in P1. The error of each bit cycle is then (2·Cx + Cr + Cz + Cp)·Ue, 4.6 to
+4.9 times the x2 OTA's offset on the drawn core, and the S&H hold leaves (Cs + Cey + Cp)·Ue.
 
 T0 to T3 are P4 with Cr in place of Cz: Cr tracks vin in T0 with its top at vicm, Cex and Cer take
 2·Ue in T1, the node is reset in T2 while their plates a float, and T3 gives
