@@ -329,3 +329,8 @@ parasitics, and checked the measurement code (R26 to R28 above). Its findings on
      - high
      - Cer returns the x2 node error in T3; Cey of 4 units.
      - ``offset_3sigma``: 2.55 LSB at ff_hot (commit 215f271).
+   * - R32
+     - Stability held four lumped configurations: with correction off the S&H dry run had 2.2 deg.
+     - high
+     - Error capacitors load the nodes with correction off; 1 pF S&H output load.
+     - ``stability`` over every decoded phase: 87.8, 54.1 deg (commit 3db51ae).

@@ -31,7 +31,9 @@ Operating range: −20 to 85 °C, supplies 1.7 to 1.9 V, input common mode 0.9 �
 ## Timing
 
 The first conversion starts 5 clocks (1 us) after en is first seen high; the biases, vicm and both
-common-mode loops settle in those clocks. Conversions then follow each other while en is high. An
+common-mode loops settle in those clocks. en must be low for at least one rising clock edge after the supplies are
+up, since it is the sequencer's only reset. With en high from power-up the sequencer can stay idle,
+with the analog blocks powered, until en falls. Conversions then follow each other while en is high. An
 input beyond ±0.8 V gives code 0 or 1023. When en falls during a conversion, that conversion ends
 without `done`, and the next rise of en wakes the converter as from any sleep.
 
@@ -91,8 +93,9 @@ residual exceeds 3 sigma of the noise, whose R is more than 2 % from 1, whose of
 (50 mV with correction off), or whose rebuilt residues leave the range, as a stream in reversed
 decision order does. The known inputs must lie within 0.98 VR less the offset limit.
 
-The spread of the estimate at 150 conversions, from the model's noise at each corner, is the row
-`loopgain_error` below.
+The row `loopgain_error` below is the rms error of the estimate at 150 conversions over repeated
+runs of the procedure on the model, with each corner's noise: one standard deviation, with the bias.
+A single estimate can therefore lie further than 0.02 % from G in a good part of the runs.
 
 ## Figures
 

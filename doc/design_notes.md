@@ -207,6 +207,36 @@ schematic while the block was built, at the corner named; the sign-off figures a
   | Cer in T3, Cey of 5 units, S&H wire load 0.1 pF | 0.24 LSB | -0.77, 0.64 LSB | `gain_ratio` 0.92 at ss_cold and -20 C: the S&H dry run's unsettled error, returned with 2·Cey, raised the corrected gain to 2.0002 |
   | Cer in T3, Cey of 4 units, S&H wire load 0.1 pF (this design) | 0.80 LSB | -2.24, 2.55 LSB | `gain_ratio` 1.39 at ss_cold and -20 C |
 
+- Cause: with correction off the decode kept every error capacitor off the summing nodes. In the S&H
+  dry run (T2, P3) Csd was then alone around the OTA with the node's parasitic, and the loop had
+  2.2 deg of phase margin at ss_cold, 10.2 at tt and 15.6 at ff_hot; the S&H hold with correction off
+  had 25.5 deg in P2 and the x2 OTA in T1 49.2 deg, both at ss_cold (`stability` over every decoded
+  configuration, commit b1a2e1e). Fix: with correction off the error capacitors load the nodes as
+  with it on and return no charge. Cex and Cer are across the x2 nodes in T1 and go to vicm on both
+  plates in T2, Cer takes Cer·u1 on one plate in P1 and gives back Cer·u2 in P2, and Cey is across
+  the S&H nodes in the dry run and on the node in the hold, with its plate a at vicm between. The
+  least differential margin is then 87.8 deg (S&H dry run, ff_hot). The uncorrected loop gain lies
+  1.9e-4 to 3.1e-4 further below 2 (1.99905 at ff_hot and 85 C, from 1.99935), as the loaded nodes
+  add their share, and `gain_ratio` rises to 2.18 or more.
+- Cause: the S&H OTA's common-mode loop crossed unity near 40 MHz with 39.3 deg at ff_hot wherever
+  its outputs carried only the CMFB capacitors: in the phases that short them (T0, T1, T3, P4) and
+  in the dry run. Above 20 MHz the loop loses some 40 deg, near the cascode boosters' doublet,
+  which sits lower in the S&H OTA at 5/8 of the current. Fix: four units of 0.25 pF from each S&H
+  output to vssa. The least common-mode margin is then 54.1 deg, the x2 OTA's in its reset phases
+  at ff_hot. The load slows the S&H's dry run, whose unsettled error Cey returns: the corrected loop
+  gain at ss_cold and 85 C rose from 2.00009 to 2.00024. Attempts, `stability` at ff_hot on copies of
+  commit 3db51ae's cells without the load (T0, T2 and P1 in both modes), least S&H common-mode margin, and `x2gain`
+  at ss_cold and 85 C:
+
+  | change | margin | corrected gain |
+  |---|---|---|
+  | none | 39.3 deg | 2.00009 |
+  | 0.15, 0.3 or 0.5 pF from the CMFB control node to vssa | 40.0, 40.2, 41.5 deg | |
+  | one unit on each output | 39.2 deg | 2.00012 |
+  | two units | 44.4 deg | 2.00014 |
+  | three units | 51.6 deg | 2.00018 |
+  | four units (this design) | above 54.8 deg | 2.00024 |
+
 - Open: `x2gain`'s CMFB refresh lines end 2 ns before its summing-side lines open, and the refresh
   switches kick the S&H output by about 0.14 mV (tt, 85 C) just before Cx samples it; in the phase
   generator both edges follow the rising clock edge within a gate delay. The bench's gain figure
@@ -465,6 +495,17 @@ with the extracted core in `signoff/arrcyc.toml`.
   the clean-clone run of commit 42bc251 it no longer applied, which failed the sign-off's fault
   check. Fix: the patch renewed on the present decode; the sequencer's bench then reports 226
   failures in 240 conversions with it.
+- Cause: `stability` held lumped copies of P1, P2, P4 and the S&H hold with correction on, each
+  summing node with 0.1 pF of parasitic: no S&H dry run, no phase with its outputs shorted and no
+  configuration with correction off, while the row holds every feedback configuration. Fix: the
+  bench holds the real cores (x2_core extracted) with their switch lines at the sequencer's
+  requests of each phase, t0 to p4 in both modes and both refresh states, which `arrcyc.lines`
+  writes from the RTL into `tb/stability_lines.spice`. Each OTA's differential loop, where it has
+  feedback, and its common-mode loop are broken between the cascodes and the loads by voltage and
+  current injection, and `arrcyc.margins` combines the two; a missing record fails. On commit
+  b1a2e1e it found 2.2 deg (S&H dry run with correction off, ss_cold) and 39.3 deg common mode (S&H,
+  ff_hot). It takes about 9 minutes a corner, 200 operating points by source stepping, against
+  under one for the lumped bench.
 - Cause: `stability` held the CMFB refresh capacitors on the OTA outputs, the state of the first half
   of each phase only; with them off the outputs the S&H hold loop had 58.3 deg at ff_hot with 4 uA
   boosters, which no row saw. Fix: the bench measures both states, and the n boosters run at 6 uA
