@@ -12,6 +12,11 @@ from arrcyc.lines import OFF, PHASES, case_number as case_of
 FEEDBACK = {"x": {"t1", "t3", "p1", "p2", "p4"}, "s": {"t2", "p1", "p2", "p3"}}
 AMPLIFIERS = {"x": "x2", "s": "s&h"}
 NAME = re.compile(r"loop_([xs])_(\d+)_([01])_(diff|cm)_v\.dat$")
+# operating point of each configuration against vcm and vicm: output common modes, differential
+# outputs and summing-node common modes of the x2 and the s&h, in volts, and the largest each may be
+OPERATING = [("x2 output common mode", 0.01), ("s&h output common mode", 0.01),
+             ("x2 differential output", 0.01), ("s&h differential output", 0.01),
+             ("x2 summing-node common mode", 0.02), ("s&h summing-node common mode", 0.02)]
 
 
 class MarginError(Exception):
@@ -131,6 +136,25 @@ def margins(folder):
     return worst, lines
 
 
+def check_operating_point(path):
+    # the bench's servos hold every configuration near the working point; a stepping or transient
+    # fallback that left a node elsewhere would make the loop gain that of another circuit
+    try:
+        with open(path) as handle:
+            fields = handle.read().split()
+    except OSError as error:
+        raise MarginError(f"cannot read {path}: {error}") from error
+    if len(fields) != len(OPERATING):
+        raise MarginError(f"{path} holds {len(fields)} values, not {len(OPERATING)}")
+    try:
+        values = [float(field) for field in fields]
+    except ValueError as error:
+        raise MarginError(f"{path} is not numeric") from error
+    for (name, bound), value in zip(OPERATING, values):
+        if not abs(value) <= bound:
+            raise MarginError(f"{path}: {name} {value * 1000:.1f} mV from its level, more than {bound * 1000:.0f} mV")
+
+
 def complete(folder):
     # every phase in both modes and both refresh states: the common-mode loop of each amplifier,
     # and its differential loop where it has feedback
@@ -138,6 +162,11 @@ def complete(folder):
     for case in [case_of(phase, corr) for corr in (True, False) for phase in PHASES]:
         phase = PHASES[(case - 1) % OFF]
         for refresh in "01":
+            point = os.path.join(folder, f"op_{case}_{refresh}.txt")
+            if not os.path.exists(point):
+                missing.append(os.path.basename(point))
+            else:
+                check_operating_point(point)
             for amplifier in AMPLIFIERS:
                 modes = ["cm"] + (["diff"] if phase in FEEDBACK[amplifier] else [])
                 for mode in modes:

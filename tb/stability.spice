@@ -7,9 +7,9 @@ stability: loop gain of both OTAs in every switch configuration that the sequenc
 * loads, by a series source and a current source into the load side (voltage and current injection);
 * differential and common mode are injected apart, one amplifier at a time, and arrcyc.margins
 * combines the two injections
-* dc only: each summing node is held by 1 Gohm from a servo on the differential output and each cmfb
-* control node by 100 Mohm from a servo on the output common mode; each servo's output is held by
-* 1 F behind 1 Gohm, so that it is open from far below the sweep
+* operating point: each summing node is held by 1 Mohm from a servo on the differential output, and
+* each cmfb control node by 10 Mohm from a servo of 1 V/V on the output common mode about the
+* replica's level; both fall below 1 % of the loop above 5 mhz, where the loops cross unity
 
 * supplies, references and bias as the converter's bench feeds them
 vdd vdda 0 {vdd}
@@ -65,18 +65,12 @@ vzxp xop xop_a dc 0 ac 0
 vzxn xon xon_a dc 0 ac 0
 izxp 0 xop dc 0 ac 0
 izxn 0 xon dc 0 ac 0
-bxdp xdp_d 0 v = v(vicm) + 0.5*(v(xop)-v(xon))
-bxdn xdn_d 0 v = v(vicm) - 0.5*(v(xop)-v(xon))
-rxdpf xdp_d xdp 1g
-cxdpf xdp 0 1
-rxdnf xdn_d xdn 1g
-cxdnf xdn 0 1
-rxdp xgp xdp 1g
-rxdn xgn xdn 1g
-bxcm xsrv_d 0 v = 0.2+0.8*(1+tanh(20*((v(xop)+v(xon))/2-v(vcm))))/2
-rxcmf xsrv_d xsrv 1g
-cxcmf xsrv 0 1
-rxcm xsrv xctl 1e8
+bxdp xdp 0 v = v(vicm) + 0.5*(v(xop)-v(xon))
+bxdn xdn 0 v = v(vicm) - 0.5*(v(xop)-v(xon))
+rxdp xgp xdp 1meg
+rxdn xgn xdn 1meg
+bxcm xsrv 0 v = v(xctlref)+0.4*tanh(2.5*((v(xop)+v(xon))/2-v(vcm)))
+rxcm xsrv xctl 10meg
 
 * s&h
 xshcore vdda vssa xop xon sgp sgn sop son vcm vicm s_rst s_csg s_csi s_dsg s_dsi s_cea s_ceai s_cex
@@ -88,18 +82,12 @@ vzsp sop sop_a dc 0 ac 0
 vzsn son son_a dc 0 ac 0
 izsp 0 sop dc 0 ac 0
 izsn 0 son dc 0 ac 0
-bsdp sdp_d 0 v = v(vicm) + 0.5*(v(sop)-v(son))
-bsdn sdn_d 0 v = v(vicm) - 0.5*(v(sop)-v(son))
-rsdpf sdp_d sdp 1g
-csdpf sdp 0 1
-rsdnf sdn_d sdn 1g
-csdnf sdn 0 1
-rsdp sgp sdp 1g
-rsdn sgn sdn 1g
-bscm ssrv_d 0 v = 0.2+0.8*(1+tanh(20*((v(sop)+v(son))/2-v(vcm))))/2
-rscmf ssrv_d ssrv 1g
-cscmf ssrv 0 1
-rscm ssrv sctl 1e8
+bsdp sdp 0 v = v(vicm) + 0.5*(v(sop)-v(son))
+bsdn sdn 0 v = v(vicm) - 0.5*(v(sop)-v(son))
+rsdp sgp sdp 1meg
+rsdn sgn sdn 1meg
+bscm ssrv 0 v = v(sctlref)+0.4*tanh(2.5*((v(sop)+v(son))/2-v(vcm)))
+rscm ssrv sctl 10meg
 
 * loads: wires and both comparators, held in reset
 cw_xop xop vssa 30f $ wire load estimate, x2 output to s&h and comparators
@@ -109,11 +97,14 @@ cw_son son vssa 30f $ wire load estimate
 xhigh vdda vssa xop xon vth_hi vth_lo 0 pd dh dh_b cmp_sa
 xlow vdda vssa xop xon vth_lo vth_hi 0 pd dl dl_b cmp_sa
 
-* a shunt of 1 Tohm at every node keeps the floating plates defined; the op then needs no gmin steps
-.options rshunt=1e12 gminsteps=0
+* a shunt of 1 Tohm at every node keeps the floating plates defined
+.options rshunt=1e12
 
 .control
 set num_threads=1
+* operating point: no gmin steps, and where source stepping fails a transient of 200 us, long
+* enough for the servos
+optran 1 0 1 1u 200u 0
 set wr_singlescale
 set wr_vecnames
 foreach case 1 2 3 4 5 6 7 8 11 12 13 14 15 16 17 18
@@ -128,6 +119,17 @@ foreach case 1 2 3 4 5 6 7 8 11 12 13 14 15 16 17 18
   set fbs = $&fbs
   foreach refresh 0 1
     alter vrefresh dc = $refresh
+
+    * operating point, for its check in arrcyc.margins
+    op
+    let xcm = (v(xop) + v(xon))/2 - v(vcm)
+    let scm = (v(sop) + v(son))/2 - v(vcm)
+    let xdiff = v(xop) - v(xon)
+    let sdiff = v(sop) - v(son)
+    let xnode = (v(xgp) + v(xgn))/2 - v(vicm)
+    let snode = (v(sgp) + v(sgn))/2 - v(vicm)
+    echo "$&xcm $&scm $&xdiff $&sdiff $&xnode $&snode" > op_{$case}_{$refresh}.txt
+    destroy all
     foreach amplifier 0 1
       if $amplifier = 0
         set ota = x

@@ -129,10 +129,27 @@ class MarginsTest(unittest.TestCase):
                     write_loop(self.folder, f"loop_{amplifier}_{case}_{refresh}_cm", two_pole(3000, 2e3, 30e6))
                     if margins.PHASES[(case - 1) % 10] in margins.FEEDBACK[amplifier]:
                         write_loop(self.folder, f"loop_{amplifier}_{case}_{refresh}_diff", two_pole(3000, 2e3, 30e6))
+            for refresh in "01":
+                with open(os.path.join(self.folder, f"op_{case}_{refresh}.txt"), "w") as handle:
+                    handle.write("0.002 -0.001 1e-6 -2e-6 -0.015 0.01\n")
         margins.complete(self.folder)
         os.remove(os.path.join(self.folder, "loop_s_17_1_diff_i.dat"))
         with self.assertRaises(margins.MarginError):
             margins.complete(self.folder)
+
+    def test_operating_point_off_its_level_fails(self):
+        path = os.path.join(self.folder, "op_5_0.txt")
+        for text in ("0.002 -0.001 1e-6 -2e-6 -0.015 0.01", "-0.002 0.001 -1e-6 2e-6 0.015 -0.01"):
+            with open(path, "w") as handle:
+                handle.write(text)
+            margins.check_operating_point(path)
+        for text in ("0.002 -0.001 1e-6 -2e-6 -0.015 0.03", "0.02 0.001 1e-6 2e-6 0.015 0.01",
+                     "0.002 -0.001 0.02 -2e-6 -0.04", "0.002 -0.001 nan -2e-6 -0.04 0.01",
+                     "0.002 -0.001 x -2e-6 -0.04 0.01"):
+            with open(path, "w") as handle:
+                handle.write(text)
+            with self.assertRaises(margins.MarginError):
+                margins.check_operating_point(path)
 
     def test_empty_folder_fails(self):
         run = subprocess.run([sys.executable, "-m", "arrcyc.margins"], cwd=ROOT, capture_output=True, text=True,

@@ -141,6 +141,7 @@ SIGNOFF PASS is signed off.
 | `make test` | unit tests of the measurement scripts, the sequencer's reset test and bench; ends with `N passed, N failed` |
 | `make bench B=NAME CORNER=tt` | runs one bench at one corner through `signoff sim` |
 | `make seq_flow` | the kit's stock OpenROAD flow for the sequencer, with its slack, DRC, antenna and power figures |
+| `make lines` | writes `tb/stability_lines.spice`, the switch lines of each phase for the stability bench, from the sequencer RTL (`arrcyc/lines.py`, `tb/phase_lines.sv`) |
 | `make table` | writes the Results tables below from the `values.csv` of the sign-off runs of both configurations |
 | `make plot` | draws `doc/conversion_tt.png` from a sign-off run's `convert` bench (needs matplotlib) |
 | `make layout` | draws `x2_core` with `layout/x2_core.py` into `build/gds/x2_core.gds` |
@@ -166,8 +167,8 @@ Pins, timing, the test-mode frame on `tdo` and the loop-gain procedure are in th
 |---|---|---|
 | `ota_fc` | `cells/ota_fc.spice` | folded cascode with a 180 uA tail, low-Vt pMOS input pair at vicm, kit poly under the nMOS bottom sources and booster mirrors against their noise, four boosted cascodes, switched-capacitor CMFB (0.15 pF sense and refresh capacitors) with a precharge in `ph_rst` |
 | `bias` | `cells/bias.spice` | mirrors of the bench current into both OTAs (S&H at 5/8), buffered vicm, kit-resistor ladder from vrefp to vrefn for the 1.0 and 0.8 V thresholds; all off in sleep |
-| `x2_core` | `cells/x2_core.spice`, drawn by `layout/x2_core.py` | per side Cr, Cx, Cz (0.75 pF each), Cex = 2Cx, the P2 error capacitor Cer (1 pF, about Cr + Cp), the dummies Cf, Cdx, Cd1, Cd2; rvt nMOS switches at the summing nodes, low-Vt transmission gates at the signal side |
-| `sh_core` | `cells/sh_core.spice` | flip-around Cs = 0.75 pF a side, Cey = Cs, dummy Csd |
+| `x2_core` | `cells/x2_core.spice`, drawn by `layout/x2_core.py` | per side Cr, Cx, Cz (0.75 pF each), Cex = 2Cx, the error capacitor Cer (1 pF) for Cr and the node parasitic Cp in P2 and for Cp in T3, the dummies Cf, Cdx, Cd1, Cd2; rvt nMOS switches at the summing nodes, low-Vt transmission gates at the signal side |
+| `sh_core` | `cells/sh_core.spice` | flip-around Cs = 0.75 pF a side, Cey of 1 pF for Cs and most of the node parasitic, dummy Csd, 1 pF output load for the common-mode loop |
 | `x2`, `sh` | `cells/x2.spice`, `cells/sh.spice` | each core with its `ota_fc` |
 | `cmp_sa` | `cells/cmp_sa.spice` | StrongARM with a signal pair and an equal threshold pair at the residue common mode, NOR latch; two instances at +VR/4 and -VR/4 |
 | `phasegen` | `cells/phasegen.spice` | clock gated by pd at its first gate, RC-timed non-overlap gap and early/late blanks, one NAND and inverter per line, comparator strobe, CMFB phases, the sequencer's request clock |
@@ -200,13 +201,13 @@ fails on any difference.
 |---|---|
 | `x2gain` | loop gain of one bit cycle on `x2`, `sh` and `bias`, corrected and uncorrected, and how far each is from 2; the cycles' offset with 5 mV forced into the x2 OTA, corrected and uncorrected; T3 transfer gain, summing-node common mode in P4 and T3, P1 settling, hold droop split into settling and leakage; every phase blanked for the phase generator's longest gap |
 | `x2gain_core` | the loop gain with correction on alone: `x2gain`'s circuit (`tb/x2gain_circuit.spice`) stopped after the two conversions that the fit reads; the typical row's bench, and `x2gain` in `signoff/x2_core.toml` |
-| `offset` | input-referred offset at zero input from the first decision and the S&H residue after the first bit cycle, the later cycles' share estimated from that cycle's offset; T3 and the first bit cycle at the default tolerances, the converter's wake before them and the held residue after them at a loose charge tolerance |
+| `offset` | input-referred offset at zero input, 30 mismatch samples a corner (the eight-sample row takes the first eight), from the first decision and the S&H residue after the first bit cycle, the later cycles' share estimated from that cycle's offset; T3 and the first bit cycle at the default tolerances, the converter's wake before them and the held residue after them at a loose charge tolerance |
 | `wake` | first conversion after a sleep minus the third, at 0.7 V, each read as `offset` reads its conversion |
 | `power` | vdda power over one conversion |
 | `sleep` | vdda current with en low and the clock running |
 | `sweep` | five DC inputs across +-0.75 V |
 | `convert` | three DC inputs, every corner |
-| `stability` | least differential and CMFB phase margins over P1, P2, P4 and the S&H hold, each with its load |
+| `stability` | least differential and common-mode phase margins of both OTAs over every phase T0 to P4 in both correction modes and both CMFB refresh states, the cores (x2_core extracted) with their switch lines at the sequencer's requests, by voltage and current injection at the OTA outputs (`arrcyc/margins.py`) |
 | `startup` | time from en until biases, vicm and both output common modes settle, from the sleep state |
 | `ota_gain` | least DC gain of either OTA at five output levels over +-0.4 V a side, small-signal at 10 Hz with the output held by a loop closed below 1 nHz |
 | `switch` | transmission-gate and summing-switch on-resistance over 0.4 to 1.4 V |

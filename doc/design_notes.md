@@ -506,6 +506,16 @@ with the extracted core in `signoff/arrcyc.toml`.
   b1a2e1e it found 2.2 deg (S&H dry run with correction off, ss_cold) and 39.3 deg common mode (S&H,
   ff_hot). It takes about 9 minutes a corner, 200 operating points by source stepping, against
   under one for the lumped bench.
+- Cause: in that bench the summing nodes and the CMFB control nodes took their operating point from
+  servos behind 1 Gohm and 1 F, open over the sweep. Source stepping failed in 42 to 131 of the 232
+  operating points a corner, and ngspice's transient fallback, 10 us long, left the summing nodes
+  0.25 to 0.76 V from vicm and the output common modes up to 95 mV from vcm (tt). Fix: servos through
+  1 Mohm and 10 Mohm with no filter, the common-mode one of 1 V/V about the replica's control level,
+  a transient fallback of 200 us, and a check of each configuration's operating point in
+  `arrcyc.margins` (output common modes within 10 mV of vcm, summing nodes within 20 mV of vicm).
+  Every operating point then lies within 1.1 mV of its level (tt, ss_cold, ff_hot). A servo of
+  8 V/V with the 10 us fallback left several points 100 to 200 mV off, and with the CMFB path it
+  resonated near 56 kHz, where the unwrapped phase gave -75 deg for the x2 OTA's common-mode loop.
 - Cause: `stability` held the CMFB refresh capacitors on the OTA outputs, the state of the first half
   of each phase only; with them off the outputs the S&H hold loop had 58.3 deg at ff_hot with 4 uA
   boosters, which no row saw. Fix: the bench measures both states, and the n boosters run at 6 uA
