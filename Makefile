@@ -61,8 +61,8 @@ datasheet:
 	python3 -m arrcyc.datasheet build/signoff/arrcyc/spec/values.csv build/signoff/x2_core/spec/values.csv doc/datasheet.md
 	python3 -m arrcyc.figures spectrum build/signoff/arrcyc/spec/model/ff_hot \
 	  "model spectrum, -0.5 dBFS sine, 4096 samples, ff_hot parameters, from signoff run" doc/model_spectrum.png
-	python3 -m arrcyc.figures linearity build/signoff/arrcyc/spec/model/ss_cold \
-	  "model INL and DNL, end-point, noise-free ramp, ss_cold parameters, from signoff run" doc/model_linearity.png
+	python3 -m arrcyc.figures linearity build/signoff/arrcyc/spec/model/tt \
+	  "model INL and DNL, end-point, noise-free ramp, tt parameters, from signoff run" doc/model_linearity.png
 	python3 -m arrcyc.figures noise build/signoff/arrcyc/spec \
 	  "noise estimate from .noise by configuration, from signoff run" doc/noise.png
 
@@ -81,4 +81,4 @@ layout_plot: layout
 
 plot:
 	python3 -m arrcyc.plot build/signoff/arrcyc/spec/convert/tt/wave.dat \
-	  "one conversion at 0.7 V, whole converter on transistors (schematic), tt, from signoff run" doc/conversion_tt.png
+	  "one conversion at 0.7 V, whole converter on transistors (x2_core extracted), tt, from signoff run" doc/conversion_tt.png

@@ -328,9 +328,14 @@ parasitics, and checked the measurement code (R26 to R28 above). Its findings on
      - Offset held by eight samples only: three standard deviations of 30 reach 5.55 LSB at ff_hot.
      - high
      - Cer returns the x2 node error in T3; Cey of 4 units.
-     - ``offset_3sigma``: 2.55 LSB at ff_hot (commit 215f271).
+     - ``offset_3sigma``: 2.34 LSB at ff_hot (clean-clone run of commit f428c8a).
    * - R32
      - Stability held four lumped configurations: with correction off the S&H dry run had 2.2 deg.
      - high
      - Error capacitors load the nodes with correction off; 1 pF S&H output load.
-     - ``stability`` over every decoded phase: 87.8, 54.1 deg (commit 3db51ae).
+     - ``stability`` over every decoded phase: 86.99, 54.02 deg (clean-clone run of commit f428c8a).
+   * - R33
+     - At ff, 1.9 V, 85 C with R and C high the corrected loop gain, 2.00048, lies further from 2 than the uncorrected.
+     - medium
+     - Not fixed: less output load or Cey costs margin or offset; faster settling needs current.
+     - ``x2gain`` at the crossing, ``gain_ratio`` 0.66 (``make crossings``, commit f428c8a); pending item.

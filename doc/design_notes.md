@@ -248,6 +248,24 @@ schematic while the block was built, at the corner named; the sign-off figures a
   moves when neighbouring tracks switch while its charge stays, so the figure reads that coupling and
   not leakage; the schematic, without the coupling, shows no loss of charge.
 
+- Cause: at the crossing of ff, 1.9 V and 85 C with resistors and capacitors high the corrected
+  loop gain is 2.00048 against 1.99969 uncorrected, so `gain_ratio` is 0.66 and the stretch row
+  (0.02 %) is missed (`BENCHES=x2gain make crossings`, commit f428c8a). The OTA's gain is highest
+  there and the uncorrected error small, while the x2 P1 and the S&H dry run settle slowest, and
+  the error capacitors return what they leave with a weight of 2·(Cex + Cer) and 2·Cey. Commit
+  8561523 gave 2.00031 against 1.99979 there (0.67; 0.79 at -20 C), so the miss is older than Cer
+  in T1 and T3. Attempts, `x2gain` at that crossing and 85 C on copies of commit f428c8a:
+
+  | change | corrected, uncorrected gain | `gain_ratio` | cost |
+  |---|---|---|---|
+  | none | 2.00048, 1.99969 | 0.66 | |
+  | no S&H output load | 2.00035, 1.99967 | 0.95 | S&H common-mode margin 39.3 deg at ff_hot (table above) |
+  | two units of S&H output load | 2.00040, 1.99967 | 0.83 | S&H common-mode margin 44.4 deg at ff_hot (table above) |
+  | Cey of 3 units | 2.00033, 1.99970 | 0.92 | the S&H OTA's offset reaches the input as 2·(Cs + Cp - Cey)/Cs, about 1.3 times, not 0.6 |
+
+  None reaches 1. Faster P1 and dry-run settling needs OTA current, and `power` is 0.979 of 1 mW,
+  so the crossing stays a pending item.
+
 ## cmp_sa and phasegen
 
 - Cause: the first comparator fed its NAND latch straight from the latch nodes, whose gate load then

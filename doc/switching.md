@@ -171,9 +171,10 @@ Cex = 2Cx cancels the shares of Cx and Cz, and Cer = Cr + Cp the share of Cr, wh
 that of Cp, which the reset in P3 leaves to P4. Without Cer the error of each bit cycle is
 (Cr + Cp)·Ue, about (Cr + Cp)/Cx of the OTA offset in each residue. On the drawn core Cp is about 2.2
 units, so the 4 units of Cer leave (Cr + Cp - Cer)·Ue, about 0.4 of the x2 OTA's offset, in each
-cycle: with 5 mV forced into that OTA `x2gain` finds 22 mV of offset in the bit cycles with
-correction off and 1.9 mV with it on (ff_hot, 85 C, x2_core extracted, clean-clone run of commit
-8561523), and (2·Cx + Cr + Cz + Cp)/Cx = 4.4 puts Cp near 2.2 units. Cer's plate a goes to vicm
+cycle: with 5 mV forced into that OTA `x2gain` finds 24.5 mV of offset in the bit cycles with
+correction off and 2.1 mV with it on (ff_hot, 85 C, x2_core extracted, clean-clone run of commit
+f428c8a). With correction off a cycle leaves (2·Cx + Cr + Cz + Cp)·Ue (see below), so the two
+figures put Cp at 2.7 and 2.3 units there. Cer's plate a goes to vicm
 after P2 rather than floating as Cex's does: Cer has no charge to keep beyond P2, and a plate held
 at vicm does not leak and starts every T1 and P1 from zero charge.
 
