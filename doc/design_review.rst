@@ -337,5 +337,5 @@ parasitics, and checked the measurement code (R26 to R28 above). Its findings on
    * - R33
      - At ff, 1.9 V, 85 C with R and C high the corrected loop gain, 2.00048, lies further from 2 than the uncorrected.
      - medium
-     - Not fixed: less output load or Cey costs margin or offset; faster settling needs current.
+     - Not fixed: the phases leave it unsettled (2.00001 at half the clock); a faster S&H needs current.
      - ``x2gain`` at the crossing, ``gain_ratio`` 0.66 (``make crossings``, commit f428c8a); pending item.

@@ -400,10 +400,11 @@ least figures were:
 | `offset_ratio`, -20 and 85 C | at least 10 | 11.4 | 12.1 | 17.6 |
 
 At the third crossing, at 85 C, the corrected loop gain is 2.00048 and the uncorrected 1.99969: the
-OTA's gain is highest there, so the uncorrected error is small, while what P1 and the S&H dry run
-leave unsettled, which the error capacitors return, over-corrects. Commit 8561523 gave 2.00031
-against 1.99979 at the same crossing (`gain_ratio` 0.67 at 85 C and 0.79 at -20 C). The design notes
-give the attempts, and `signoff/pending` holds the item.
+OTA's gain is highest there, so the uncorrected error is small, while what the 200 ns phases leave
+unsettled, which the error capacitors return, over-corrects: with every phase twice as long the
+corrected gain there is 2.00001 (a copy of the `x2gain` deck at a 2.5 MHz clock). Commit 8561523
+gave 2.00031 against 1.99979 at the same crossing (`gain_ratio` 0.67 at 85 C and 0.79 at -20 C). The
+design notes give the attempts, and `signoff/pending` holds the item.
 
 ## Layout
 
@@ -440,16 +441,17 @@ minutes on this machine's 8 cores (AMD EPYC, as `/proc/cpuinfo` names it) and 27
 (`/usr/bin/time`, user and system time of every process it started), with no other run on the
 machine; its exit status was 0, and both configurations ended SIGNOFF PASS. An earlier clean-clone
 run of the same commit took 40.0 minutes and 247.9 CPU-minutes; this machine's speed moves by about
-a tenth from run to run and by about a quarter with its load. At 2.6 times slower the run would take
-about 113 minutes, against CI's bound of 120.
+a tenth from run to run and by about a quarter with its load. The clean-clone run of commit 214ef74,
+which changed only documents, gave the same figures to the last digit in 42.3 minutes and 270.1
+CPU-minutes. At 2.6 times slower the run would take about 113 minutes, against CI's bound of 120.
 
 Against the quiet run of commit 7c0d89d (27.0 minutes, 163.5 CPU-minutes) two benches grew: `offset`
 runs 30 mismatch samples a corner for `offset_3sigma` instead of eight (84.8 minutes of runs against
 26.3 at commit 8561523), and `stability` runs every configuration that the sequencer decodes on the
-real cores, about 200 operating points and their sweeps a corner (33.4 minutes against 2.3 for the
-four lumped configurations). The other benches took 0.7 to 1.0 times their earlier time. The
-`offset` bench takes its wake and held residue at a loose charge tolerance (see the design notes,
-Benches).
+real cores, 32 configurations a corner, each with its operating point and injection sweeps (33.4
+minutes against 2.3 for the four lumped configurations). The other benches took 0.5 to 1.3 times their time in the run of commit
+8561523, which shared the machine with a `make testmode` run. The `offset` bench takes its wake and
+held residue at a loose charge tolerance (see the design notes, Benches).
 
 What was cut for time: `ota_gain` measures small-signal gain at five output levels instead of a
 1,000-point servo sweep, `noise` runs one analysis of the weighted sum of its configurations with a

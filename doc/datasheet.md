@@ -160,7 +160,7 @@ Run: `signoff run signoff/x2_core.toml` of commit f428c8a, 2026-12-24.
 <!-- end of the figures -->
 
 The offset is untrimmed. Over 30 mismatch samples a corner (`offset_3sigma`; the `offset` row holds
-the first eight), with x2_core extracted:
+the first eight), whole converter on transistors with x2_core extracted, in the run named above:
 
 | corner | mean (LSB) | standard deviation (LSB) | mean - 3 sigma, mean + 3 sigma (LSB) |
 |---|---|---|---|

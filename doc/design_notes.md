@@ -251,8 +251,12 @@ schematic while the block was built, at the corner named; the sign-off figures a
 - Cause: at the crossing of ff, 1.9 V and 85 C with resistors and capacitors high the corrected
   loop gain is 2.00048 against 1.99969 uncorrected, so `gain_ratio` is 0.66 and the stretch row
   (0.02 %) is missed (`BENCHES=x2gain make crossings`, commit f428c8a). The OTA's gain is highest
-  there and the uncorrected error small, while the x2 P1 and the S&H dry run settle slowest, and
-  the error capacitors return what they leave with a weight of 2·(Cex + Cer) and 2·Cey. Commit
+  there (87.6 dB), so the uncorrected error is small. On a copy of the `x2gain` deck with every time
+  doubled, a 2.5 MHz clock, the corrected gain there is 2.00001 at both temperatures (`gain_ratio` 61
+  at 85 C) and the T3 gain 0.99992, so the over-correction is what the 200 ns phases leave unsettled
+  and the error capacitors return. `settle_p1`, the x2 output's remaining error in P1, is 2.5e-4 there
+  against 7.1e-4 at ff_hot and 2.7e-4 with the longer phases, so it is not the x2 P1; the S&H dry
+  run, which the S&H output load and Cey's weight move (below), is the likelier source. Commit
   8561523 gave 2.00031 against 1.99979 there (0.67; 0.79 at -20 C), so the miss is older than Cer
   in T1 and T3. Attempts, `x2gain` at that crossing and 85 C on copies of commit f428c8a:
 
@@ -263,8 +267,8 @@ schematic while the block was built, at the corner named; the sign-off figures a
   | two units of S&H output load | 2.00040, 1.99967 | 0.83 | S&H common-mode margin 44.4 deg at ff_hot (table above) |
   | Cey of 3 units | 2.00033, 1.99970 | 0.92 | the S&H OTA's offset reaches the input as 2·(Cs + Cp - Cey)/Cs, about 1.3 times, not 0.6 |
 
-  None reaches 1. Faster P1 and dry-run settling needs OTA current, and `power` is 0.979 of 1 mW,
-  so the crossing stays a pending item.
+  None reaches 1. A faster S&H needs OTA current, and `power` is 0.979 of 1 mW, so the crossing stays
+  a pending item.
 
 ## cmp_sa and phasegen
 
